@@ -1,0 +1,126 @@
+from dataclasses import dataclass, field
+
+from huitile import pattern as patterns
+from huitile import rules
+
+# layer name: (GDS layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "pSD": (14, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Via1": (19, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Via2": (29, 0),
+}
+
+
+@dataclass
+class Plan:
+    """Everything the layout builder draws, in nm, with no KLayout in it."""
+
+    name: str
+    pcells: list = field(default_factory=list)
+    boxes: list = field(default_factory=list)
+    loops: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    report: dict = field(default_factory=dict)
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"{self.name}: empty {layer} box {(x1, y1, x2, y2)}")
+        self.boxes.append((layer, int(x1), int(y1), int(x2), int(y2)))
+
+    def extent(self, layers=None):
+        boxes = [b[1:] for b in self.boxes if layers is None or b[0] in layers]
+        boxes += [p["extent"] for p in self.pcells]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def cuts_across(length, size=rules.VIA1_SIZE.value, space=rules.VIA1_SPACE.value):
+    """Cuts that fit in a row of the given length at the plain spacing."""
+    return max(1, (length + space) // (size + space))
+
+
+def cut_span(count, size=rules.VIA1_SIZE.value, space=rules.VIA1_SPACE.value):
+    return count * size + (count - 1) * space
+
+
+def via_array(plan, layer, x1, y1, x2, y2, needed, inset=rules.VIA_METAL_ENDCAP.value):
+    """Fills a crossing with cuts, inset by the endcap rule on every side."""
+    size = rules.VIA1_SIZE.value
+    space = rules.VIA1_SPACE.value
+    x1, y1, x2, y2 = x1 + inset, y1 + inset, x2 - inset, y2 - inset
+    if x2 - x1 < size:
+        x1, x2 = (x1 + x2 - size) // 2, (x1 + x2 + size) // 2
+    if y2 - y1 < size:
+        y1, y2 = (y1 + y2 - size) // 2, (y1 + y2 + size) // 2
+
+    def fit(length, pitch):
+        return max(1, (length + pitch - size) // pitch)
+
+    columns, rows_ = fit(x2 - x1, size + space), fit(y2 - y1, size + space)
+    if columns > 3 and rows_ > 3:
+        space = rules.VIA1_ARRAY_SPACE.value
+        columns, rows_ = fit(x2 - x1, size + space), fit(y2 - y1, size + space)
+    if columns * rows_ < needed:
+        raise ValueError(f"{plan.name}: {layer} crossing of {x2 - x1 + 2 * inset} by "
+                         f"{y2 - y1 + 2 * inset} nm holds {columns * rows_} cuts, {needed} needed")
+    pitch = size + space
+    left = rules.snap(x1 + (x2 - x1 - (columns * pitch - space)) / 2)
+    bottom = rules.snap(y1 + (y2 - y1 - (rows_ * pitch - space)) / 2)
+    for i in range(columns):
+        for j in range(rows_):
+            plan.box(layer, left + i * pitch, bottom + j * pitch,
+                     left + i * pitch + size, bottom + j * pitch + size)
+    return columns * rows_
+
+
+def ptap_ring(plan, net, inner, width=400, clearance=0):
+    """Closed Activ, pSD and Metal1 loop with contacts all round, labelled net."""
+    x1, y1, x2, y2 = inner
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    enclosure = rules.PSD_ENCLOSURE.value
+    plan.loops.append(("Activ", outer, inner))
+    plan.loops.append(("Metal1", outer, inner))
+    plan.loops.append(("pSD", (outer[0] - enclosure, outer[1] - enclosure,
+                               outer[2] + enclosure, outer[3] + enclosure),
+                       (x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)))
+    size = rules.CONT_SIZE.value
+    pitch = size + rules.CONT_SPACE.value + 20
+    half = width // 2
+    for along, fixed, horizontal in ((range(outer[0] + half, outer[2] - half), y1 - half, True),
+                                     (range(outer[0] + half, outer[2] - half), y2 + half, True),
+                                     (range(y1 + half, y2 - half), x1 - half, False),
+                                     (range(y1 + half, y2 - half), x2 + half, False)):
+        count = (along.stop - along.start - size) // pitch + 1
+        start = along.start + (along.stop - along.start - size - (count - 1) * pitch) // 2
+        start = rules.snap(start)
+        for k in range(count):
+            a = start + k * pitch
+            if horizontal:
+                plan.box("Cont", a, fixed - size // 2, a + size, fixed + size // 2)
+            else:
+                plan.box("Cont", fixed - size // 2, a, fixed + size // 2, a + size)
+    plan.labels.append(("Metal1.pin", net, (x1 + x2) // 2, y1 - half))
+    plan.box("Metal1.pin", (x1 + x2) // 2 - 400, y1 - width, (x1 + x2) // 2 + 400, y1)
+    return outer
+
+
+def centroid_report(tiling):
+    """Least-centroid figures of a tiling, per segment, from unit positions in um."""
+    distances = []
+    for segment in range(len(tiling.array.segments)):
+        grid, positions = [], []
+        for row in tiling.rows:
+            units = [p for p in row if p.segment == segment and not p.dummy]
+            grid.append([p.letter for p in units])
+            positions.append([((p.x + p.unit.width / 2) / 1000, p.row) for p in units])
+        distances.append(patterns.centroid_distance(grid, positions))
+    return max(distances)

@@ -1,0 +1,15 @@
+def subckt(tiling, ports=None):
+    """The array as .subckt text: one instance a unit or dummy, never an m= above 1."""
+    array = tiling.array
+    ports = list(ports or array.ports)
+    lines = [f".subckt {array.name} {' '.join(ports)}"]
+    for placed in tiling.units():
+        nets = placed.nets
+        lines.append(placed.unit.netlist_line(tiling.instance_name(placed), nets["d"], nets["g"],
+                                              nets["s"], array.bulk))
+    lines.append(f".ends {array.name}")
+    used = {net for placed in tiling.units() for net in placed.nets.values()} | {array.bulk}
+    missing = sorted(used - set(ports))
+    if missing:
+        raise ValueError(f"{array.name}: nets {', '.join(missing)} are not ports")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,340 @@
+from dataclasses import dataclass
+
+from huitile import layout, rules
+from huitile import pattern as patterns
+
+CHANNEL_GAP_TOP = 600
+CHANNEL_GAP_BOTTOM = 420
+ROW_GAP = 400
+TRUNK_MARGIN = 500
+RING_CLEARANCE = 600
+WIDE_SPACE = rules.METAL_WIDE_SPACE.value
+HALF_STRAP = rules.METAL2_WIDTH.value // 2
+MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
+HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
+HALF_VIA = rules.VIA1_SIZE.value // 2
+ENDCAP = rules.VIA_METAL_ENDCAP.value
+
+# gate bar in the head region, above the top of the Activ
+BAR_POLY = (180, 480)
+BAR_CONT = (250, 410)
+BAR_METAL = (200, 460)
+BAR_VIA = (245, 435)
+STRIP_VIA = (60, 80)
+
+
+@dataclass
+class Strap:
+    row: int
+    x: int
+    net: str
+    side: str
+    kind: str
+
+
+def _column_nets(tiling, bulk):
+    """Contact columns of each row as x: (net, owner), the owner a real unit or None."""
+    rows = []
+    for row in tiling.rows:
+        columns = {}
+        for placed in row:
+            for column in range(placed.unit.fingers + 1):
+                x = placed.column_x(column)
+                net = placed.column_net(column)
+                owner = None if placed.dummy else placed
+                if x in columns and columns[x][0] != net:
+                    raise ValueError(f"{tiling.array.name}: columns of {columns[x][0]} and {net} "
+                                     f"meet at x = {x} nm")
+                if x not in columns or owner is not None:
+                    columns[x] = (net, owner)
+        rows.append(columns)
+    return rows
+
+
+def _slots(spans, order, gap):
+    """Packs (net, x1, x2) spans into slots; spans that do not overlap share one."""
+    slots = []
+    for net in order:
+        x1, x2 = spans[net]
+        for slot in slots:
+            if all(x2 + gap <= a or b + gap <= x1 for _, a, b in slot):
+                slot.append((net, x1, x2))
+                break
+        else:
+            slots.append([(net, x1, x2)])
+    return slots
+
+
+def _ordered(nets, array, row):
+    order = [net for net in array.ports if net in nets]
+    order += sorted(net for net in nets if net not in order)
+    if row % 2:
+        for a, b in array.matched:
+            if a in order and b in order:
+                i, j = order.index(a), order.index(b)
+                order[i], order[j] = b, a
+    return order
+
+
+def route(tiling):
+    array = tiling.array
+    plan = layout.Plan(array.name)
+    bulk = array.bulk
+    devices = array.devices.values()
+    source_nets = {d.source for d in devices}
+    drain_nets = {d.drain for d in devices} - source_nets
+    finger = {p.unit.finger_nm for p in tiling.units()}
+    if len(finger) != 1:
+        raise ValueError(f"{array.name}: units of one array must share a finger width")
+    height = finger.pop()
+    columns = _column_nets(tiling, bulk)
+
+    # straps: sources and gates up, drains down, bulk columns by Metal1
+    straps, bulk_columns = [], []
+    for r, row in enumerate(columns):
+        for x, (net, owner) in sorted(row.items()):
+            if net == bulk and owner is None:
+                bulk_columns.append((r, x))
+            elif net in drain_nets:
+                straps.append(Strap(r, x, net, "bottom", "drain"))
+            else:
+                straps.append(Strap(r, x, net, "top", "source"))
+    for placed in tiling.units():
+        if placed.dummy:
+            continue
+        slots = [placed.column_x(c) for c in range(1, placed.unit.fingers)
+                 if placed.column_net(c) in drain_nets]
+        if not slots:
+            raise ValueError(f"{array.name}: unit {tiling.instance_name(placed)} has no drain "
+                             f"strap slot free for its gate")
+        straps.extend(Strap(placed.row, x, placed.nets["g"], "top", "gate") for x in slots)
+
+    # trunks beside the rows, on the side or sides where the net's units lie
+    row_left = min(p.x for p in tiling.units())
+    row_right = max(p.x + p.unit.width for p in tiling.units())
+    axis = (row_left + row_right) / 2
+    sides = {}
+    for strap in straps:
+        sides.setdefault(strap.net, set()).add("left" if strap.x < axis else "right")
+    share = {}
+    for strap in straps:
+        share[strap.net] = share.get(strap.net, 0) + 1
+    current = {net: array.currents.get(net, 0) for net in sides}
+    counts = {}
+    for strap in straps:
+        key = (strap.row, strap.side, strap.net)
+        counts[key] = counts.get(key, 0) + 1
+    widths = {key: rules.track_width("Metal3", current[key[2]] * n / share[key[2]])
+              for key, n in counts.items()}
+
+    # a trunk is wide enough for its current and for the cuts of each crossing
+    trunk_width = {}
+    for net in sides:
+        width = rules.track_width("Metal2", current[net] / len(sides[net]))
+        for (r, side, track_net), n in counts.items():
+            if track_net != net:
+                continue
+            needed = rules.via_count(current[net] * n / share[net] / len(sides[net]))
+            rows_fit = layout.cuts_across(widths[r, side, net] - 2 * ENDCAP)
+            cut_columns = -(-needed // rows_fit)
+            width = max(width, layout.cut_span(cut_columns) + 2 * ENDCAP)
+        trunk_width[net] = width
+    trunk_x = {}
+    edges = {"left": row_left - TRUNK_MARGIN, "right": row_right + TRUNK_MARGIN}
+    for parity, side in enumerate(("left", "right")):
+        for net in _ordered({n for n in sides if side in sides[n]}, array, parity):
+            w = trunk_width[net]
+            if side == "left":
+                trunk_x[net, side] = (edges[side] - w, edges[side])
+                edges[side] -= w + WIDE_SPACE
+            else:
+                trunk_x[net, side] = (edges[side], edges[side] + w)
+                edges[side] += w + WIDE_SPACE
+
+    # tracks of each row's two channels
+    channels = []
+    for r in range(len(tiling.rows)):
+        row_channels = {}
+        for side in ("top", "bottom"):
+            mine = [s for s in straps if s.row == r and s.side == side]
+            spans = {}
+            for s in mine:
+                a, b = spans.get(s.net, (s.x, s.x))
+                spans[s.net] = (min(a, s.x), max(b, s.x))
+            for net, (a, b) in spans.items():
+                a, b = a - HALF_VIA - ENDCAP, b + HALF_VIA + ENDCAP
+                for trunk_side in sides[net]:
+                    t1, t2 = trunk_x[net, trunk_side]
+                    a, b = min(a, t1 - ENDCAP), max(b, t2 + ENDCAP)
+                spans[net] = (a, b)
+            order = _ordered(set(spans), array, r)
+            slots = _slots(spans, order, WIDE_SPACE)
+            tracks = [(slot, {net: widths[r, side, net] for net, _, _ in slot}) for slot in slots]
+            row_channels[side] = tracks
+        channels.append(row_channels)
+
+    def channel_height(tracks):
+        return sum(max(w.values()) for _, w in tracks) + WIDE_SPACE * max(0, len(tracks) - 1)
+
+    bases = []
+    y = channel_height(channels[0]["bottom"]) + CHANNEL_GAP_BOTTOM
+    for r in range(len(tiling.rows)):
+        if r:
+            y += ROW_GAP + channel_height(channels[r]["bottom"]) + CHANNEL_GAP_BOTTOM
+        bases.append(y)
+        y += height + CHANNEL_GAP_TOP + channel_height(channels[r]["top"])
+
+    # track boxes
+    track_box = {}
+    for r, base in enumerate(bases):
+        for side in ("top", "bottom"):
+            edge = base + height + CHANNEL_GAP_TOP if side == "top" else base - CHANNEL_GAP_BOTTOM
+            for slot, slot_widths in channels[r][side]:
+                thick = max(slot_widths.values())
+                for net, a, b in slot:
+                    w = slot_widths[net]
+                    if side == "top":
+                        y1 = edge + (thick - w) // 2
+                    else:
+                        y1 = edge - thick + (thick - w) // 2
+                    y1 = rules.snap(y1)
+                    track_box[r, side, net] = (a, y1, b, y1 + w)
+                    plan.box("Metal3", a, y1, b, y1 + w)
+                edge = edge + thick + WIDE_SPACE if side == "top" else edge - thick - WIDE_SPACE
+
+    # units
+    for placed in tiling.units():
+        base = bases[placed.row]
+        unit = placed.unit
+        plan.pcells.append({"pcell": unit.pcell, "params": unit.pcell_params(),
+                            "x": placed.x, "y": base, "flipped": placed.flipped,
+                            "extent": (placed.x, base - rules.GATE_ENDCAP.value,
+                                       placed.x + unit.width, base + height + rules.GATE_ENDCAP.value)})
+        _gate_bar(plan, placed, base, height, bulk)
+
+    # Metal1 strips, Via1 columns and Metal2 straps
+    for r, row in enumerate(columns):
+        base = bases[r]
+        for x in row:
+            plan.box("Metal1", x - HALF_STRIP, base, x + HALF_STRIP, base + height)
+    via_pitch = rules.VIA1_SIZE.value + rules.VIA1_SPACE.value
+    low, high = STRIP_VIA[0], height - STRIP_VIA[1]
+    count = (high - low - rules.VIA1_SIZE.value) // via_pitch + 1
+    first = rules.snap(low + (high - low - rules.VIA1_SIZE.value - (count - 1) * via_pitch) / 2)
+    for strap in straps:
+        base = bases[strap.row]
+        tx1, ty1, tx2, ty2 = track_box[strap.row, strap.side, strap.net]
+        via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
+        plan.box("Via2", strap.x - HALF_VIA, via_y, strap.x + HALF_VIA, via_y + 2 * HALF_VIA)
+        if strap.kind == "gate":
+            bottom = base + height + BAR_VIA[0]
+            plan.box("Via1", strap.x - HALF_VIA, bottom, strap.x + HALF_VIA, bottom + 2 * HALF_VIA)
+            top = max(via_y + 2 * HALF_VIA + ENDCAP, bottom - ENDCAP + MIN_STRAP)
+            plan.box("Metal2", strap.x - HALF_STRAP, bottom - ENDCAP, strap.x + HALF_STRAP, top)
+            continue
+        vias = [base + first + k * via_pitch for k in range(count)]
+        for v in vias:
+            plan.box("Via1", strap.x - HALF_VIA, v, strap.x + HALF_VIA, v + 2 * HALF_VIA)
+        if strap.side == "top":
+            plan.box("Metal2", strap.x - HALF_STRAP, vias[0] - ENDCAP,
+                     strap.x + HALF_STRAP, via_y + 2 * HALF_VIA + ENDCAP)
+        else:
+            plan.box("Metal2", strap.x - HALF_STRAP, via_y - ENDCAP,
+                     strap.x + HALF_STRAP, vias[-1] + 2 * HALF_VIA + ENDCAP)
+
+    # trunks and their crossings with the tracks
+    spans = {}
+    for (r, side, net), (a, y1, b, y2) in track_box.items():
+        lo, hi = spans.get(net, (y1 - ENDCAP, y2 + ENDCAP))
+        spans[net] = (min(lo, y1 - ENDCAP), max(hi, y2 + ENDCAP))
+    for (net, side), (x1, x2) in trunk_x.items():
+        y1, y2 = spans[net]
+        plan.box("Metal2", x1, y1, x2, y2)
+        for (r, channel, track_net), (a, ty1, b, ty2) in track_box.items():
+            if track_net == net:
+                needed = rules.via_count(current[net] * counts[r, channel, net] / share[net]
+                                         / len(sides[net]))
+                layout.via_array(plan, "Via2", x1, ty1, x2, ty2, needed)
+
+    # tie ring round everything, with bulk columns and bulk trunks tied to it
+    x1, y1, x2, y2 = plan.extent()
+    inner = (x1 - RING_CLEARANCE, y1 - RING_CLEARANCE, x2 + RING_CLEARANCE, y2 + RING_CLEARANCE)
+    outer = layout.ptap_ring(plan, bulk, inner)
+    ring_width = inner[0] - outer[0]
+    for r, x in bulk_columns:
+        base = bases[r]
+        top = base + height + BAR_METAL[1]
+        if x == min(c for rr, c in bulk_columns if rr == r) and x <= row_left + 1000:
+            plan.box("Metal1", inner[0] - ring_width // 2, base, x + HALF_STRIP, top)
+        elif x == max(c for rr, c in bulk_columns if rr == r) and x >= row_right - 1000:
+            plan.box("Metal1", x - HALF_STRIP, base, inner[2] + ring_width // 2, top)
+        else:
+            plan.box("Metal1", x - HALF_STRIP, inner[1] - ring_width // 2,
+                     x + HALF_STRIP, inner[3] + ring_width // 2)
+    for (net, side), (tx1, tx2) in trunk_x.items():
+        if net == bulk:
+            lo, hi = spans[net]
+            plan.box("Metal2", tx1, hi, tx2, inner[3] + ring_width)
+            layout.via_array(plan, "Via1", tx1, inner[3], tx2, inner[3] + ring_width, 1)
+
+    # port labels on the outer end of a trunk
+    for net in array.ports:
+        if net == bulk:
+            continue
+        side = "left" if (net, "left") in trunk_x else "right"
+        if (net, side) not in trunk_x:
+            raise ValueError(f"{array.name}: port {net} has no wire")
+        tx1, tx2 = trunk_x[net, side]
+        lo, hi = spans[net]
+        plan.box("Metal2.pin", tx1, hi - 400, tx2, hi)
+        plan.labels.append(("Metal2.pin", net, (tx1 + tx2) // 2, hi - 200))
+
+    positions = [[((p.x + p.unit.width / 2) / 1000, (bases[p.row] + height / 2) / 1000)
+                  for p in row if not p.dummy] for row in tiling.rows]
+    plan.report = {
+        "cell": array.name,
+        "centroid_distance_um": round(_centroid(tiling, positions), 4),
+        "width_um": (outer[2] - outer[0]) / 1000,
+        "height_um": (outer[3] - outer[1]) / 1000,
+        "area_um2": round((outer[2] - outer[0]) * (outer[3] - outer[1]) / 1e6, 3),
+        "trunk_width_nm": {f"{n}:{s}": b - a for (n, s), (a, b) in sorted(trunk_x.items())},
+        "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1] for (r, s, n), b in sorted(track_box.items())},
+    }
+    return plan
+
+
+def _centroid(tiling, positions):
+    worst = 0.0
+    for segment in range(len(tiling.array.segments)):
+        grid, points = [], []
+        for r, row in enumerate(tiling.rows):
+            units = [p for p in row if not p.dummy]
+            grid.append([p.letter for p in units if p.segment == segment])
+            points.append([pos for p, pos in zip(units, positions[r]) if p.segment == segment])
+        worst = max(worst, patterns.centroid_distance(grid, points))
+    return worst
+
+
+def _gate_bar(plan, placed, base, height, bulk):
+    """Joins the gate fingers of a unit by a poly bar with contacts and Metal1."""
+    unit = placed.unit
+    lefts = placed.gate_lefts()
+    length = unit.l_nm
+    top = base + height
+    enclosure = rules.CONT_GATE_ENCLOSURE.value
+    size = rules.CONT_SIZE.value
+    half = size // 2
+    x1 = lefts[0] + length // 2 - half - enclosure
+    x2 = lefts[-1] + length // 2 + half + enclosure
+    plan.box("GatPoly", x1, top + BAR_POLY[0], x2, top + BAR_POLY[1])
+    for left in lefts:
+        centre = left + length // 2
+        plan.box("Cont", centre - half, top + BAR_CONT[0], centre + half, top + BAR_CONT[1])
+    m1 = rules.METAL1_ENDCAP.value
+    m1_left = lefts[0] + length // 2 - half - m1
+    m1_right = lefts[-1] + length // 2 + half + m1
+    if placed.dummy:
+        outer = placed.column_x(0)
+        m1_left = min(m1_left, outer - HALF_STRIP)
+        m1_right = max(m1_right, outer + HALF_STRIP)
+    plan.box("Metal1", m1_left, top + BAR_METAL[0], m1_right, top + BAR_METAL[1])

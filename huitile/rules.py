@@ -1,0 +1,94 @@
+import math
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    section: str
+    value: int
+    about: str
+
+
+def _rule(name, section, value, about):
+    return Rule(name, section, value, about)
+
+
+GRID = _rule("grid", "3.1", 5, "drawing grid")
+
+ACTIV_SPACE = _rule("Act.b", "5.5", 210, "Activ space or notch")
+GATE_WIDTH = _rule("Gat.a", "5.8", 130, "GatPoly width")
+GATE_SPACE = _rule("Gat.b", "5.8", 180, "GatPoly space or notch")
+GATE_ACTIV_SPACE = _rule("Gat.d", "5.8", 70, "GatPoly space to Activ")
+GATE_ENDCAP = _rule("Gat.c", "5.8", 180, "GatPoly extension over Activ")
+PSD_ENCLOSURE = _rule("pSD.c1", "5.10", 30, "pSD enclosure of P+Activ in PWell")
+PSD_WIDTH = _rule("pSD.a", "5.10", 310, "pSD width")
+PSD_GATE_SPACE = _rule("pSD.j", "5.10", 300, "pSD space to NFET gate")
+CONT_SIZE = _rule("Cnt.a", "5.14", 160, "Cont width")
+CONT_SPACE = _rule("Cnt.b", "5.14", 180, "Cont space")
+CONT_ACTIV_ENCLOSURE = _rule("Cnt.c", "5.14", 70, "Activ enclosure of Cont")
+CONT_GATE_ENCLOSURE = _rule("Cnt.d", "5.14", 70, "GatPoly enclosure of Cont")
+GATE_CONT_ACTIV_SPACE = _rule("Cnt.e", "5.14", 140, "Cont on GatPoly space to Activ")
+ACTIV_CONT_GATE_SPACE = _rule("Cnt.f", "5.14", 110, "Cont on Activ space to GatPoly")
+METAL1_WIDTH = _rule("M1.a", "5.16", 160, "Metal1 width")
+METAL1_SPACE = _rule("M1.b", "5.16", 180, "Metal1 space or notch")
+METAL1_ENDCAP = _rule("M1.c1", "5.16", 50, "Metal1 endcap enclosure of Cont")
+METAL2_WIDTH = _rule("M2.a", "5.17", 200, "Metal2 width")
+METAL2_SPACE = _rule("M2.b", "5.17", 210, "Metal2 space or notch")
+METAL2_AREA = _rule("M2.d", "5.17", 0.144, "Metal2 area in um2")
+METAL3_WIDTH = _rule("M3.a", "5.17", 200, "Metal3 width")
+METAL_WIDE_SPACE = _rule("M3.e", "5.17", 240, "Metal2 to Metal5 space beside a line wider than 0.39 um")
+VIA1_SIZE = _rule("V1.a", "5.19", 190, "Via1 width")
+VIA1_SPACE = _rule("V1.b", "5.19", 220, "Via1 space")
+VIA1_METAL1_ENCLOSURE = _rule("V1.c", "5.19", 10, "Metal1 enclosure of Via1")
+VIA1_METAL1_ENDCAP = _rule("V1.c1", "5.19", 50, "Metal1 endcap enclosure of Via1")
+VIA1_ARRAY_SPACE = _rule("V1.b1", "5.19", 290, "Via1 space in an array of more than 3 by 3")
+VIA2_SIZE = _rule("V2.a", "5.20", 190, "Via2 width")
+VIA2_SPACE = _rule("V2.b", "5.20", 220, "Via2 space")
+VIA2_ARRAY_SPACE = _rule("V2.b1", "5.20", 290, "Via2 space in an array of more than 3 by 3")
+VIA_METAL_ENCLOSURE = _rule("M2.c", "5.17", 5, "Metal2 and Metal3 enclosure of Via1 and Via2")
+VIA_METAL_ENDCAP = _rule("M2.c1", "5.17", 50, "Metal2 and Metal3 endcap enclosure of Via1 and Via2")
+LATCHUP_DISTANCE = _rule("LU.b", "7.2", 20000, "N+Activ in PWell to a pSD-PWell tie")
+RPPD_WIDTH = _rule("Rppd.a", "6.3", 500, "rppd GatPoly width")
+RPPD_LENGTH = _rule("Rppd.e", "6.3", 500, "rppd SalBlock length")
+
+# The finger width under which the PCell moves its contacts to the corner
+# and under which an off-grid value loses the contacts without a warning.
+NARROW_FINGER = CONT_SIZE.value + 2 * CONT_ACTIV_ENCLOSURE.value
+NARROW_FINGER_STEP = 10
+MIN_FINGER = _rule("Act.a", "5.5", 150, "Activ width")
+
+# Current limits of "SG13G2 Process Specification", section 2.15, are
+# given for 11 years at 105 degC. Black's equation with an activation energy
+# of 0.9 eV and a current exponent of 2 halves them at 125 degC.
+DERATE_125C = 0.5
+METAL_NARROW_MAX_UA = {"Metal1": 360, "Metal2": 600, "Metal3": 600}
+METAL_NARROW_UPTO = {"Metal1": 360, "Metal2": 300, "Metal3": 300}
+METAL_DENSITY_UA_PER_UM = {"Metal1": 1000, "Metal2": 2000, "Metal3": 2000}
+VIA_MAX_UA = 400
+
+
+def snap(value, grid=GRID.value):
+    return int(round(value / grid)) * grid
+
+
+def ceil_grid(value, grid=GRID.value):
+    return int(math.ceil(round(value / grid, 6))) * grid
+
+
+def track_width(layer, current_ua):
+    """Least width in nm of a wire on layer that carries current_ua at 125 degC."""
+    if current_ua < 0:
+        raise ValueError(f"current must not be negative, got {current_ua} uA")
+    minimum = METAL1_WIDTH.value if layer == "Metal1" else METAL2_WIDTH.value
+    if current_ua <= METAL_NARROW_MAX_UA[layer] * DERATE_125C:
+        return minimum
+    density = METAL_DENSITY_UA_PER_UM[layer] * DERATE_125C
+    return ceil_grid(max(METAL_NARROW_UPTO[layer] + GRID.value, 1000 * current_ua / density))
+
+
+def via_count(current_ua):
+    """Least number of Via1 or Via2 cuts that carry current_ua at 125 degC."""
+    if current_ua < 0:
+        raise ValueError(f"current must not be negative, got {current_ua} uA")
+    return max(1, math.ceil(round(current_ua / (VIA_MAX_UA * DERATE_125C), 6)))

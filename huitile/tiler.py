@@ -1,0 +1,170 @@
+from dataclasses import dataclass, field
+
+from huitile import pattern as patterns
+from huitile import rules
+
+
+@dataclass(frozen=True)
+class Device:
+    """One device of an array: its unit cell and the nets of its terminals."""
+
+    name: str
+    unit: object
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Array:
+    """A matched array: devices by letter, one pattern a segment, and its nets.
+
+    Segments are tiled side by side in the same rows, each with its own end
+    dummies (the two quads of a cascode array, say). currents gives the DC
+    current of each net in uA at 125 degC, for track widths.
+    """
+
+    name: str
+    devices: dict
+    segments: list
+    bulk: str
+    ports: list
+    currents: dict = field(default_factory=dict)
+    matched: list = field(default_factory=list)
+
+
+@dataclass
+class Placed:
+    """A unit or a dummy placed in a row; x is the left end of its Activ in nm."""
+
+    letter: str
+    unit: object
+    row: int
+    column: int
+    segment: int
+    x: int
+    flipped: bool
+    nets: dict
+
+    @property
+    def dummy(self):
+        return self.letter == ""
+
+    def column_net(self, column):
+        return self.nets[self.unit.column_terminal(column)]
+
+    def end_net(self, side):
+        """Net of the contact column at the left or right end as drawn."""
+        last = self.unit.fingers
+        column = 0 if (side == "left") != self.flipped else last
+        return self.column_net(column)
+
+    def column_x(self, column):
+        centre = self.unit.column_centre(column)
+        return self.x + (self.unit.width - centre if self.flipped else centre)
+
+    def gate_lefts(self):
+        unit = self.unit
+        lefts = [unit.gate_left(finger) for finger in range(unit.fingers)]
+        if self.flipped:
+            lefts = [unit.width - left - unit.l_nm for left in lefts]
+        return sorted(self.x + left for left in lefts)
+
+
+@dataclass
+class Tiling:
+    array: Array
+    rows: list
+    shared: list
+
+    def units(self):
+        return [placed for row in self.rows for placed in row]
+
+    def instance_name(self, placed):
+        letter = placed.letter or "DUM"
+        return f"{letter}_{placed.row}_{placed.column}"
+
+
+def _terminals(device):
+    return {"d": device.drain, "g": device.gate, "s": device.source}
+
+
+def _end_nets(unit, nets, flipped):
+    left = nets[unit.column_terminal(0)]
+    right = nets[unit.column_terminal(unit.fingers)]
+    return (right, left) if flipped else (left, right)
+
+
+def tile(array, pitch_cut=0):
+    """Places every unit and dummy of the array, row by row, in nm."""
+    if not array.segments:
+        raise ValueError(f"array {array.name}: no pattern")
+    for letter, device in array.devices.items():
+        if len(letter) != 1 or not ("A" <= letter <= "Z"):
+            raise ValueError(f"array {array.name}: device letter {letter!r} is not one upper-case letter")
+        if device.unit.fingers < 2:
+            raise ValueError(f"array {array.name}: device {letter} needs two fingers or more, "
+                             f"for a strap slot of its gate")
+    grids = [patterns.parse(segment, array.devices) for segment in array.segments]
+    if len({len(grid) for grid in grids}) > 1:
+        raise ValueError(f"array {array.name}: segments differ in their number of rows")
+
+    rows, shared = [], []
+    for r in range(len(grids[0])):
+        sequence = []
+        for s, grid in enumerate(grids):
+            letters = grid[r]
+            first = array.devices[letters[0]].unit
+            sequence.append(("", first.with_fingers(1), s))
+            sequence.extend((letter, array.devices[letter].unit, s) for letter in letters)
+            last = array.devices[letters[-1]].unit
+            sequence.append(("", last.with_fingers(1), s))
+        row, joins = _place_row(array, sequence, r, pitch_cut)
+        rows.append(row)
+        shared.append(joins)
+    return Tiling(array, rows, shared)
+
+
+def _place_row(array, sequence, r, pitch_cut):
+    placed = []
+    for index, (letter, unit, segment) in enumerate(sequence):
+        if letter:
+            nets = _terminals(array.devices[letter])
+            flipped = False
+            previous = placed[-1] if placed else None
+            if previous and not previous.dummy and previous.segment == segment:
+                want = previous.end_net("right")
+                if _end_nets(unit, nets, False)[0] != want and _end_nets(unit, nets, True)[0] == want:
+                    flipped = True
+            placed.append(Placed(letter, unit, r, index, segment, 0, flipped, nets))
+        else:
+            placed.append(Placed("", unit, r, index, segment, 0, False, None))
+
+    # dummies take the net of the unit they face and the bulk net outside
+    for index, item in enumerate(placed):
+        if not item.dummy:
+            continue
+        left_end = index + 1 < len(placed) and not placed[index + 1].dummy \
+            and placed[index + 1].segment == item.segment
+        if left_end:
+            inner = placed[index + 1].end_net("left")
+            item.nets = {"s": array.bulk, "d": inner, "g": array.bulk}
+        else:
+            inner = placed[index - 1].end_net("right")
+            item.flipped = True
+            item.nets = {"s": array.bulk, "d": inner, "g": array.bulk}
+
+    joins = []
+    x = 0
+    for index, item in enumerate(placed):
+        if index:
+            before = placed[index - 1]
+            share = before.unit.shares_with(item.unit) and \
+                before.end_net("right") == item.end_net("left")
+            joins.append(share)
+            if share:
+                x += before.unit.width - before.unit.end_width - pitch_cut
+            else:
+                x += before.unit.width + rules.ACTIV_SPACE.value
+        item.x = x
+    return placed, joins
