@@ -3,15 +3,15 @@ import importlib
 MODULES = ["blocks.ifamp"]
 
 
-def registry():
+def registry(modules=None):
     cells = {}
-    for name in MODULES:
+    for name in modules or MODULES:
         cells.update(importlib.import_module(name).CELLS)
     return cells
 
 
-def describe(name):
-    cells = registry()
+def describe(name, modules=None):
+    cells = registry(modules)
     if name not in cells:
         raise ValueError(f"no cell {name!r}; cells are {', '.join(sorted(cells))}")
     return cells[name]()

@@ -30,6 +30,7 @@ class Plan:
     loops: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

@@ -13,3 +13,13 @@ def subckt(tiling, ports=None):
     if missing:
         raise ValueError(f"{array.name}: nets {', '.join(missing)} are not ports")
     return "\n".join(lines) + "\n"
+
+
+def write(tiling, path):
+    """Writes the subcircuit only after the whole text is made, so a refused size writes nothing."""
+    import os
+
+    text = subckt(tiling)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)

@@ -300,6 +300,7 @@ def route(tiling):
         "trunk_width_nm": {f"{n}:{s}": b - a for (n, s), (a, b) in sorted(trunk_x.items())},
         "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1] for (r, s, n), b in sorted(track_box.items())},
     }
+    plan.tracks = track_box
     return plan
 
 

@@ -95,7 +95,7 @@ def _end_nets(unit, nets, flipped):
     return (right, left) if flipped else (left, right)
 
 
-def tile(array, pitch_cut=0):
+def tile(array):
     """Places every unit and dummy of the array, row by row, in nm."""
     if not array.segments:
         raise ValueError(f"array {array.name}: no pattern")
@@ -119,24 +119,63 @@ def tile(array, pitch_cut=0):
             sequence.extend((letter, array.devices[letter].unit, s) for letter in letters)
             last = array.devices[letters[-1]].unit
             sequence.append(("", last.with_fingers(1), s))
-        row, joins = _place_row(array, sequence, r, pitch_cut)
+        row, joins = _place_row(array, sequence, r)
         rows.append(row)
         shared.append(joins)
     return Tiling(array, rows, shared)
 
 
-def _place_row(array, sequence, r, pitch_cut):
+def _orient(array, sequence):
+    """Flips that share the most diffusion contacts between neighbouring units.
+
+    A dynamic programme over the row with two states a unit (as drawn or
+    mirrored); ties keep a unit as drawn.
+    """
+    best = []
+    for index, (letter, unit, segment) in enumerate(sequence):
+        if not letter:
+            best.append(None)
+            continue
+        nets = _terminals(array.devices[letter])
+        previous = best[index - 1] if index else None
+        before = sequence[index - 1] if index else None
+        states = {}
+        for flipped in (False, True):
+            left, _ = _end_nets(unit, nets, flipped)
+            options = []
+            if previous:
+                prev_unit = before[1]
+                for prev_flipped, (score, path) in previous.items():
+                    prev_nets = _terminals(array.devices[before[0]])
+                    _, prev_right = _end_nets(prev_unit, prev_nets, prev_flipped)
+                    gain = int(prev_unit.shares_with(unit) and prev_right == left
+                               and before[2] == segment)
+                    options.append((score + gain, -sum(path) - flipped, path + [flipped]))
+            else:
+                options.append((0, -int(flipped), [flipped]))
+            score, _, path = max(options, key=lambda option: (option[0], option[1]))
+            states[flipped] = (score, path)
+        best.append(states)
+    flips = {}
+    index = len(sequence) - 1
+    while index >= 0:
+        if best[index] is None:
+            index -= 1
+            continue
+        _, path = max(best[index].values(), key=lambda state: (state[0], -sum(state[1])))
+        for offset, flipped in enumerate(reversed(path)):
+            flips[index - offset] = flipped
+        index -= len(path)
+    return flips
+
+
+def _place_row(array, sequence, r):
+    flips = _orient(array, sequence)
     placed = []
     for index, (letter, unit, segment) in enumerate(sequence):
         if letter:
             nets = _terminals(array.devices[letter])
-            flipped = False
-            previous = placed[-1] if placed else None
-            if previous and not previous.dummy and previous.segment == segment:
-                want = previous.end_net("right")
-                if _end_nets(unit, nets, False)[0] != want and _end_nets(unit, nets, True)[0] == want:
-                    flipped = True
-            placed.append(Placed(letter, unit, r, index, segment, 0, flipped, nets))
+            placed.append(Placed(letter, unit, r, index, segment, 0, flips[index], nets))
         else:
             placed.append(Placed("", unit, r, index, segment, 0, False, None))
 
@@ -144,15 +183,13 @@ def _place_row(array, sequence, r, pitch_cut):
     for index, item in enumerate(placed):
         if not item.dummy:
             continue
-        left_end = index + 1 < len(placed) and not placed[index + 1].dummy \
-            and placed[index + 1].segment == item.segment
-        if left_end:
-            inner = placed[index + 1].end_net("left")
-            item.nets = {"s": array.bulk, "d": inner, "g": array.bulk}
+        after = placed[index + 1] if index + 1 < len(placed) else None
+        if after is not None and not after.dummy and after.segment == item.segment:
+            inner = after.end_net("left")
         else:
             inner = placed[index - 1].end_net("right")
             item.flipped = True
-            item.nets = {"s": array.bulk, "d": inner, "g": array.bulk}
+        item.nets = {"s": array.bulk, "d": inner, "g": array.bulk}
 
     joins = []
     x = 0
@@ -163,7 +200,7 @@ def _place_row(array, sequence, r, pitch_cut):
                 before.end_net("right") == item.end_net("left")
             joins.append(share)
             if share:
-                x += before.unit.width - before.unit.end_width - pitch_cut
+                x += before.unit.width - before.unit.end_width
             else:
                 x += before.unit.width + rules.ACTIV_SPACE.value
         item.x = x

@@ -46,9 +46,16 @@ def draw(plan, path):
 
 name = globals().get("cell")
 if not name:
-    raise SystemExit("build_layout.py: give -rd cell=NAME")
+    sys.stderr.write("build_layout.py: give -rd cell=NAME\n")
+    sys.exit(2)
 out = globals().get("out") or f"build/gds/{name}.gds"
-plan = routing.route(tiler.tile(cells.describe(name)))
+modules = globals().get("module")
+try:
+    plan = routing.route(tiler.tile(cells.describe(name, modules.split(",") if modules else None)))
+except ValueError as error:
+    # KLayout ends with status 0 on SystemExit with a message, so the status is set here
+    sys.stderr.write(f"build_layout.py: {name}: {error}\n")
+    sys.exit(1)
 draw(plan, out)
 report = os.path.join("build", "report", f"{name}.json")
 os.makedirs(os.path.dirname(report), exist_ok=True)

@@ -9,10 +9,11 @@ from huitile import cells, netlister, tiler  # noqa: E402
 parser = argparse.ArgumentParser(description="writes the SPICE subcircuit of a cell")
 parser.add_argument("cell")
 parser.add_argument("--out")
+parser.add_argument("--module", action="append", help="description module (default blocks.ifamp)")
 args = parser.parse_args()
 out = args.out or f"build/netlist/{args.cell}.spice"
-text = netlister.subckt(tiler.tile(cells.describe(args.cell)))
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-with open(out, "w") as handle:
-    handle.write(text)
+try:
+    netlister.write(tiler.tile(cells.describe(args.cell, args.module)), out)
+except ValueError as error:
+    sys.exit(f"build_netlist.py: {args.cell}: {error}")
 print(out)

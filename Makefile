@@ -1,0 +1,43 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := ifamp_pair ifamp_cascode
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := signoff/ifamp.toml
+SOURCES := $(wildcard huitile/*.py blocks/*.py)
+
+.PHONY: all deps layouts netlists signoff test rings bench clean
+
+all: deps layouts netlists signoff
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet -e .
+
+layouts: $(GDS)
+
+netlists: $(NETLISTS)
+
+build/gds/%.gds: scripts/build_layout.py $(SOURCES)
+	$(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd out=$@
+
+build/netlist/%.spice: scripts/build_netlist.py $(SOURCES)
+	$(PYTHON) scripts/build_netlist.py $* --out $@
+
+signoff: layouts netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+rings: layouts
+	$(PYTHON) scripts/check_rings.py --net VSS $(GDS)
+
+test: deps layouts netlists
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory rings
+
+bench: deps
+	$(PYTHON) scripts/bench.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+import re
+import subprocess
+import sys
+
+import pytest
+from spicelib import SpiceEditor
+
+from blocks import ifamp
+from huitile import netlister
+from huitile.tiler import Array, Device, tile
+from huitile.units import nmos
+
+
+def test_subckt_header_and_instance_names():
+    text = netlister.subckt(tile(ifamp.pair()))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ifamp_pair XA XB INP INM TAIL VSS"
+    assert lines[-1] == ".ends ifamp_pair"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names[:6] == ["XMDUM_0_0", "XMA_0_1", "XMB_0_2", "XMB_0_3", "XMA_0_4", "XMDUM_0_5"]
+    assert len(names) == len(set(names)) == 12
+
+
+def test_no_multiplier_but_one():
+    for make in (ifamp.pair, ifamp.cascode):
+        text = netlister.subckt(tile(make()))
+        assert re.findall(r"\bm=(\S+)", text) == ["1"] * (len(text.splitlines()) - 2)
+
+
+def test_read_back_by_spicelib(tmp_path):
+    deck = tmp_path / "pair.net"
+    deck.write_text("* read back\n" + netlister.subckt(tile(ifamp.pair())) + ".end\n")
+    circuit = SpiceEditor(str(deck)).get_subcircuit_named("ifamp_pair")
+    totals = {}
+    for name in circuit.get_components():
+        nodes = circuit.get_component_nodes(name)
+        params = circuit.get_component_parameters(name)
+        width = float(str(params["w"]).rstrip("u"))
+        totals[tuple(nodes)] = totals.get(tuple(nodes), 0) + width
+        assert str(params["l"]) == "0.13u"
+    assert totals[("XA", "INP", "TAIL", "VSS")] == pytest.approx(288)
+    assert totals[("XB", "INM", "TAIL", "VSS")] == pytest.approx(288)
+    assert totals[("TAIL", "VSS", "VSS", "VSS")] == pytest.approx(4 * 6)
+
+
+def test_cascode_devices_as_in_the_schematic():
+    text = netlister.subckt(tile(ifamp.cascode()))
+    widths = {}
+    for line in text.splitlines()[1:-1]:
+        name, drain, gate, source = line.split()[:4]
+        if "DUM" not in name:
+            widths[drain, gate, source] = widths.get((drain, gate, source), 0) + 12
+    assert widths == {("OUTM", "VCAS", "XA"): 24, ("OUTM", "EN", "XA"): 24,
+                      ("OUTP", "ENB", "XA"): 24, ("OUTP", "VSS", "XA"): 24,
+                      ("OUTP", "VCAS", "XB"): 24, ("OUTP", "EN", "XB"): 24,
+                      ("OUTM", "ENB", "XB"): 24, ("OUTM", "VSS", "XB"): 24}
+
+
+def test_net_missing_from_ports_is_refused():
+    unit = nmos("2u", "0.13u", 2)
+    tiling = tile(Array("bad", {"A": Device("M1", unit, "D", "G", "S")}, ["A"], "VSS", ["D", "G", "VSS"]))
+    with pytest.raises(ValueError, match="nets S are not ports"):
+        netlister.subckt(tiling)
+
+
+def test_refused_size_writes_nothing(tmp_path):
+    out = tmp_path / "bad.spice"
+    run = subprocess.run([sys.executable, "scripts/build_netlist.py", "finger_off_step",
+                          "--module", "tests.cases.bad_cells", "--out", str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no multiple of 10 nm" in run.stderr
+    assert not out.exists()

@@ -1,0 +1,109 @@
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from blocks import ifamp
+from huitile import rules, routing
+from huitile.tiler import tile
+
+
+@pytest.fixture(scope="module")
+def plans():
+    return {make.__name__: routing.route(tile(make())) for make in (ifamp.pair, ifamp.cascode)}
+
+
+def boxes(plan, layer):
+    return [b[1:] for b in plan.boxes if b[0] == layer]
+
+
+def test_track_width_hand_calculation():
+    # 1155 uA at 2 mA/um halved for 125 degC is 1.155 um of Metal3
+    assert rules.track_width("Metal3", 1155) == 1155
+    assert rules.track_width("Metal3", 300) == 200
+    assert rules.track_width("Metal3", 301) == 305
+    assert rules.track_width("Metal2", 0) == 200
+    assert rules.via_count(200) == 1
+    assert rules.via_count(201) == 2
+    with pytest.raises(ValueError):
+        rules.track_width("Metal3", -1)
+
+
+def test_tracks_follow_current(plans):
+    widths = plans["pair"].report["track_width_nm"]
+    assert widths["0:top:TAIL"] == 1155
+    assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == 580
+    assert widths["0:top:INP"] == 200
+    assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == 1155
+
+
+def test_matched_tracks_symmetric_about_the_axis(plans):
+    plan = plans["cascode"]
+    x1, _, x2, _ = plan.extent(["Activ"])
+    for row in (0, 1):
+        left, right = plan.tracks[row, "top", "XA"], plan.tracks[row, "top", "XB"]
+        assert left[1] == right[1] and left[3] == right[3]
+        assert left[0] + right[2] == x1 + x2
+        outm, outp = plan.tracks[row, "bottom", "OUTM"], plan.tracks[row, "bottom", "OUTP"]
+        assert outm[0] + outp[2] == outm[2] + outp[0] == x1 + x2
+    # the order of a matched pair in a channel alternates from row to row
+    assert (plan.tracks[0, "bottom", "OUTP"][1] < plan.tracks[0, "bottom", "OUTM"][1]) != \
+        (plan.tracks[1, "bottom", "OUTP"][1] < plan.tracks[1, "bottom", "OUTM"][1])
+
+
+def test_matched_trunks_mirrored(plans):
+    trunks = plans["pair"].report["trunk_width_nm"]
+    assert trunks["XA:left"] == trunks["XB:right"]
+
+
+def test_gate_bar_and_unit_poly_spacing(plans):
+    for plan in plans.values():
+        poly = sorted(boxes(plan, "GatPoly"))
+        for a in poly:
+            for b in poly:
+                if a is b or a[2] > b[0] or a[3] <= b[1] or b[3] <= a[1]:
+                    continue
+                assert b[0] - a[2] >= rules.GATE_SPACE.value
+
+
+def test_every_device_within_latchup_distance_of_the_ring(plans):
+    for plan in plans.values():
+        outer, inner = [(o, i) for layer, o, i in plan.loops if layer == "Activ"][0]
+        for cell in plan.pcells:
+            x1, y1, x2, y2 = cell["extent"]
+            for x in (x1, x2):
+                for y in (y1, y2):
+                    nearest = min(x - inner[0], inner[2] - x, y - inner[1], inner[3] - y)
+                    assert nearest <= rules.LATCHUP_DISTANCE.value
+
+
+def test_same_via_count_for_every_unit_of_a_device(plans):
+    plan = plans["pair"]
+    via1 = boxes(plan, "Via1")
+    counts = {}
+    for cell in plan.pcells:
+        x1, y1, x2, y2 = cell["extent"]
+        if cell["params"]["ng"] == "1":
+            continue
+        counts[(x1, y1)] = sum(1 for v in via1 if x1 < v[0] < x2 and y1 < v[1] < y2 + 600)
+    assert len(set(counts.values())) == 1
+
+
+def test_area_and_centroid_reported(plans):
+    assert plans["pair"].report["centroid_distance_um"] == 0
+    assert plans["cascode"].report["centroid_distance_um"] == 0
+    assert 0 < plans["cascode"].report["area_um2"]
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not installed")
+def test_refused_size_draws_nothing(tmp_path):
+    out = tmp_path / "bad.gds"
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+    run = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", "cell=finger_off_step",
+                          "-rd", "module=tests.cases.bad_cells", "-rd", f"out={out}"],
+                         capture_output=True, text=True, env=env)
+    assert run.returncode != 0
+    assert "no multiple of 10 nm" in run.stderr
+    assert not out.exists()
