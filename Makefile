@@ -37,7 +37,7 @@ test: deps layouts netlists
 	$(MAKE) --no-print-directory rings
 
 bench: deps
-	$(PYTHON) scripts/bench.py
+	$(KLAYOUT) -zz -r scripts/bench.py
 
 clean:
 	rm -rf build

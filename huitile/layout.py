@@ -83,7 +83,7 @@ def via_array(plan, layer, x1, y1, x2, y2, needed, inset=rules.VIA_METAL_ENDCAP.
     return columns * rows_
 
 
-def ptap_ring(plan, net, inner, width=400, clearance=0):
+def ptap_ring(plan, net, inner, width=400):
     """Closed Activ, pSD and Metal1 loop with contacts all round, labelled net."""
     x1, y1, x2, y2 = inner
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)

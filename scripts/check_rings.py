@@ -11,6 +11,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
+METAL1 = (8, 0)
 METAL1_LABELS = ((8, 2), (8, 25))
 METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50),
           ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134))
@@ -100,8 +101,8 @@ def trace(flat, start):
     while sizes != [n.count() for n in net]:
         sizes = [n.count() for n in net]
         for level, via in enumerate(vias):
-            down = via.overlapping(net[level + 1]) if not net[level + 1].is_empty() else db.Region()
-            up = via.overlapping(net[level]) if not net[level].is_empty() else db.Region()
+            down = via.overlapping(net[level + 1])
+            up = via.overlapping(net[level])
             net[level + 1] = metals[level + 1].overlapping(up) + net[level + 1]
             net[level] = metals[level].overlapping(down) + net[level]
             net[level + 1].merge()
@@ -129,7 +130,7 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
     holes = ring.holes()
     if holes != 1:
         items.append((False, "activ", f"Activ loop has {holes} holes, one expected, "
-                      f"ring at {at(box, dbu)}"))
+                      f"ring centred at {at(box, dbu)}"))
         hole = None
     else:
         hole = hole_region(ring, 0)
@@ -143,8 +144,8 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
     # metal1 loop
     over = (metal1 & band).merged()
     enclosed = hole_region(ring, 0) if holes else db.Region()
-    loops = [p for p in over.each()
-             if p.holes() and not enclosed.is_empty() and (enclosed - hull_region(p)).is_empty()]
+    loops = [polygon for polygon in over.each() if polygon.holes() and not enclosed.is_empty()
+             and (enclosed - hull_region(polygon)).is_empty()]
     if loops:
         items.append((True, "metal1", "closed Metal1 loop over the ring Activ"))
         ring_metal = metal1.interacting(db.Region(loops))
@@ -157,7 +158,8 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
     # contacts
     cuts = contacts.inside(band)
     if cuts.is_empty():
-        items.append((False, "contacts", f"no contact in the ring Activ at {at(box, dbu)}"))
+        items.append((False, "contacts",
+                      f"no contact in the ring Activ, ring centred at {at(box, dbu)}"))
     else:
         missing = []
         if hole is not None:
@@ -173,7 +175,7 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
         if missing:
             spot = sides[missing[0]]
             items.append((False, "contacts", f"no contact on the {', '.join(missing)} side, "
-                          f"first at {at(spot, dbu)}"))
+                          f"centred at {at(spot, dbu)}"))
         elif not far.is_empty():
             items.append((False, "contacts", f"ring Activ farther than {TIE_REACH:g} um from "
                           f"any contact near {at(first(far).bbox(), dbu)}"))
@@ -201,7 +203,7 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
 
     # pin on the traced net
     if net is None:
-        items.append((False, "pin", f"no net name to look for, ring at {at(box, dbu)}"))
+        items.append((False, "pin", f"no net name to look for, ring centred at {at(box, dbu)}"))
     else:
         traced = trace(flat, ring_metal)
         reached = [metal for (metal, _), shapes in zip(METALS, traced) if not shapes.is_empty()]
@@ -212,7 +214,7 @@ def judge_ring(flat, ring, devices, metal1, contacts, expected):
                           f"{um(text.y, dbu)}) um, net spans {', '.join(reached)}"))
         else:
             items.append((False, "pin", f"no {net} pin on the traced net (spans "
-                          f"{', '.join(reached)}), ring at {at(box, dbu)}"))
+                          f"{', '.join(reached)}), ring centred at {at(box, dbu)}"))
     return net, items
 
 
@@ -224,10 +226,11 @@ def check_file(path, expected):
     psd = flat.region(*PSD)
     ties = (activ & psd).merged()
     devices = (flat.region(*GATPOLY) & (activ - psd)).merged()
-    metal1 = flat.region(8, 0)
+    metal1 = flat.region(*METAL1)
     contacts = flat.region(*CONT)
 
-    rings = sorted((p for p in ties.each() if p.holes()), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    rings = sorted((polygon for polygon in ties.each() if polygon.holes()),
+                   key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
     if not rings:
         seen = (f", tie Activ without a hole at {at(first(ties).bbox(), dbu)}"
                 if not ties.is_empty() else ", no tie Activ")

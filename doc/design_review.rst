@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was read by three reviewers before the first layout, and a second review added one case later. Each finding is listed below with its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it, and its test comes with that part.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The -3 dB point was taken against the 1 GHz gain, so a block with a true 1.5 GHz pole could pass the 2 GHz row.
+     - serious
+     - The ac testbench takes the -3 dB point from the 100 MHz gain.
+     - Not built yet (huitile:bench:ac). Its test is a known RC pole that fails against the 1 GHz reference.
+   * - 2
+     - Pair, mirror and quad arrays signed off alone had no substrate tie, so LU.b flagged every device and the bulk port had no metal for its label.
+     - serious
+     - Every array that is a cell is enclosed by a ptap ring tied and labelled with its bulk port.
+     - DRC and LVS of ifamp_pair and ifamp_cascode in signoff, and the routing test that places every device within 20 um of the ring.
+   * - 3
+     - The disabled M3 to M5 split follows the difference between the M3 gate and the ENB high level, and 2 ohm of VDD wiring drops the 4 mV that uses up the 40 dB row.
+     - serious
+     - VCAS, a current-free Kelvin branch of VDD, feeds the M3 gates and the inverters that buffer EN and ENB.
+     - Not built yet (huitile:bench:isolation, huitile:block:ifamp). The cascode array brings VCAS, EN and ENB out as separate ports.
+   * - 4
+     - A Metal2 strap from every source, drain and gate does not fit the 0.51 um finger pitch at L 0.13 um.
+     - serious
+     - The gate fingers of each unit are joined by a poly bar in the head region, sources and gates go to the channel above the row and drains to the channel below.
+     - DRC and LVS of ifamp_pair (12 fingers) and ifamp_cascode (2 fingers) at L 0.13 um in signoff. The LVS sweep over more patterns is not run yet (huitile:proof:lvs_sweep).
+   * - 5
+     - With EN and ENB both low the block is at full gain, both high leaves 9.5 dB, and skewed edges pass full gain for the skew.
+     - serious
+     - The safe state is ENB high, and the datasheet states the sequence.
+     - Not built yet (huitile:bench:toggle).
+   * - 6
+     - Widening M4 is not seen when disabled, and widening one finger breaks shared contacts.
+     - minor
+     - The wide_cascode fault widens M3A as a whole device, and diffusion is shared only between units of one finger width and length.
+     - The tiler tests for unequal finger widths and unequal lengths. The fault itself is not planted yet (huitile:fault:wide_cascode).
+   * - 7
+     - The bias mirror (1 x 4 um against 16 x 6 um) cannot be built from one unit, and shared contacts of different widths break Cnt.a.
+     - minor
+     - MT and MB are sized in whole units of one cell.
+     - Not built yet (huitile:primitive:mirror).
+   * - 8
+     - The tail is not saturated at ss, -40 °C and carries 12.6 % less than meant.
+     - minor
+     - The tail is resized for its vds over vdsat margin at that corner.
+     - Not built yet (huitile:sizing:ifamp).
+   * - 9
+     - Common-centroid feasibility was decided by the parity of the unit count.
+     - minor
+     - The centroid is computed from unit positions, and the least centroid distance is reported.
+     - The pattern tests (1:2 as BAB exact, BABB least for 1:3 in one row, 2:5 as BBABABB exact) and the centroid distance reported with each array.
+   * - 10
+     - Resistance extraction in Magic can fail on cells with no MOS.
+     - minor
+     - Such cells keep ``parasitics = "c"`` with the reason in the configuration.
+     - Not built yet (huitile:block:ifamp holds ifamp_load). Both cells of this release hold MOS devices and are extracted with ``rc``.
+   * - 11
+     - The mismatch budget was quoted at tt, but the worst corner is cold, and a layout residual at the 40 dB row takes the worst of 40 runs below 30 dB.
+     - serious
+     - One shared budget, the layout residual held at 46 dB or better and the mismatch rows judged at all nine corners.
+     - Not built yet (ifamp:spec, huitile:bench:isolation).
+   * - 12
+     - The cascodes sat in triode at ff, 125 °C, so the gain margin came from triode devices.
+     - serious
+     - The gain is taken from a pair three times as wide with a load drop of about 0.28 V.
+     - Not built yet (huitile:sizing:ifamp). The pair of this release has the second-cut size.
+   * - 13
+     - Widening devices buys no isolation, because the kit varies L of each instance by the same amount.
+     - serious
+     - The isolation budget is taken from the netlist that signoff simulates, with the instance count of each device recorded.
+     - Not built yet (huitile:sizing:ifamp, ifamp:spec). The netlister writes one instance a unit, with no m= above 1.
+   * - 14
+     - A saturated tail still carries 1.904 mA at ss, -40 °C, and raising the ratio to the nominal current would draw about 2.69 mA at ff, 125 °C.
+     - minor
+     - The supply budget is taken from the ff, 125 °C value.
+     - Not built yet (ifamp:spec, current rows). The track widths of this release use the ff, 125 °C tail current of 2.31 mA.
+
+Finding of the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The ring check accepted a guard ring that is closed, contacted and labelled on Metal1 but has no metal path to the supply pin. Extraction does not show such a ring, so the block would ship with its ring and bulk tied only through the substrate.
+     - serious
+     - The ring check traces Metal1 to TopMetal2 and their vias from each ring to a pin of the ring net (a text on a pin layer over metal of the traced net). Labels, Activ, contacts and the substrate never connect.
+     - The ring check tests (a ring with a plain text label and no pin fails, the same ring with a Metal2 pin tied by a Via1 passes and fails with the Via1 left out, a pin reached only through Activ or Cont fails) and the untied_ring fault, which must fail the ring check on both cells.

@@ -1,0 +1,234 @@
+import importlib.util
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "check_rings.py"
+spec = importlib.util.spec_from_file_location("check_rings", SCRIPT)
+check_rings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check_rings)
+
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
+METAL2, METAL2_PIN, VIA1 = (10, 0), (10, 2), (19, 0)
+INNER = (0, 0, 16000, 14000)
+WIDTH = 400
+CUT = 160
+
+
+class Cell:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("TOP")
+
+    def add(self, layer, shape):
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def device(cell, x, y):
+    cell.add(ACTIV, db.Box(x, y, x + 1000, y + 1000))
+    cell.add(GATPOLY, db.Box(x + 435, y - 200, x + 565, y + 1200))
+
+
+def sides(inner):
+    x1, y1, x2, y2 = inner
+    return {"south": db.Box(x1 - WIDTH, y1 - WIDTH, x2 + WIDTH, y1),
+            "north": db.Box(x1 - WIDTH, y2, x2 + WIDTH, y2 + WIDTH),
+            "west": db.Box(x1 - WIDTH, y1, x1, y2),
+            "east": db.Box(x2, y1, x2 + WIDTH, y2)}
+
+
+def cuts_along(low, high):
+    return list(range(low + 120, high - 120 - CUT + 1, 1000))
+
+
+def ring(cell, inner=INNER, open_side=None, metal_open_side=None, bare_side=None,
+         south_cuts=None, label=METAL1_PIN, name="VSS"):
+    x1, y1, x2, y2 = inner
+    band = {side: db.Region(box) for side, box in sides(inner).items()}
+    loop = db.Region()
+    metal = db.Region()
+    for side, region in band.items():
+        if side != open_side:
+            loop += region
+            if side != metal_open_side:
+                metal += region
+    cell.add(ACTIV, loop.merged())
+    cell.add(PSD, loop.merged().sized(30))
+    cell.add(METAL1, metal.merged())
+
+    # contacts on the centre line of each side
+    half = WIDTH // 2
+    south = cuts_along(x1 - WIDTH, x2 + WIDTH) if south_cuts is None else south_cuts
+    rows = {"south": [(x, y1 - half - CUT // 2) for x in south],
+            "north": [(x, y2 + half - CUT // 2) for x in cuts_along(x1 - WIDTH, x2 + WIDTH)],
+            "west": [(x1 - half - CUT // 2, y) for y in cuts_along(y1, y2)],
+            "east": [(x2 + half - CUT // 2, y) for y in cuts_along(y1, y2)]}
+    for side, origins in rows.items():
+        if side in (open_side, bare_side):
+            continue
+        for x, y in origins:
+            cell.add(CONT, db.Box(x, y, x + CUT, y + CUT))
+
+    middle = (x1 + x2) // 2
+    if label == METAL1_PIN:
+        cell.add(METAL1_PIN, db.Box(middle - 400, y1 - WIDTH, middle + 400, y1))
+    cell.add(label, db.Text(name, middle, y1 - half))
+
+
+def good_cell(**options):
+    cell = Cell()
+    for x in (2000, 7000, 12000):
+        device(cell, x, 2000)
+    ring(cell, **options)
+    return cell
+
+
+def run(path, net=None):
+    passed, lines = check_rings.check([str(path)], net)
+    assert lines[-1] == ("RINGS PASS" if passed else "RINGS FAIL")
+    return passed, lines
+
+
+def failed(lines, item):
+    return [line for line in lines if line.startswith("fail") and f" {item}: " in line]
+
+
+def test_good_ring_passes(tmp_path):
+    passed, lines = run(good_cell().write(tmp_path / "good.gds"), "VSS")
+    assert passed, lines
+    assert len(lines) == 6
+
+
+def test_command_line_exit_status(tmp_path):
+    path = good_cell().write(tmp_path / "good.gds")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.splitlines()[-1] == "RINGS PASS"
+
+
+def test_ring_with_side_left_out_fails(tmp_path):
+    passed, lines = run(good_cell(open_side="east").write(tmp_path / "open.gds"))
+    assert not passed
+    assert "no closed tie ring" in failed(lines, "activ")[0]
+
+
+def test_metal1_loop_open_fails(tmp_path):
+    passed, lines = run(good_cell(metal_open_side="east").write(tmp_path / "metal.gds"))
+    assert not passed
+    assert "Metal1 loop open" in failed(lines, "metal1")[0]
+
+
+def test_side_without_contacts_fails(tmp_path):
+    passed, lines = run(good_cell(bare_side="east").write(tmp_path / "bare.gds"))
+    assert not passed
+    assert "east side" in failed(lines, "contacts")[0]
+
+
+@pytest.mark.parametrize("gap, expected", [(11900, True), (12100, False)])
+def test_contact_gap(tmp_path, gap, expected):
+    left = 1000
+    right = left + CUT + gap
+    south = [x for x in cuts_along(INNER[0] - WIDTH, INNER[2] + WIDTH)
+             if x + CUT <= left or x >= right] + [left, right]
+    passed, lines = run(good_cell(south_cuts=south).write(tmp_path / "gap.gds"))
+    assert passed == expected, lines
+    assert bool(failed(lines, "contacts")) != expected
+
+
+def test_text_label_without_pin_fails(tmp_path):
+    passed, lines = run(good_cell(label=METAL1_TEXT).write(tmp_path / "label.gds"), "VSS")
+    assert not passed
+    assert [line for line in lines if line.startswith("pass") and " label: " in line]
+    assert "no VSS pin" in failed(lines, "pin")[0]
+
+
+@pytest.mark.parametrize("via, expected", [(True, True), (False, False)])
+def test_metal2_pin_through_via1(tmp_path, via, expected):
+    cell = good_cell(label=METAL1_TEXT)
+    cell.add(METAL2, db.Box(9000, -1600, 9600, -50))
+    cell.add(METAL2_PIN, db.Box(9000, -1600, 9600, -1000))
+    cell.add(METAL2_PIN, db.Text("VSS", 9300, -1300))
+    if via:
+        cell.add(VIA1, db.Box(9205, -300, 9395, -110))
+    passed, lines = run(cell.write(tmp_path / "metal2.gds"), "VSS")
+    assert passed == expected, lines
+    assert bool(failed(lines, "pin")) != expected
+
+
+def test_pin_reached_only_through_activ_fails(tmp_path):
+    cell = good_cell(label=METAL1_TEXT)
+    cell.add(ACTIV, db.Box(9000, -2000, 10000, -400))
+    cell.add(PSD, db.Box(8970, -2030, 10030, -370))
+    cell.add(CONT, db.Box(9420, -1500, 9580, -1340))
+    cell.add(METAL1, db.Box(9000, -2000, 10000, -700))
+    cell.add(METAL1_PIN, db.Text("VSS", 9500, -1400))
+    passed, lines = run(cell.write(tmp_path / "activ.gds"), "VSS")
+    assert not passed
+    assert failed(lines, "pin")
+    assert not failed(lines, "activ") and not failed(lines, "contacts")
+
+
+def test_device_outside_ring_fails(tmp_path):
+    cell = good_cell()
+    device(cell, 20000, 2000)
+    passed, lines = run(cell.write(tmp_path / "outside.gds"))
+    assert not passed
+    assert "outside the ring" in failed(lines, "activ")[0]
+
+
+def test_other_net_name_fails(tmp_path):
+    passed, lines = run(good_cell().write(tmp_path / "net.gds"), "VDD")
+    assert not passed
+    assert "VDD expected" in failed(lines, "label")[0]
+
+
+@pytest.mark.parametrize("bad", ["inner", "outer"])
+@pytest.mark.parametrize("order", ["inner first", "outer first"])
+def test_two_rings_one_bad(tmp_path, bad, order):
+    cell = Cell()
+    for x in (2000, 7000, 12000):
+        device(cell, x, 2000)
+    rings = {"inner": INNER, "outer": (-2000, -2000, 18000, 16000)}
+    names = ["inner", "outer"] if order == "inner first" else ["outer", "inner"]
+    for name in names:
+        ring(cell, rings[name], bare_side="east" if name == bad else None)
+    passed, lines = run(cell.write(tmp_path / "two.gds"))
+    assert not passed
+    assert len(failed(lines, "contacts")) == 1
+    assert len([line for line in lines if " activ: " in line]) == 2
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("fail") and lines[-1] == "RINGS FAIL"
+
+
+@pytest.mark.parametrize("head", [b"", b"\x00\x06\x00\x02\x02\x58"])
+def test_garbled_file_fails(tmp_path, head):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(head + random.Random(7).randbytes(4096))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("fail") and lines[-1] == "RINGS FAIL"
+
+
+def test_empty_top_cell_fails(tmp_path):
+    passed, lines = run(Cell().write(tmp_path / "empty.gds"))
+    assert not passed
+    assert "empty" in lines[0]

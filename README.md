@@ -1,0 +1,60 @@
+# huitile
+
+huitile compiles unit devices of the IHP SG13G2 process into matched layout arrays and writes the SPICE subcircuit of every array it tiles. One Python description of an array (its devices, a pattern string such as `ABBA/BAAB` and the nets) drives two back ends. The layout builder places the kit's SG13_dev PCells through KLayout and draws the gate bars, the routing channels and the tie ring. The netlister writes the same array as a subcircuit with one instance a unit. LVS therefore compares two independent renderings of one description.
+
+The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release. The rest of the block is listed in signoff/pending.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| `$PDK_ROOT` with ihp-sg13g2 | PCells, DRC and LVS decks, device models |
+| KLayout with the kit's PCells | layout builder, run as `klayout -zz -r` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` |
+| ngspice 45 with the kit's .spiceinit | simulation of the benches |
+| OpenVAF | the Verilog-A view (later release) |
+| Python 3.11 | numpy, scipy, spicelib, pytest and the klayout module, installed from pyproject.toml |
+| `signoff` | the sign-off of the project |
+
+`signoff` is a required tool. It is the sign-off of the project, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Use
+
+Two commands do the whole set-up on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python packages if missing, builds every layout and netlist and runs `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests (pytest) and the ring check on the built cells |
+| `make rings` | the ring check alone |
+| `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice |
+| `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
+
+signoff/ifamp.toml is the only configuration of this release. signoff/primitives.toml comes with the primitives sweep.
+
+## Descriptions
+
+A cell is described in blocks/ by an `Array`. Each device is given by a letter, its unit (`nmos`, `pmos` or `rppd` from huitile.units) and the nets of its drain, gate and source. Sizes are exact decimal strings in um (`"6u"`). A unit refuses a size that the PCell would draw wrongly and raises ValueError naming the parameter and the bound, so nothing is written.
+
+| bound | value | rule |
+|---|---|---|
+| gate length | at least 0.13 um | Gat.a |
+| finger width | at least 0.15 um | Act.a |
+| finger width under 0.3 um | a multiple of 10 nm | the PCell drops its contacts otherwise |
+| every size | on the 5 nm grid | grid rules |
+| fingers | a positive whole number | |
+| rppd width and length | at least 0.5 um | Rppd.a, Rppd.e |
+
+Every row of a pattern gets one end dummy at each end, drawn with the finger width and length of its neighbour, its gate and outer terminal on the bulk net. Neighbouring units share a contact column only where the terminals that meet are on one net and both units have the same finger width and length. The tiler mirrors a unit where that lets it share. Elsewhere the diffusion is broken at the Act.b spacing.
+
+The gate fingers of each unit are joined by a poly bar in the head region above the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel above the row, and drains to the channel below it. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array, and where the two tracks share a channel their order alternates from row to row. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
+
+## Cells
+
+| cell | ports | content |
+|---|---|---|
+| ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, each four units of 12 fingers of 6 um at L 0.13 um, pattern `ABBA/BAAB` |
+| ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, each device two units of 2 fingers of 6 um at L 0.13 um, patterns `ABCD/DCBA` and `HGFE/EFGH` |
+
+## Ring check
+
+Extraction cannot see a tie ring that is open or tied to nothing, so scripts/check_rings.py judges the rings of each GDS (`python3 scripts/check_rings.py --net VSS build/gds/*.gds`). A ring passes when its Activ and its Metal1 each form one closed loop around every device, contacts stand on all four sides with no point of the tie Activ farther than 6 um from a contact (LU.d1), its Metal1 carries the label of its net, and a path of metals and vias leads from its Metal1 to a pin of that net. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
