@@ -83,7 +83,7 @@ def via_array(plan, layer, x1, y1, x2, y2, needed, inset=rules.VIA_METAL_ENDCAP.
     return columns * rows_
 
 
-def ptap_ring(plan, net, inner, width=400):
+def ptap_ring(plan, net, inner, width=rules.RING_WIDTH):
     """Closed Activ, pSD and Metal1 loop with contacts all round, labelled net."""
     x1, y1, x2, y2 = inner
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
@@ -94,7 +94,7 @@ def ptap_ring(plan, net, inner, width=400):
                                outer[2] + enclosure, outer[3] + enclosure),
                        (x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)))
     size = rules.CONT_SIZE.value
-    pitch = size + rules.CONT_SPACE.value + 20
+    pitch = size + rules.RING_CONT_SPACE
     half = width // 2
     for along, fixed, horizontal in ((range(outer[0] + half, outer[2] - half), y1 - half, True),
                                      (range(outer[0] + half, outer[2] - half), y2 + half, True),

@@ -3,11 +3,11 @@ from dataclasses import dataclass
 from huitile import layout, rules
 from huitile import pattern as patterns
 
-CHANNEL_GAP_TOP = 600
-CHANNEL_GAP_BOTTOM = 420
-ROW_GAP = 400
-TRUNK_MARGIN = 500
-RING_CLEARANCE = 600
+CHANNEL_GAP_TOP = rules.CHANNEL_GAP_TOP
+CHANNEL_GAP_BOTTOM = rules.CHANNEL_GAP_BOTTOM
+ROW_GAP = rules.ROW_GAP
+TRUNK_MARGIN = rules.TRUNK_MARGIN
+RING_CLEARANCE = rules.RING_CLEARANCE
 WIDE_SPACE = rules.METAL_WIDE_SPACE.value
 HALF_STRAP = rules.METAL2_WIDTH.value // 2
 MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
@@ -15,12 +15,11 @@ HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 
 HALF_VIA = rules.VIA1_SIZE.value // 2
 ENDCAP = rules.VIA_METAL_ENDCAP.value
 
-# gate bar in the head region, above the top of the Activ
-BAR_POLY = (180, 480)
-BAR_CONT = (250, 410)
-BAR_METAL = (200, 460)
-BAR_VIA = (245, 435)
-STRIP_VIA = (60, 80)
+BAR_POLY = rules.BAR_POLY
+BAR_CONT = rules.BAR_CONT
+BAR_METAL = rules.BAR_METAL
+BAR_VIA = rules.BAR_VIA
+STRIP_VIA = rules.STRIP_VIA
 
 
 @dataclass

@@ -52,6 +52,32 @@ LATCHUP_DISTANCE = _rule("LU.b", "7.2", 20000, "N+Activ in PWell to a pSD-PWell 
 RPPD_WIDTH = _rule("Rppd.a", "6.3", 500, "rppd GatPoly width")
 RPPD_LENGTH = _rule("Rppd.e", "6.3", 500, "rppd SalBlock length")
 
+# head region above the Activ of a unit, heights from the top of its Activ
+# The poly bar starts where the PCell ends its fingers (Gat.c), so the two abut.
+BAR_POLY_BOTTOM = GATE_ENDCAP.value
+BAR_CONT = (BAR_POLY_BOTTOM + CONT_GATE_ENCLOSURE.value,
+            BAR_POLY_BOTTOM + CONT_GATE_ENCLOSURE.value + CONT_SIZE.value)
+BAR_POLY = (BAR_POLY_BOTTOM, BAR_CONT[1] + CONT_GATE_ENCLOSURE.value)
+BAR_METAL = (BAR_CONT[0] - METAL1_ENDCAP.value, BAR_CONT[1] + METAL1_ENDCAP.value)
+BAR_VIA = ((BAR_METAL[0] + BAR_METAL[1] - VIA1_SIZE.value) // 2,
+           (BAR_METAL[0] + BAR_METAL[1] + VIA1_SIZE.value) // 2)
+
+# Via1 cuts along a contact column stay this far inside the ends of its
+# Metal1 strip, the upper margin large enough that a drain strap ends at the
+# Metal2 space below the gate strap that starts above it.
+STRIP_VIA = (VIA1_METAL1_ENDCAP.value,
+             max(VIA1_METAL1_ENDCAP.value,
+                 METAL2_SPACE.value + 2 * VIA_METAL_ENDCAP.value - BAR_VIA[0]))
+
+# house clearances, each wider than the rule it keeps
+CHANNEL_GAP_TOP = BAR_POLY[1] + 120         # first Metal3 track above the poly bar
+CHANNEL_GAP_BOTTOM = GATE_ENDCAP.value + 240  # first Metal3 track below the fingers
+ROW_GAP = 400                                 # Metal2 strap ends of two rows, M2.b plus endcaps
+TRUNK_MARGIN = 500                            # trunks beside the outer contact columns, M2.b
+RING_CLEARANCE = 600                          # ring pSD to the nearest gate, pSD.j
+RING_WIDTH = 400                              # tie Activ, at least Cnt.a plus twice Cnt.c
+RING_CONT_SPACE = CONT_SPACE.value + 20
+
 # The finger width under which the PCell moves its contacts to the corner
 # and under which an off-grid value loses the contacts without a warning.
 NARROW_FINGER = CONT_SIZE.value + 2 * CONT_ACTIV_ENCLOSURE.value

@@ -107,3 +107,15 @@ def test_refused_size_draws_nothing(tmp_path):
     assert run.returncode != 0
     assert "no multiple of 10 nm" in run.stderr
     assert not out.exists()
+
+
+def test_head_region_keeps_the_rules():
+    assert rules.BAR_POLY[0] >= rules.GATE_ACTIV_SPACE.value
+    assert rules.BAR_CONT[0] >= rules.GATE_CONT_ACTIV_SPACE.value
+    assert rules.BAR_METAL[0] >= rules.METAL1_SPACE.value
+    assert rules.BAR_VIA[0] - rules.BAR_METAL[0] >= rules.VIA1_METAL1_ENCLOSURE.value
+    assert rules.BAR_METAL[1] - rules.BAR_VIA[1] >= rules.VIA1_METAL1_ENCLOSURE.value
+    gate_strap_bottom = rules.BAR_VIA[0] - rules.VIA_METAL_ENDCAP.value
+    drain_strap_top = -rules.STRIP_VIA[1] + rules.VIA_METAL_ENDCAP.value
+    assert gate_strap_bottom - drain_strap_top >= rules.METAL2_SPACE.value
+    assert rules.RING_WIDTH >= rules.CONT_SIZE.value + 2 * rules.CONT_ACTIV_ENCLOSURE.value
