@@ -11,6 +11,8 @@ RING_CLEARANCE = rules.RING_CLEARANCE
 WIDE_SPACE = rules.METAL_WIDE_SPACE.value
 HALF_STRAP = rules.METAL2_WIDTH.value // 2
 MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
+MIN_TRUNK_AREA = round(1e6 * rules.METAL2_AREA.value)
+PIN_LENGTH = 400
 HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
 HALF_VIA = rules.VIA1_SIZE.value // 2
 ENDCAP = rules.VIA_METAL_ENDCAP.value
@@ -86,6 +88,10 @@ def route(tiling):
     if len(finger) != 1:
         raise ValueError(f"{array.name}: units of one array must share a finger width")
     height = finger.pop()
+    least = STRIP_VIA[0] + rules.VIA1_SIZE.value + STRIP_VIA[1]
+    if height < least:
+        raise ValueError(f"{array.name}: finger width {height} nm holds no Via1 in its Metal1 "
+                         f"strip; a routed array needs {least} nm or more")
     columns = _column_nets(tiling, bulk)
 
     # straps: sources and gates up, drains down, bulk columns by Metal1
@@ -246,6 +252,12 @@ def route(tiling):
     for (r, side, net), (a, y1, b, y2) in track_box.items():
         lo, hi = spans.get(net, (y1 - ENDCAP, y2 + ENDCAP))
         spans[net] = (min(lo, y1 - ENDCAP), max(hi, y2 + ENDCAP))
+    for net, (lo, hi) in spans.items():
+        # a trunk that meets one narrow track is lengthened for M2.d and its pin box
+        shortest = max(PIN_LENGTH, MIN_TRUNK_AREA // min(b - a for (n, _), (a, b) in trunk_x.items()
+                                                         if n == net) + 1)
+        if hi - lo < shortest:
+            spans[net] = (hi - rules.ceil_grid(shortest), hi)
     for (net, side), (x1, x2) in trunk_x.items():
         y1, y2 = spans[net]
         plan.box("Metal2", x1, y1, x2, y2)
@@ -285,8 +297,8 @@ def route(tiling):
             raise ValueError(f"{array.name}: port {net} has no wire")
         tx1, tx2 = trunk_x[net, side]
         lo, hi = spans[net]
-        plan.box("Metal2.pin", tx1, hi - 400, tx2, hi)
-        plan.labels.append(("Metal2.pin", net, (tx1 + tx2) // 2, hi - 200))
+        plan.box("Metal2.pin", tx1, hi - PIN_LENGTH, tx2, hi)
+        plan.labels.append(("Metal2.pin", net, (tx1 + tx2) // 2, hi - PIN_LENGTH // 2))
 
     positions = [[((p.x + p.unit.width / 2) / 1000, (bases[p.row] + height / 2) / 1000)
                   for p in row if not p.dummy] for row in tiling.rows]

@@ -17,7 +17,8 @@ try:
     plan = routing.route(tiler.tile(cells.describe(name, modules.split(",") if modules else None)))
 except ValueError as error:
     # KLayout ends with status 0 on SystemExit with a message, so the status is set here
-    sys.stderr.write(f"build_layout.py: {name}: {error}\n")
+    message = str(error) if str(error).startswith(f"{name}:") else f"{name}: {error}"
+    sys.stderr.write(f"build_layout.py: {message}\n")
     sys.exit(1)
 draw(plan, out)
 report = os.path.join("build", "report", f"{name}.json")

@@ -15,5 +15,6 @@ out = args.out or f"build/netlist/{args.cell}.spice"
 try:
     netlister.write(tiler.tile(cells.describe(args.cell, args.module)), out)
 except ValueError as error:
-    sys.exit(f"build_netlist.py: {args.cell}: {error}")
+    message = str(error) if str(error).startswith(f"{args.cell}:") else f"{args.cell}: {error}"
+    sys.exit(f"build_netlist.py: {message}")
 print(out)

@@ -66,7 +66,7 @@ def test_net_missing_from_ports_is_refused():
 def test_refused_size_writes_nothing(tmp_path):
     out = tmp_path / "bad.spice"
     run = subprocess.run([sys.executable, "scripts/build_netlist.py", "finger_off_step",
-                          "--module", "tests.cases.bad_cells", "--out", str(out)],
+                          "--module", "tests.cases.small_cells", "--out", str(out)],
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "no multiple of 10 nm" in run.stderr

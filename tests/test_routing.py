@@ -102,7 +102,7 @@ def test_refused_size_draws_nothing(tmp_path):
     out = tmp_path / "bad.gds"
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
     run = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", "cell=finger_off_step",
-                          "-rd", "module=tests.cases.bad_cells", "-rd", f"out={out}"],
+                          "-rd", "module=tests.cases.small_cells", "-rd", f"out={out}"],
                          capture_output=True, text=True, env=env)
     assert run.returncode != 0
     assert "no multiple of 10 nm" in run.stderr
@@ -119,3 +119,21 @@ def test_head_region_keeps_the_rules():
     drain_strap_top = -rules.STRIP_VIA[1] + rules.VIA_METAL_ENDCAP.value
     assert gate_strap_bottom - drain_strap_top >= rules.METAL2_SPACE.value
     assert rules.RING_WIDTH >= rules.CONT_SIZE.value + 2 * rules.CONT_ACTIV_ENCLOSURE.value
+
+
+def test_finger_too_narrow_for_a_via_is_refused():
+    from tests.cases import small_cells
+
+    with pytest.raises(ValueError, match="finger width 300 nm holds no Via1"):
+        routing.route(tile(small_cells.finger_without_via()))
+
+
+def test_one_row_trunks_hold_their_pins_and_area():
+    from tests.cases import small_cells
+
+    plan = routing.route(tile(small_cells.one_row()))
+    metal2 = boxes(plan, "Metal2")
+    for x1, y1, x2, y2 in metal2:
+        assert (x2 - x1) * (y2 - y1) >= 1e6 * rules.METAL2_AREA.value
+    for x1, y1, x2, y2 in boxes(plan, "Metal2.pin"):
+        assert any(a <= x1 and b <= y1 and x2 <= c and y2 <= d for a, b, c, d in metal2)
