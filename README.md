@@ -44,6 +44,8 @@ A cell is described in blocks/ by an `Array`. Each device is given by a letter, 
 | fingers | a positive whole number | |
 | rppd width and length | at least 0.5 um | Rppd.a, Rppd.e |
 
+The router adds two bounds of its own. A routed unit needs two fingers or more, because its gate strap takes the slot of an inner drain column, and a finger of at least 0.315 um, which holds a Via1 with its enclosures in the Metal1 strip of each contact column.
+
 Every row of a pattern gets one end dummy at each end, drawn with the finger width and length of its neighbour, its gate and outer terminal on the bulk net. Neighbouring units share a contact column only where the terminals that meet are on one net and both units have the same finger width and length. The tiler mirrors a unit where that lets it share. Elsewhere the diffusion is broken at the Act.b spacing.
 
 The gate fingers of each unit are joined by a poly bar in the head region above the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel above the row, and drains to the channel below it. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array, and where the two tracks share a channel their order alternates from row to row. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
