@@ -13,6 +13,7 @@ HALF_STRAP = rules.METAL2_WIDTH.value // 2
 MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
 MIN_TRUNK_AREA = round(1e6 * rules.METAL2_AREA.value)
 PIN_LENGTH = 400
+STRAP_VIAS = 2
 HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
 HALF_VIA = rules.VIA1_SIZE.value // 2
 ENDCAP = rules.VIA_METAL_ENDCAP.value
@@ -217,15 +218,18 @@ def route(tiling):
                                        placed.x + unit.width, base + height + rules.GATE_ENDCAP.value)})
         _gate_bar(plan, placed, base, height, bulk)
 
-    # Metal1 strips, Via1 columns and Metal2 straps
-    for r, row in enumerate(columns):
-        base = bases[r]
-        for x in row:
-            plan.box("Metal1", x - HALF_STRIP, base, x + HALF_STRIP, base + height)
+    # Via1 columns on Metal1 pads and Metal2 straps
+    # A strap overlaps only the end of its Metal1 strip nearest its channel, so
+    # drain and source straps never run side by side; the strip carries the
+    # column current the rest of the way.
     via_pitch = rules.VIA1_SIZE.value + rules.VIA1_SPACE.value
     low, high = STRIP_VIA[0], height - STRIP_VIA[1]
-    count = (high - low - rules.VIA1_SIZE.value) // via_pitch + 1
-    first = rules.snap(low + (high - low - rules.VIA1_SIZE.value - (count - 1) * via_pitch) / 2)
+    fit = (high - low - rules.VIA1_SIZE.value) // via_pitch + 1
+    column_current = {net: current[net] / share[net] for net in share}
+    for net, amps in column_current.items():
+        if amps > rules.METAL_NARROW_MAX_UA["Metal1"] * rules.DERATE_125C:
+            raise ValueError(f"{array.name}: {amps:.0f} uA in one contact column of {net} "
+                             f"is more than its Metal1 strip carries at 125 degC")
     for strap in straps:
         base = bases[strap.row]
         tx1, ty1, tx2, ty2 = track_box[strap.row, strap.side, strap.net]
@@ -237,9 +241,16 @@ def route(tiling):
             top = max(via_y + 2 * HALF_VIA + ENDCAP, bottom - ENDCAP + MIN_STRAP)
             plan.box("Metal2", strap.x - HALF_STRAP, bottom - ENDCAP, strap.x + HALF_STRAP, top)
             continue
-        vias = [base + first + k * via_pitch for k in range(count)]
+        count = min(fit, max(STRAP_VIAS, rules.via_count(column_current[strap.net])))
+        if strap.side == "top":
+            vias = [base + high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
+        else:
+            vias = [base + low + k * via_pitch for k in range(count)]
         for v in vias:
             plan.box("Via1", strap.x - HALF_VIA, v, strap.x + HALF_VIA, v + 2 * HALF_VIA)
+        plan.box("Metal1", strap.x - HALF_STRIP, max(base, vias[0] - rules.VIA1_METAL1_ENDCAP.value),
+                 strap.x + HALF_STRIP, min(base + height, vias[-1] + 2 * HALF_VIA
+                                           + rules.VIA1_METAL1_ENDCAP.value))
         if strap.side == "top":
             plan.box("Metal2", strap.x - HALF_STRAP, vias[0] - ENDCAP,
                      strap.x + HALF_STRAP, via_y + 2 * HALF_VIA + ENDCAP)

@@ -137,3 +137,24 @@ def test_one_row_trunks_hold_their_pins_and_area():
         assert (x2 - x1) * (y2 - y1) >= 1e6 * rules.METAL2_AREA.value
     for x1, y1, x2, y2 in boxes(plan, "Metal2.pin"):
         assert any(a <= x1 and b <= y1 and x2 <= c and y2 <= d for a, b, c, d in metal2)
+
+
+def test_column_current_just_inside_and_past_the_metal1_limit():
+    from huitile import primitives
+    from huitile.units import nmos
+
+    nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "VSS"}
+    # one drain column a device, each carrying half the source current
+    routing.route(tile(primitives.pair("inside", nmos("2u", "0.13u", 2), "AB", nets, current_ua=360)))
+    with pytest.raises(ValueError, match="180 uA in one contact column of DA"):
+        routing.route(tile(primitives.pair("past", nmos("2u", "0.13u", 2), "AB", nets, current_ua=361)))
+
+
+def test_drain_and_source_straps_never_run_side_by_side(plans):
+    for plan in plans.values():
+        straps = [b for b in boxes(plan, "Metal2") if b[2] - b[0] == rules.METAL2_WIDTH.value]
+        for a in straps:
+            for b in straps:
+                if 0 < b[0] - a[2] <= rules.METAL2_SPACE.value + 200:
+                    overlap = min(a[3], b[3]) - max(a[1], b[1])
+                    assert overlap < 2000
