@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := signoff/ifamp.toml
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench clean
+.PHONY: all deps layouts netlists signoff test rings bench wiring-study clean
 
 all: deps layouts netlists signoff
 
@@ -38,6 +38,10 @@ test: deps layouts netlists
 
 bench: deps
 	$(KLAYOUT) -zz -r scripts/bench.py
+
+wiring-study: layouts netlists
+	signoff run signoff/ifamp.toml --only pex
+	$(PYTHON) scripts/wiring_study.py
 
 clean:
 	rm -rf build

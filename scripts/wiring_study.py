@@ -1,0 +1,168 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+CORNERS = [("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
+           ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125)]
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?$", re.IGNORECASE)
+
+
+def farads(text):
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(f"not a capacitance: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def net_capacitance(path):
+    """Wiring capacitance of each net in fF, a capacitor counted at both of its nets."""
+    nets, total = {}, 0.0
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if line[:1] not in ("C", "c"):
+                continue
+            fields = line.split()
+            if len(fields) < 4:
+                raise ValueError(f"{path}:{number}: capacitor line with {len(fields)} fields")
+            value = farads(fields[3]) * 1e15
+            total += value
+            for net in {fields[1].split("__")[0], fields[2].split("__")[0]}:
+                nets[net] = nets.get(net, 0.0) + value
+    if not nets:
+        raise ValueError(f"{path}: no capacitor")
+    return nets, total
+
+
+def worst_side(pair, cascode):
+    """The larger X-node and output wiring of the two sides."""
+    xcap = max(pair["XA"] + cascode["XA"], pair["XB"] + cascode["XB"])
+    return xcap, max(cascode["OUTP"], cascode["OUTM"])
+
+
+def feasibility(path):
+    """Gain and f3db of the second cut at each corner, from its results."""
+    results = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 2 and fields[0] in {p for p, _ in CORNERS} and "=" in fields[2]:
+                values = dict(field.split("=", 1) for field in fields[2:])
+                results[fields[0], int(fields[1])] = (float(values["gain_db"]), float(values["f3db_hz"]))
+    missing = [corner for corner in CORNERS if corner not in results]
+    if missing:
+        raise ValueError(f"{path}: no result for {missing}")
+    return results
+
+
+def simulate(fixtures, folder, process, temp, xcap_ff, outcap_ff):
+    with open(os.path.join(fixtures, "corners.sp")) as handle:
+        deck = handle.read()
+    deck = deck.replace("CORNER", f"mos_{process}").replace(".param vdd", f".temp {temp}\n.param vdd", 1)
+    loads = "".join(f"c{name} {node} 0 {value}f\n" for name, node, value in (
+        ("x1", "x1.x1", xcap_ff), ("x2", "x1.x2", xcap_ff),
+        ("o1", "outp", outcap_ff), ("o2", "outm", outcap_ff)) if value)
+    deck = deck.replace("c2 outm 0 {cl}\n", "c2 outm 0 {cl}\n" + loads, 1)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=env)
+    figures = dict(re.findall(r"^(gain_db|f3db_hz)\s+=\s+(\S+)", run.stdout, re.M))
+    if run.returncode or set(figures) != {"gain_db", "f3db_hz"}:
+        raise RuntimeError(f"ngspice at {process} {temp} degC gave no gain_db and f3db_hz "
+                           f"(exit {run.returncode})")
+    return float(figures["gain_db"]), float(figures["f3db_hz"])
+
+
+def revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="second-cut core loaded with the extracted wiring")
+    parser.add_argument("--signoff", default="build/signoff/ifamp")
+    parser.add_argument("--fixtures", default="tests/fixtures/feasibility")
+    parser.add_argument("--out", default="doc/wiring_study.md")
+    args = parser.parse_args(argv)
+
+    # wiring of each net, checked against the totals of signoff
+    with open(os.path.join(args.signoff, "report.json")) as handle:
+        figures = json.load(handle)["figures"]
+    caps = {}
+    for cell in ("ifamp_pair", "ifamp_cascode"):
+        nets, total = net_capacitance(os.path.join(args.signoff, "netlists", f"{cell}.spice"))
+        reported = figures[f"{cell}.wiring_fF"]
+        if abs(total - reported) > 0.01 * reported:
+            raise RuntimeError(f"{cell}: capacitors add up to {total:.2f} fF, signoff reports {reported} fF")
+        caps[cell] = nets
+    pair, cascode = caps["ifamp_pair"], caps["ifamp_cascode"]
+    xcap, outcap = worst_side(pair, cascode)
+
+    # every corner, bare and loaded; the bare run must repeat the second cut
+    reference = feasibility(os.path.join(args.fixtures, "results.txt"))
+    folder = os.path.join("build", "study", "wiring")
+    os.makedirs(folder, exist_ok=True)
+    for name in ("ifamp_core.cir",):
+        shutil.copy(os.path.join(args.fixtures, name), folder)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                folder)
+    rows = []
+    for process, temp in CORNERS:
+        bare = simulate(args.fixtures, folder, process, temp, 0, 0)
+        gain, f3db = reference[process, temp]
+        if abs(bare[0] - gain) > 0.01 or abs(bare[1] - f3db) > 0.001 * f3db:
+            raise RuntimeError(f"{process} {temp} degC: bare run gives {bare}, the second cut "
+                               f"{(gain, f3db)}")
+        loaded = simulate(args.fixtures, folder, process, temp, round(xcap, 2), round(outcap, 2))
+        rows.append((process, temp, bare, loaded))
+
+    lines = [
+        "# Second-cut core loaded with the extracted wiring",
+        "",
+        f"This report is generated by scripts/wiring_study.py (`make wiring-study`) from {revision()}.",
+        "",
+        "The second-cut schematic of the core is simulated at every corner of the specification, once "
+        "as it is and once with the wiring capacitance that signoff extracts from ifamp_pair and "
+        "ifamp_cascode added to ground at each X node and each output. A capacitor between two nets "
+        "is counted in full at both, so the load is pessimistic for coupling to a quiet net. "
+        "The wiring of the rest of the block (loads, bias, block routing) is not included.",
+        "",
+        "| node | wiring | from |",
+        "|---|---|---|",
+        f"| XA, XB | {xcap:.1f} fF | ifamp_pair {pair['XA']:.1f} and {pair['XB']:.1f} fF, "
+        f"ifamp_cascode {cascode['XA']:.1f} and {cascode['XB']:.1f} fF, the larger side |",
+        f"| OUTP, OUTM | {outcap:.1f} fF | ifamp_cascode {cascode['OUTP']:.1f} and "
+        f"{cascode['OUTM']:.1f} fF, the larger |",
+        "",
+        "The bare runs repeat the second-cut results within 0.01 dB and 0.1 %.",
+        "",
+        "| corner | gain bare (dB) | gain loaded (dB) | f3db bare (GHz) | f3db loaded (GHz) |",
+        "|---|---|---|---|---|",
+    ]
+    for process, temp, bare, loaded in rows:
+        lines.append(f"| {process} {temp} °C | {bare[0]:.2f} | {loaded[0]:.2f} | "
+                     f"{bare[1] / 1e9:.2f} | {loaded[1] / 1e9:.2f} |")
+    worst = min(rows, key=lambda row: row[3][1])
+    lines += ["", f"The least loaded bandwidth is {worst[3][1] / 1e9:.2f} GHz ({worst[0]}, {worst[1]} °C), "
+              f"against the 2 GHz of the specification."]
+    os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+    with open(args.out, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+import pytest
+
+from scripts import wiring_study as study
+
+
+def test_farads():
+    assert study.farads("1.5f") == pytest.approx(1.5e-15)
+    assert study.farads("2e-15") == pytest.approx(2e-15)
+    assert study.farads("0.25fF") == pytest.approx(0.25e-15)
+    assert study.farads("3p") == pytest.approx(3e-12)
+    for text in ("abc", "1x", "f", "1.5ff f", ""):
+        with pytest.raises(ValueError):
+            study.farads(text)
+
+
+def test_net_capacitance_counts_a_capacitor_at_both_nets():
+    nets, total = study.net_capacitance("tests/cases/pex_small.spice")
+    assert total == pytest.approx(3.75)
+    assert nets["XA"] == pytest.approx(3.75)
+    assert nets["OUTP"] == pytest.approx(2.0)
+    assert nets["VSS"] == pytest.approx(1.5)
+
+
+def test_net_capacitance_refuses_bad_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        study.net_capacitance(str(tmp_path / "missing.spice"))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("C0 A B 1.5q\n")
+    with pytest.raises(ValueError, match="not a capacitance"):
+        study.net_capacitance(str(garbled))
+    short = tmp_path / "short.spice"
+    short.write_text("C0 A 1.5f\n")
+    with pytest.raises(ValueError, match="3 fields"):
+        study.net_capacitance(str(short))
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(ValueError, match="no capacitor"):
+        study.net_capacitance(str(empty))
+
+
+def test_worst_side_in_both_orders():
+    cascode = {"XA": 1.0, "XB": 1.0, "OUTP": 5.0, "OUTM": 4.0}
+    assert study.worst_side({"XA": 10.0, "XB": 9.0}, cascode) == (11.0, 5.0)
+    cascode = {"XA": 1.0, "XB": 1.0, "OUTP": 4.0, "OUTM": 5.0}
+    assert study.worst_side({"XA": 9.0, "XB": 10.0}, cascode) == (11.0, 5.0)
+
+
+def test_feasibility_results(tmp_path):
+    results = study.feasibility("tests/fixtures/feasibility/results.txt")
+    assert results["ss", 125] == (pytest.approx(10.86473), pytest.approx(3.680864e9))
+    assert len(results) == 9
+    cut = tmp_path / "results.txt"
+    cut.write_text("\n".join(open("tests/fixtures/feasibility/results.txt").read().splitlines()[:8]))
+    with pytest.raises(ValueError, match="no result"):
+        study.feasibility(str(cut))

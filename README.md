@@ -27,6 +27,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make test` | the unit tests (pytest) and the ring check on the built cells |
 | `make rings` | the ring check alone |
 | `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice |
+| `make wiring-study` | simulates the second-cut core at every corner with the wiring that signoff extracts from both cells, and writes doc/wiring_study.md |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 
 signoff/ifamp.toml is the only configuration of this release. signoff/primitives.toml comes with the primitives sweep.
