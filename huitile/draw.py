@@ -22,10 +22,11 @@ def draw(plan, path):
             masters[key] = master
         master = masters[key]
         width = master.bbox().width()
-        if item["flipped"]:
-            trans = pya.Trans(pya.Trans.M90, item["x"] + width, item["y"])
-        else:
-            trans = pya.Trans(pya.Trans.R0, item["x"], item["y"])
+        x = item["x"] + width if item["flipped"] else item["x"]
+        y = item["y"] + item["height"] if item["mirrored"] else item["y"]
+        rotation = {(False, False): pya.Trans.R0, (True, False): pya.Trans.M90,
+                    (False, True): pya.Trans.M0, (True, True): pya.Trans.R180}
+        trans = pya.Trans(rotation[item["flipped"], item["mirrored"]], x, y)
         top.insert(pya.CellInstArray(master.cell_index(), trans))
 
     for layer, x1, y1, x2, y2 in plan.boxes:

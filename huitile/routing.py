@@ -182,19 +182,29 @@ def route(tiling):
     def channel_height(tracks):
         return sum(max(w.values()) for _, w in tracks) + WIDE_SPACE * max(0, len(tracks) - 1)
 
-    bases = []
-    y = channel_height(channels[0]["bottom"]) + CHANNEL_GAP_BOTTOM
+    # Odd rows are mirrored about their own axis, so that the two rows of a
+    # common-centroid pattern see the same surroundings turned by 180 degrees.
+    bases, y = [], 0
     for r in range(len(tiling.rows)):
-        if r:
-            y += ROW_GAP + channel_height(channels[r]["bottom"]) + CHANNEL_GAP_BOTTOM
-        bases.append(y)
-        y += height + CHANNEL_GAP_TOP + channel_height(channels[r]["top"])
+        low = -CHANNEL_GAP_BOTTOM - channel_height(channels[r]["bottom"])
+        high = height + CHANNEL_GAP_TOP + channel_height(channels[r]["top"])
+        base = y - low if r % 2 == 0 else y - height + high
+        bases.append(base)
+        y = base + high + ROW_GAP if r % 2 == 0 else base + height - low + ROW_GAP
 
-    # track boxes
-    track_box = {}
-    for r, base in enumerate(bases):
+    def absolute(r, x1, y1, x2, y2):
+        if r % 2 == 0:
+            return x1, bases[r] + y1, x2, bases[r] + y2
+        return x1, bases[r] + height - y2, x2, bases[r] + height - y1
+
+    def put(r, layer, x1, y1, x2, y2):
+        plan.box(layer, *absolute(r, x1, y1, x2, y2))
+
+    # track boxes, in row coordinates and drawn
+    local_track, track_box = {}, {}
+    for r in range(len(tiling.rows)):
         for side in ("top", "bottom"):
-            edge = base + height + CHANNEL_GAP_TOP if side == "top" else base - CHANNEL_GAP_BOTTOM
+            edge = height + CHANNEL_GAP_TOP if side == "top" else -CHANNEL_GAP_BOTTOM
             for slot, slot_widths in channels[r][side]:
                 thick = max(slot_widths.values())
                 for net, a, b in slot:
@@ -204,8 +214,9 @@ def route(tiling):
                     else:
                         y1 = edge - thick + (thick - w) // 2
                     y1 = rules.snap(y1)
-                    track_box[r, side, net] = (a, y1, b, y1 + w)
-                    plan.box("Metal3", a, y1, b, y1 + w)
+                    local_track[r, side, net] = (a, y1, b, y1 + w)
+                    track_box[r, side, net] = absolute(r, a, y1, b, y1 + w)
+                    put(r, "Metal3", a, y1, b, y1 + w)
                 edge = edge + thick + WIDE_SPACE if side == "top" else edge - thick - WIDE_SPACE
 
     # units
@@ -213,10 +224,11 @@ def route(tiling):
         base = bases[placed.row]
         unit = placed.unit
         plan.pcells.append({"pcell": unit.pcell, "params": unit.pcell_params(),
-                            "x": placed.x, "y": base, "flipped": placed.flipped,
+                            "x": placed.x, "y": base, "height": height, "flipped": placed.flipped,
+                            "mirrored": placed.row % 2 == 1,
                             "extent": (placed.x, base - rules.GATE_ENDCAP.value,
                                        placed.x + unit.width, base + height + rules.GATE_ENDCAP.value)})
-        _gate_bar(plan, placed, base, height, bulk)
+        _gate_bar(lambda *box, r=placed.row: put(r, *box), placed, height)
 
     # Via1 columns on Metal1 pads and Metal2 straps
     # A strap overlaps only the end of its Metal1 strip nearest its channel, so
@@ -231,32 +243,31 @@ def route(tiling):
             raise ValueError(f"{array.name}: {amps:.0f} uA in one contact column of {net} "
                              f"is more than its Metal1 strip carries at 125 degC")
     for strap in straps:
-        base = bases[strap.row]
-        tx1, ty1, tx2, ty2 = track_box[strap.row, strap.side, strap.net]
+        r, x = strap.row, strap.x
+        tx1, ty1, tx2, ty2 = local_track[r, strap.side, strap.net]
         via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
-        plan.box("Via2", strap.x - HALF_VIA, via_y, strap.x + HALF_VIA, via_y + 2 * HALF_VIA)
+        put(r, "Via2", x - HALF_VIA, via_y, x + HALF_VIA, via_y + 2 * HALF_VIA)
         if strap.kind == "gate":
-            bottom = base + height + BAR_VIA[0]
-            plan.box("Via1", strap.x - HALF_VIA, bottom, strap.x + HALF_VIA, bottom + 2 * HALF_VIA)
+            bottom = height + BAR_VIA[0]
+            put(r, "Via1", x - HALF_VIA, bottom, x + HALF_VIA, bottom + 2 * HALF_VIA)
             top = max(via_y + 2 * HALF_VIA + ENDCAP, bottom - ENDCAP + MIN_STRAP)
-            plan.box("Metal2", strap.x - HALF_STRAP, bottom - ENDCAP, strap.x + HALF_STRAP, top)
+            put(r, "Metal2", x - HALF_STRAP, bottom - ENDCAP, x + HALF_STRAP, top)
             continue
         count = min(fit, max(STRAP_VIAS, rules.via_count(column_current[strap.net])))
         if strap.side == "top":
-            vias = [base + high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
+            vias = [high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
         else:
-            vias = [base + low + k * via_pitch for k in range(count)]
+            vias = [low + k * via_pitch for k in range(count)]
         for v in vias:
-            plan.box("Via1", strap.x - HALF_VIA, v, strap.x + HALF_VIA, v + 2 * HALF_VIA)
-        plan.box("Metal1", strap.x - HALF_STRIP, max(base, vias[0] - rules.VIA1_METAL1_ENDCAP.value),
-                 strap.x + HALF_STRIP, min(base + height, vias[-1] + 2 * HALF_VIA
-                                           + rules.VIA1_METAL1_ENDCAP.value))
+            put(r, "Via1", x - HALF_VIA, v, x + HALF_VIA, v + 2 * HALF_VIA)
+        put(r, "Metal1", x - HALF_STRIP, max(0, vias[0] - rules.VIA1_METAL1_ENDCAP.value),
+            x + HALF_STRIP, min(height, vias[-1] + 2 * HALF_VIA + rules.VIA1_METAL1_ENDCAP.value))
         if strap.side == "top":
-            plan.box("Metal2", strap.x - HALF_STRAP, vias[0] - ENDCAP,
-                     strap.x + HALF_STRAP, via_y + 2 * HALF_VIA + ENDCAP)
+            put(r, "Metal2", x - HALF_STRAP, vias[0] - ENDCAP, x + HALF_STRAP,
+                via_y + 2 * HALF_VIA + ENDCAP)
         else:
-            plan.box("Metal2", strap.x - HALF_STRAP, via_y - ENDCAP,
-                     strap.x + HALF_STRAP, vias[-1] + 2 * HALF_VIA + ENDCAP)
+            put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP,
+                vias[-1] + 2 * HALF_VIA + ENDCAP)
 
     # trunks and their crossings with the tracks
     spans = {}
@@ -284,12 +295,11 @@ def route(tiling):
     outer = layout.ptap_ring(plan, bulk, inner)
     ring_width = inner[0] - outer[0]
     for r, x in bulk_columns:
-        base = bases[r]
-        top = base + height + BAR_METAL[1]
+        top = height + BAR_METAL[1]
         if x == min(c for rr, c in bulk_columns if rr == r) and x <= row_left + 1000:
-            plan.box("Metal1", inner[0] - ring_width // 2, base, x + HALF_STRIP, top)
+            put(r, "Metal1", inner[0] - ring_width // 2, 0, x + HALF_STRIP, top)
         elif x == max(c for rr, c in bulk_columns if rr == r) and x >= row_right - 1000:
-            plan.box("Metal1", x - HALF_STRIP, base, inner[2] + ring_width // 2, top)
+            put(r, "Metal1", x - HALF_STRIP, 0, inner[2] + ring_width // 2, top)
         else:
             plan.box("Metal1", x - HALF_STRIP, inner[1] - ring_width // 2,
                      x + HALF_STRIP, inner[3] + ring_width // 2)
@@ -338,21 +348,19 @@ def _centroid(tiling, positions):
     return worst
 
 
-def _gate_bar(plan, placed, base, height, bulk):
+def _gate_bar(put, placed, height):
     """Joins the gate fingers of a unit by a poly bar with contacts and Metal1."""
     unit = placed.unit
     lefts = placed.gate_lefts()
     length = unit.l_nm
-    top = base + height
     enclosure = rules.CONT_GATE_ENCLOSURE.value
-    size = rules.CONT_SIZE.value
-    half = size // 2
+    half = rules.CONT_SIZE.value // 2
     x1 = lefts[0] + length // 2 - half - enclosure
     x2 = lefts[-1] + length // 2 + half + enclosure
-    plan.box("GatPoly", x1, top + BAR_POLY[0], x2, top + BAR_POLY[1])
+    put("GatPoly", x1, height + BAR_POLY[0], x2, height + BAR_POLY[1])
     for left in lefts:
         centre = left + length // 2
-        plan.box("Cont", centre - half, top + BAR_CONT[0], centre + half, top + BAR_CONT[1])
+        put("Cont", centre - half, height + BAR_CONT[0], centre + half, height + BAR_CONT[1])
     m1 = rules.METAL1_ENDCAP.value
     m1_left = lefts[0] + length // 2 - half - m1
     m1_right = lefts[-1] + length // 2 + half + m1
@@ -360,4 +368,4 @@ def _gate_bar(plan, placed, base, height, bulk):
         outer = placed.column_x(0)
         m1_left = min(m1_left, outer - HALF_STRIP)
         m1_right = max(m1_right, outer + HALF_STRIP)
-    plan.box("Metal1", m1_left, top + BAR_METAL[0], m1_right, top + BAR_METAL[1])
+    put("Metal1", m1_left, height + BAR_METAL[0], m1_right, height + BAR_METAL[1])

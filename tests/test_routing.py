@@ -49,8 +49,17 @@ def test_matched_tracks_symmetric_about_the_axis(plans):
         outm, outp = plan.tracks[row, "bottom", "OUTM"], plan.tracks[row, "bottom", "OUTP"]
         assert outm[0] + outp[2] == outm[2] + outp[0] == x1 + x2
     # the order of a matched pair in a channel alternates from row to row
-    assert (plan.tracks[0, "bottom", "OUTP"][1] < plan.tracks[0, "bottom", "OUTM"][1]) != \
-        (plan.tracks[1, "bottom", "OUTP"][1] < plan.tracks[1, "bottom", "OUTM"][1])
+    rows = {}
+    for cell in plan.pcells:
+        rows.setdefault(cell["y"], cell)
+    centres = [(cell["extent"][1] + cell["extent"][3]) / 2 for _, cell in sorted(rows.items())]
+
+    def nearer(row, a, b):
+        distance = [abs((plan.tracks[row, "bottom", n][1] + plan.tracks[row, "bottom", n][3]) / 2
+                        - centres[row]) for n in (a, b)]
+        return distance[0] < distance[1]
+
+    assert nearer(0, "OUTP", "OUTM") != nearer(1, "OUTP", "OUTM")
 
 
 def test_matched_trunks_mirrored(plans):
@@ -87,7 +96,7 @@ def test_same_via_count_for_every_unit_of_a_device(plans):
         x1, y1, x2, y2 = cell["extent"]
         if cell["params"]["ng"] == "1":
             continue
-        counts[(x1, y1)] = sum(1 for v in via1 if x1 < v[0] < x2 and y1 < v[1] < y2 + 600)
+        counts[(x1, y1)] = sum(1 for v in via1 if x1 < v[0] < x2 and y1 - 600 < v[1] < y2 + 600)
     assert len(set(counts.values())) == 1
 
 
@@ -158,3 +167,13 @@ def test_drain_and_source_straps_never_run_side_by_side(plans):
                 if 0 < b[0] - a[2] <= rules.METAL2_SPACE.value + 200:
                     overlap = min(a[3], b[3]) - max(a[1], b[1])
                     assert overlap < 2000
+
+
+def test_pair_is_symmetric_under_a_half_turn_with_a_and_b_swapped(plans):
+    plan = plans["pair"]
+    x1, y1, x2, y2 = plan.extent(["Activ"])
+    swap = {"XA": "XB", "XB": "XA", "INP": "INM", "INM": "INP", "TAIL": "TAIL"}
+    rows = len({key[0] for key in plan.tracks})
+    for (row, side, net), (a, b, c, d) in plan.tracks.items():
+        turned = plan.tracks[rows - 1 - row, side, swap[net]]
+        assert (x1 + x2 - c, y1 + y2 - d, x1 + x2 - a, y1 + y2 - b) == turned
