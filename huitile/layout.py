@@ -31,6 +31,7 @@ class Plan:
     labels: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
+    trunks: dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

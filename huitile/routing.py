@@ -67,6 +67,25 @@ def _slots(spans, order, gap):
     return slots
 
 
+def _space(array, first, second):
+    """Space between two neighbouring tracks or trunks, wider between a matched pair."""
+    for a, b in array.matched:
+        if (a in first and b in second) or (b in first and a in second):
+            return rules.MATCHED_SPACE
+    return WIDE_SPACE
+
+
+def _spread(order, array):
+    """Moves the second net of a matched pair past a third net where one follows."""
+    order = list(order)
+    partners = {a: b for a, b in array.matched} | {b: a for a, b in array.matched}
+    for index in range(len(order) - 2):
+        if partners.get(order[index]) == order[index + 1] and \
+                order[index + 2] != partners.get(order[index + 1]):
+            order[index + 1], order[index + 2] = order[index + 2], order[index + 1]
+    return order
+
+
 def _ordered(nets, array, row):
     order = [net for net in array.ports if net in nets]
     order += sorted(net for net in nets if net not in order)
@@ -148,14 +167,19 @@ def route(tiling):
     trunk_x = {}
     edges = {"left": row_left - TRUNK_MARGIN, "right": row_right + TRUNK_MARGIN}
     for parity, side in enumerate(("left", "right")):
-        for net in _ordered({n for n in sides if side in sides[n]}, array, parity):
+        previous = None
+        for net in _spread(_ordered({n for n in sides if side in sides[n]}, array, parity), array):
             w = trunk_width[net]
+            gap = _space(array, previous, [net]) if previous else 0
             if side == "left":
+                edges[side] -= gap
                 trunk_x[net, side] = (edges[side] - w, edges[side])
-                edges[side] -= w + WIDE_SPACE
+                edges[side] -= w
             else:
+                edges[side] += gap
                 trunk_x[net, side] = (edges[side], edges[side] + w)
-                edges[side] += w + WIDE_SPACE
+                edges[side] += w
+            previous = [net]
 
     # tracks of each row's two channels
     channels = []
@@ -180,7 +204,9 @@ def route(tiling):
         channels.append(row_channels)
 
     def channel_height(tracks):
-        return sum(max(w.values()) for _, w in tracks) + WIDE_SPACE * max(0, len(tracks) - 1)
+        gaps = [_space(array, [n for n, _, _ in a], [n for n, _, _ in b])
+                for (a, _), (b, _) in zip(tracks, tracks[1:])]
+        return sum(max(w.values()) for _, w in tracks) + sum(gaps)
 
     # Odd rows are mirrored about their own axis, so that the two rows of a
     # common-centroid pattern see the same surroundings turned by 180 degrees.
@@ -205,7 +231,12 @@ def route(tiling):
     for r in range(len(tiling.rows)):
         for side in ("top", "bottom"):
             edge = height + CHANNEL_GAP_TOP if side == "top" else -CHANNEL_GAP_BOTTOM
+            previous = None
             for slot, slot_widths in channels[r][side]:
+                if previous is not None:
+                    gap = _space(array, previous, [n for n, _, _ in slot])
+                    edge = edge + gap if side == "top" else edge - gap
+                previous = [n for n, _, _ in slot]
                 thick = max(slot_widths.values())
                 for net, a, b in slot:
                     w = slot_widths[net]
@@ -217,7 +248,7 @@ def route(tiling):
                     local_track[r, side, net] = (a, y1, b, y1 + w)
                     track_box[r, side, net] = absolute(r, a, y1, b, y1 + w)
                     put(r, "Metal3", a, y1, b, y1 + w)
-                edge = edge + thick + WIDE_SPACE if side == "top" else edge - thick - WIDE_SPACE
+                edge = edge + thick if side == "top" else edge - thick
 
     # units
     for placed in tiling.units():
@@ -333,6 +364,7 @@ def route(tiling):
         "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1] for (r, s, n), b in sorted(track_box.items())},
     }
     plan.tracks = track_box
+    plan.trunks = trunk_x
     return plan
 
 

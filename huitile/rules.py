@@ -74,7 +74,8 @@ CHANNEL_GAP_TOP = BAR_POLY[1] + 120         # first Metal3 track above the poly 
 CHANNEL_GAP_BOTTOM = GATE_ENDCAP.value + 240  # first Metal3 track below the fingers
 ROW_GAP = 400                                 # Metal2 strap ends of two rows, M2.b plus endcaps
 TRUNK_MARGIN = 500                            # trunks beside the outer contact columns, M2.b
-RING_CLEARANCE = 600                          # ring pSD to the nearest gate, pSD.j
+RING_CLEARANCE = 300                          # ring to the outermost wire, which is Metal2 or Metal3
+MATCHED_SPACE = 1000                          # two nets of a matched pair side by side, against coupling
 RING_WIDTH = 400                              # tie Activ, at least Cnt.a plus twice Cnt.c
 RING_CONT_SPACE = CONT_SPACE.value + 20
 

@@ -20,8 +20,11 @@ def farads(text):
 
 
 def net_capacitance(path):
-    """Wiring capacitance of each net in fF, a capacitor counted at both of its nets."""
-    nets, total = {}, 0.0
+    """Wiring capacitance in fF of each net and between each two nets.
+
+    A capacitor between two nets is counted at both in the totals of the nets.
+    """
+    nets, between, total = {}, {}, 0.0
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             if line[:1] not in ("C", "c"):
@@ -31,17 +34,29 @@ def net_capacitance(path):
                 raise ValueError(f"{path}:{number}: capacitor line with {len(fields)} fields")
             value = farads(fields[3]) * 1e15
             total += value
-            for net in {fields[1].split("__")[0], fields[2].split("__")[0]}:
+            ends = {fields[1].split("__")[0], fields[2].split("__")[0]}
+            for net in ends:
                 nets[net] = nets.get(net, 0.0) + value
+            if len(ends) == 2:
+                key = tuple(sorted(ends))
+                between[key] = between.get(key, 0.0) + value
     if not nets:
         raise ValueError(f"{path}: no capacitor")
-    return nets, total
+    return nets, between, total
 
 
-def worst_side(pair, cascode):
-    """The larger X-node and output wiring of the two sides."""
-    xcap = max(pair["XA"] + cascode["XA"], pair["XB"] + cascode["XB"])
-    return xcap, max(cascode["OUTP"], cascode["OUTM"])
+def loads(pair, cascode):
+    """Capacitance of each X node and output to ground and between the two of a pair, in fF.
+
+    The side with more capacitance to ground stands for both.
+    """
+    (pair_nets, pair_between), (cascode_nets, cascode_between) = pair, cascode
+    x_couple = pair_between.get(("XA", "XB"), 0.0) + cascode_between.get(("XA", "XB"), 0.0)
+    x_ground = max(pair_nets[n] + cascode_nets[n] for n in ("XA", "XB")) - x_couple
+    out_couple = cascode_between.get(("OUTM", "OUTP"), 0.0)
+    out_ground = max(cascode_nets[n] for n in ("OUTP", "OUTM")) - out_couple
+    return {"x_ground": x_ground, "x_couple": x_couple,
+            "out_ground": out_ground, "out_couple": out_couple}
 
 
 def feasibility(path):
@@ -59,14 +74,17 @@ def feasibility(path):
     return results
 
 
-def simulate(fixtures, folder, process, temp, xcap_ff, outcap_ff):
+def simulate(fixtures, folder, process, temp, load=None):
     with open(os.path.join(fixtures, "corners.sp")) as handle:
         deck = handle.read()
     deck = deck.replace("CORNER", f"mos_{process}").replace(".param vdd", f".temp {temp}\n.param vdd", 1)
-    loads = "".join(f"c{name} {node} 0 {value}f\n" for name, node, value in (
-        ("x1", "x1.x1", xcap_ff), ("x2", "x1.x2", xcap_ff),
-        ("o1", "outp", outcap_ff), ("o2", "outm", outcap_ff)) if value)
-    deck = deck.replace("c2 outm 0 {cl}\n", "c2 outm 0 {cl}\n" + loads, 1)
+    load = load or {}
+    wiring = "".join(f"c{name} {a} {b} {value:.3f}f\n" for name, a, b, value in (
+        ("x1", "x1.x1", "0", load.get("x_ground", 0)), ("x2", "x1.x2", "0", load.get("x_ground", 0)),
+        ("xx", "x1.x1", "x1.x2", load.get("x_couple", 0)),
+        ("o1", "outp", "0", load.get("out_ground", 0)), ("o2", "outm", "0", load.get("out_ground", 0)),
+        ("oo", "outp", "outm", load.get("out_couple", 0))) if value)
+    deck = deck.replace("c2 outm 0 {cl}\n", "c2 outm 0 {cl}\n" + wiring, 1)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -102,13 +120,13 @@ def main(argv=None):
         figures = json.load(handle)["figures"]
     caps = {}
     for cell in ("ifamp_pair", "ifamp_cascode"):
-        nets, total = net_capacitance(os.path.join(args.signoff, "netlists", f"{cell}.spice"))
+        nets, between, total = net_capacitance(os.path.join(args.signoff, "netlists", f"{cell}.spice"))
         reported = figures[f"{cell}.wiring_fF"]
         if abs(total - reported) > 0.01 * reported:
             raise RuntimeError(f"{cell}: capacitors add up to {total:.2f} fF, signoff reports {reported} fF")
-        caps[cell] = nets
-    pair, cascode = caps["ifamp_pair"], caps["ifamp_cascode"]
-    xcap, outcap = worst_side(pair, cascode)
+        caps[cell] = (nets, between)
+    load = loads(caps["ifamp_pair"], caps["ifamp_cascode"])
+    pair, cascode = caps["ifamp_pair"][0], caps["ifamp_cascode"][0]
 
     # every corner, bare and loaded; the bare run must repeat the second cut
     reference = feasibility(os.path.join(args.fixtures, "results.txt"))
@@ -120,12 +138,12 @@ def main(argv=None):
                 folder)
     rows = []
     for process, temp in CORNERS:
-        bare = simulate(args.fixtures, folder, process, temp, 0, 0)
+        bare = simulate(args.fixtures, folder, process, temp)
         gain, f3db = reference[process, temp]
         if abs(bare[0] - gain) > 0.01 or abs(bare[1] - f3db) > 0.001 * f3db:
             raise RuntimeError(f"{process} {temp} degC: bare run gives {bare}, the second cut "
                                f"{(gain, f3db)}")
-        loaded = simulate(args.fixtures, folder, process, temp, round(xcap, 2), round(outcap, 2))
+        loaded = simulate(args.fixtures, folder, process, temp, load)
         rows.append((process, temp, bare, loaded))
 
     lines = [
@@ -135,16 +153,19 @@ def main(argv=None):
         "",
         "The second-cut schematic of the core is simulated at every corner of the specification, once "
         "as it is and once with the wiring capacitance that signoff extracts from ifamp_pair and "
-        "ifamp_cascode added to ground at each X node and each output. A capacitor between two nets "
-        "is counted in full at both, so the load is pessimistic for coupling to a quiet net. "
-        "The wiring of the rest of the block (loads, bias, block routing) is not included.",
+        "ifamp_cascode. The capacitance between XA and XB, and between OUTP and OUTM, is placed "
+        "between the two nodes, because the two swing in antiphase. Every other capacitor of a node "
+        "is placed to ground, which is pessimistic for coupling to a quiet net. The side with more "
+        "capacitance stands for both. The wiring of the rest of the block (loads, bias, block "
+        "routing) is not included.",
         "",
-        "| node | wiring | from |",
-        "|---|---|---|",
-        f"| XA, XB | {xcap:.1f} fF | ifamp_pair {pair['XA']:.1f} and {pair['XB']:.1f} fF, "
-        f"ifamp_cascode {cascode['XA']:.1f} and {cascode['XB']:.1f} fF, the larger side |",
-        f"| OUTP, OUTM | {outcap:.1f} fF | ifamp_cascode {cascode['OUTP']:.1f} and "
-        f"{cascode['OUTM']:.1f} fF, the larger |",
+        "| node | to ground | between the pair | from |",
+        "|---|---|---|---|",
+        f"| XA, XB | {load['x_ground']:.1f} fF | {load['x_couple']:.1f} fF | ifamp_pair "
+        f"{pair['XA']:.1f} and {pair['XB']:.1f} fF, ifamp_cascode {cascode['XA']:.1f} and "
+        f"{cascode['XB']:.1f} fF in all |",
+        f"| OUTP, OUTM | {load['out_ground']:.1f} fF | {load['out_couple']:.1f} fF | ifamp_cascode "
+        f"{cascode['OUTP']:.1f} and {cascode['OUTM']:.1f} fF in all |",
         "",
         "The bare runs repeat the second-cut results within 0.01 dB and 0.1 %.",
         "",

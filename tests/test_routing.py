@@ -177,3 +177,33 @@ def test_pair_is_symmetric_under_a_half_turn_with_a_and_b_swapped(plans):
     for (row, side, net), (a, b, c, d) in plan.tracks.items():
         turned = plan.tracks[rows - 1 - row, side, swap[net]]
         assert (x1 + x2 - c, y1 + y2 - d, x1 + x2 - a, y1 + y2 - b) == turned
+
+
+def test_matched_tracks_keep_the_wider_space(plans):
+    for plan, (a, b), side in ((plans["cascode"], ("OUTP", "OUTM"), "bottom"),
+                               (plans["pair"], ("XA", "XB"), "bottom"),
+                               (plans["pair"], ("INP", "INM"), "top")):
+        for row in (0, 1):
+            first, second = plan.tracks[row, side, a], plan.tracks[row, side, b]
+            gap = max(first[1], second[1]) - min(first[3], second[3])
+            assert gap >= rules.MATCHED_SPACE
+
+
+def test_spread_moves_a_partner_past_a_third_net():
+    from huitile.tiler import Array
+
+    array = Array("spread", {}, ["A"], "VSS", [], matched=[("P", "M")])
+    assert routing._spread(["P", "M", "X", "Y"], array) == ["P", "X", "M", "Y"]
+    assert routing._spread(["M", "P", "X"], array) == ["M", "X", "P"]
+    assert routing._spread(["X", "P", "M"], array) == ["X", "P", "M"]
+    assert routing._spread(["P", "M"], array) == ["P", "M"]
+
+
+def test_matched_trunks_have_a_third_trunk_between(plans):
+    for plan, (a, b) in ((plans["cascode"], ("OUTP", "OUTM")), (plans["pair"], ("XA", "XB")),
+                         (plans["pair"], ("INP", "INM"))):
+        for side in ("left", "right"):
+            low, high = sorted((plan.trunks[a, side], plan.trunks[b, side]))
+            between = [net for (net, s), box in plan.trunks.items()
+                       if s == side and low[1] <= box[0] and box[1] <= high[0]]
+            assert between, (a, b, side)

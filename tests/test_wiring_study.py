@@ -14,11 +14,12 @@ def test_farads():
 
 
 def test_net_capacitance_counts_a_capacitor_at_both_nets():
-    nets, total = study.net_capacitance("tests/cases/pex_small.spice")
+    nets, between, total = study.net_capacitance("tests/cases/pex_small.spice")
     assert total == pytest.approx(3.75)
     assert nets["XA"] == pytest.approx(3.75)
     assert nets["OUTP"] == pytest.approx(2.0)
     assert nets["VSS"] == pytest.approx(1.5)
+    assert between == {("OUTP", "XA"): pytest.approx(2.0), ("VSS", "XA"): pytest.approx(1.5)}
 
 
 def test_net_capacitance_refuses_bad_input(tmp_path):
@@ -38,11 +39,15 @@ def test_net_capacitance_refuses_bad_input(tmp_path):
         study.net_capacitance(str(empty))
 
 
-def test_worst_side_in_both_orders():
-    cascode = {"XA": 1.0, "XB": 1.0, "OUTP": 5.0, "OUTM": 4.0}
-    assert study.worst_side({"XA": 10.0, "XB": 9.0}, cascode) == (11.0, 5.0)
-    cascode = {"XA": 1.0, "XB": 1.0, "OUTP": 4.0, "OUTM": 5.0}
-    assert study.worst_side({"XA": 9.0, "XB": 10.0}, cascode) == (11.0, 5.0)
+def test_loads_take_the_larger_side_in_both_orders():
+    cascode = ({"XA": 1.0, "XB": 1.0, "OUTP": 5.0, "OUTM": 4.0}, {("OUTM", "OUTP"): 0.5})
+    pair = ({"XA": 10.0, "XB": 9.0}, {("XA", "XB"): 2.0})
+    assert study.loads(pair, cascode) == {"x_ground": 9.0, "x_couple": 2.0,
+                                          "out_ground": 4.5, "out_couple": 0.5}
+    cascode = ({"XA": 1.0, "XB": 1.0, "OUTP": 4.0, "OUTM": 5.0}, {("OUTM", "OUTP"): 0.5})
+    pair = ({"XA": 9.0, "XB": 10.0}, {("XA", "XB"): 2.0})
+    assert study.loads(pair, cascode) == {"x_ground": 9.0, "x_couple": 2.0,
+                                          "out_ground": 4.5, "out_couple": 0.5}
 
 
 def test_feasibility_results(tmp_path):
