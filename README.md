@@ -49,7 +49,9 @@ The router adds two bounds of its own. A routed unit needs two fingers or more, 
 
 Every row of a pattern gets one end dummy at each end, drawn with the finger width and length of its neighbour, its gate and outer terminal on the bulk net. Neighbouring units share a contact column only where the terminals that meet are on one net and both units have the same finger width and length. The tiler mirrors a unit where that lets it share. Elsewhere the diffusion is broken at the Act.b spacing.
 
-The gate fingers of each unit are joined by a poly bar in the head region above the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel above the row, and drains to the channel below it. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array, and where the two tracks share a channel their order alternates from row to row. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
+The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
+
+A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array. Where the two tracks share a channel their order alternates from row to row, and odd rows are mirrored about their own axis, so that the two rows of a common-centroid pattern see the same surroundings turned by 180 degrees. The two nets of a matched pair are kept 1 um apart in a channel, and a third trunk is placed between their trunks, because a capacitance between two nets that swing in antiphase loads each of them twice.
 
 ## Cells
 
