@@ -13,7 +13,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py)
 all: deps layouts netlists signoff
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest, klayout.db" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, spicelib, pytest, klayout.db" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet -e .
 
 layouts: $(GDS)

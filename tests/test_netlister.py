@@ -63,11 +63,13 @@ def test_net_missing_from_ports_is_refused():
         netlister.subckt(tiling)
 
 
-def test_refused_size_writes_nothing(tmp_path):
+@pytest.mark.parametrize("cell, words", [("finger_off_step", "no multiple of 10 nm"),
+                                         ("rows_unequal", "rows differ in length")])
+def test_refused_description_writes_nothing(tmp_path, cell, words):
     out = tmp_path / "bad.spice"
-    run = subprocess.run([sys.executable, "scripts/build_netlist.py", "finger_off_step",
+    run = subprocess.run([sys.executable, "scripts/build_netlist.py", cell,
                           "--module", "tests.cases.small_cells", "--out", str(out)],
                          capture_output=True, text=True)
     assert run.returncode != 0
-    assert "no multiple of 10 nm" in run.stderr
+    assert words in run.stderr
     assert not out.exists()

@@ -1,4 +1,3 @@
-import math
 import os
 import shutil
 import subprocess
@@ -106,15 +105,18 @@ def test_area_and_centroid_reported(plans):
     assert 0 < plans["cascode"].report["area_um2"]
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not installed")
-def test_refused_size_draws_nothing(tmp_path):
+@pytest.mark.parametrize("cell, words", [("finger_off_step", "no multiple of 10 nm"),
+                                         ("rows_unequal", "rows differ in length")])
+def test_refused_description_draws_nothing(tmp_path, cell, words):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")
     out = tmp_path / "bad.gds"
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
-    run = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", "cell=finger_off_step",
+    run = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", f"cell={cell}",
                           "-rd", "module=tests.cases.small_cells", "-rd", f"out={out}"],
                          capture_output=True, text=True, env=env)
     assert run.returncode != 0
-    assert "no multiple of 10 nm" in run.stderr
+    assert words in run.stderr
     assert not out.exists()
 
 

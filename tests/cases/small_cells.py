@@ -19,9 +19,13 @@ def one_row():
     return primitives.pair("one_row", nmos("3u", "0.13u", 3), "ABAB", PAIR_NETS)
 
 
+def rows_unequal():
+    return primitives.pair("rows_unequal", nmos("1u", "0.13u", 2), "AB/ABA", PAIR_NETS)
+
+
 def good_small():
     return primitives.pair("good_small", nmos("1u", "0.13u", 2), "AB/BA", PAIR_NETS)
 
 
 CELLS = {"finger_off_step": finger_off_step, "finger_without_via": finger_without_via,
-         "one_row": one_row, "good_small": good_small}
+         "one_row": one_row, "rows_unequal": rows_unequal, "good_small": good_small}

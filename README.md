@@ -12,8 +12,10 @@ The first design is the differential cascode IF amplifier of a pulsed-radar rece
 | KLayout with the kit's PCells | layout builder, run as `klayout -zz -r` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` |
 | ngspice 45 with the kit's .spiceinit | simulation of the benches |
 | OpenVAF | the Verilog-A view (later release) |
-| Python 3.11 | numpy, scipy, spicelib, pytest and the klayout module, installed from pyproject.toml |
+| Python 3.11 | numpy, spicelib, pytest and the klayout module, installed from pyproject.toml |
 | `signoff` | the sign-off of the project |
+
+scipy is not a dependency yet, because no module imports it. It joins the list with the sizing script.
 
 `signoff` is a required tool. It is the sign-off of the project, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
