@@ -1,6 +1,5 @@
 from dataclasses import dataclass, field
 
-from huitile import pattern as patterns
 from huitile import rules
 
 # layer name: (GDS layer, datatype)
@@ -113,16 +112,3 @@ def ptap_ring(plan, net, inner, width=rules.RING_WIDTH):
     plan.labels.append(("Metal1.pin", net, (x1 + x2) // 2, y1 - half))
     plan.box("Metal1.pin", (x1 + x2) // 2 - 400, y1 - width, (x1 + x2) // 2 + 400, y1)
     return outer
-
-
-def centroid_report(tiling):
-    """Least-centroid figures of a tiling, per segment, from unit positions in um."""
-    distances = []
-    for segment in range(len(tiling.array.segments)):
-        grid, positions = [], []
-        for row in tiling.rows:
-            units = [p for p in row if p.segment == segment and not p.dummy]
-            grid.append([p.letter for p in units])
-            positions.append([((p.x + p.unit.width / 2) / 1000, p.row) for p in units])
-        distances.append(patterns.centroid_distance(grid, positions))
-    return max(distances)
