@@ -21,8 +21,7 @@ def draw(plan, path):
                 raise RuntimeError(f"the kit's PCell library gave no {item['pcell']}")
             masters[key] = master
         master = masters[key]
-        width = master.bbox().width()
-        x = item["x"] + width if item["flipped"] else item["x"]
+        x = item["x"] + item["width"] if item["flipped"] else item["x"]
         y = item["y"] + item["height"] if item["mirrored"] else item["y"]
         rotation = {(False, False): pya.Trans.R0, (True, False): pya.Trans.M90,
                     (False, True): pya.Trans.M0, (True, True): pya.Trans.R180}

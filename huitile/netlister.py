@@ -1,3 +1,6 @@
+import os
+
+
 def subckt(tiling, ports=None):
     """The array as .subckt text: one instance a unit or dummy, never an m= above 1."""
     array = tiling.array
@@ -17,8 +20,6 @@ def subckt(tiling, ports=None):
 
 def write(tiling, path):
     """Writes the subcircuit only after the whole text is made, so a refused size writes nothing."""
-    import os
-
     text = subckt(tiling)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:

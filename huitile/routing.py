@@ -287,7 +287,8 @@ class _Router:
             unit = placed.unit
             self.plan.pcells.append({
                 "pcell": unit.pcell, "params": unit.pcell_params(),
-                "x": placed.x, "y": base, "height": height, "flipped": placed.flipped,
+                "x": placed.x, "y": base, "width": unit.width, "height": height,
+                "flipped": placed.flipped,
                 "mirrored": placed.row % 2 == 1,
                 "extent": (placed.x, base - rules.GATE_ENDCAP.value,
                            placed.x + unit.width, base + height + rules.GATE_ENDCAP.value)})

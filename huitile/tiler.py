@@ -132,7 +132,7 @@ def _orient(array, sequence):
     mirrored); ties keep a unit as drawn.
     """
     best = []
-    for index, (letter, unit, segment) in enumerate(sequence):
+    for index, (letter, unit, _) in enumerate(sequence):
         if not letter:
             best.append(None)
             continue
@@ -148,8 +148,7 @@ def _orient(array, sequence):
                 for prev_flipped, (score, path) in previous.items():
                     prev_nets = _terminals(array.devices[before[0]])
                     _, prev_right = _end_nets(prev_unit, prev_nets, prev_flipped)
-                    gain = int(prev_unit.shares_with(unit) and prev_right == left
-                               and before[2] == segment)
+                    gain = int(prev_unit.shares_with(unit) and prev_right == left)
                     options.append((score + gain, -sum(path) - flipped, path + [flipped]))
             else:
                 options.append((0, -int(flipped), [flipped]))
