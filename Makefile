@@ -20,8 +20,13 @@ layouts: $(GDS)
 
 netlists: $(NETLISTS)
 
+# IHP's PCell library writes its preprocessed modules to fixed names in
+# TMPDIR and removes them after loading, so KLayout runs that start together
+# race on those files; each run gets a TMPDIR of its own.
+KLAYOUT_TMP = mkdir -p $(abspath build/tmp/$(1)) && TMPDIR=$(abspath build/tmp/$(1))
+
 build/gds/%.gds: scripts/build_layout.py $(SOURCES)
-	$(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd out=$@
+	$(call KLAYOUT_TMP,$*) $(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd out=$@
 
 build/netlist/%.spice: scripts/build_netlist.py $(SOURCES)
 	$(PYTHON) scripts/build_netlist.py $* --out $@
@@ -37,7 +42,7 @@ test: deps layouts netlists
 	$(MAKE) --no-print-directory rings
 
 bench: deps
-	$(KLAYOUT) -zz -r scripts/bench.py
+	$(call KLAYOUT_TMP,bench) $(KLAYOUT) -zz -r scripts/bench.py
 
 wiring-study: layouts netlists
 	signoff run signoff/ifamp.toml --only pex

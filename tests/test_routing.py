@@ -111,7 +111,9 @@ def test_refused_description_draws_nothing(tmp_path, cell, words):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not installed")
     out = tmp_path / "bad.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+    # the kit's PCell library writes fixed names in TMPDIR; see the Makefile
+    env = dict(os.environ, TMPDIR=str(tmp_path),
+               KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
     run = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", f"cell={cell}",
                           "-rd", "module=tests.cases.small_cells", "-rd", f"out={out}"],
                          capture_output=True, text=True, env=env)

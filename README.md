@@ -15,6 +15,8 @@ The first design is the differential cascode IF amplifier of a pulsed-radar rece
 | Python 3.11 | numpy, spicelib, pytest and the klayout module, installed from pyproject.toml |
 | `signoff` | the sign-off of the project |
 
+The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes them once loaded. Two KLayout runs that start together in one TMPDIR can therefore remove each other's file and fail with a FileNotFoundError. The Makefile gives each run a TMPDIR of its own under build/tmp; do the same when starting `klayout` by hand beside another run.
+
 scipy is not a dependency yet, because no module imports it. It joins the list with the sizing script.
 
 `signoff` is a required tool. It is the sign-off of the project, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
