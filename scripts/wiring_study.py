@@ -5,10 +5,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 CORNERS = [("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
            ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125)]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+LOAD_MARKER = "c2 outm 0 {cl}\n"
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?$", re.IGNORECASE)
 
 
@@ -77,6 +79,9 @@ def feasibility(path):
 def simulate(fixtures, folder, process, temp, load=None):
     with open(os.path.join(fixtures, "corners.sp")) as handle:
         deck = handle.read()
+    for marker in ("CORNER", ".param vdd", LOAD_MARKER):
+        if marker not in deck:
+            raise ValueError(f"corners.sp holds no {marker.strip()!r} to set the run by")
     deck = deck.replace("CORNER", f"mos_{process}").replace(".param vdd", f".temp {temp}\n.param vdd", 1)
     load = load or {}
     wiring = "".join(f"c{name} {a} {b} {value:.3f}f\n" for name, a, b, value in (
@@ -84,7 +89,7 @@ def simulate(fixtures, folder, process, temp, load=None):
         ("xx", "x1.x1", "x1.x2", load.get("x_couple", 0)),
         ("o1", "outp", "0", load.get("out_ground", 0)), ("o2", "outm", "0", load.get("out_ground", 0)),
         ("oo", "outp", "outm", load.get("out_couple", 0))) if value)
-    deck = deck.replace("c2 outm 0 {cl}\n", "c2 outm 0 {cl}\n" + wiring, 1)
+    deck = deck.replace(LOAD_MARKER, LOAD_MARKER + wiring, 1)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -95,6 +100,15 @@ def simulate(fixtures, folder, process, temp, load=None):
         raise RuntimeError(f"ngspice at {process} {temp} degC gave no gain_db and f3db_hz "
                            f"(exit {run.returncode})")
     return float(figures["gain_db"]), float(figures["f3db_hz"])
+
+
+def least_bandwidth(path):
+    """The specification's least bandwidth in GHz."""
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "bandwidth"]
+    if len(rows) != 1 or rows[0].get("unit") != "GHz" or "min" not in rows[0]:
+        raise ValueError(f"{path}: no single bandwidth row with a min in GHz")
+    return float(rows[0]["min"])
 
 
 def revision():
@@ -112,6 +126,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="second-cut core loaded with the extracted wiring")
     parser.add_argument("--signoff", default="build/signoff/ifamp")
     parser.add_argument("--fixtures", default="tests/fixtures/feasibility")
+    parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
     parser.add_argument("--out", default="doc/wiring_study.md")
     args = parser.parse_args(argv)
 
@@ -126,14 +141,14 @@ def main(argv=None):
             raise RuntimeError(f"{cell}: capacitors add up to {total:.2f} fF, signoff reports {reported} fF")
         caps[cell] = (nets, between)
     load = loads(caps["ifamp_pair"], caps["ifamp_cascode"])
+    least_band = least_bandwidth(args.limits)
     pair, cascode = caps["ifamp_pair"][0], caps["ifamp_cascode"][0]
 
     # every corner, bare and loaded; the bare run must repeat the second cut
     reference = feasibility(os.path.join(args.fixtures, "results.txt"))
     folder = os.path.join("build", "study", "wiring")
     os.makedirs(folder, exist_ok=True)
-    for name in ("ifamp_core.cir",):
-        shutil.copy(os.path.join(args.fixtures, name), folder)
+    shutil.copy(os.path.join(args.fixtures, "ifamp_core.cir"), folder)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
                 folder)
     rows = []
@@ -177,7 +192,7 @@ def main(argv=None):
                      f"{bare[1] / 1e9:.2f} | {loaded[1] / 1e9:.2f} |")
     worst = min(rows, key=lambda row: row[3][1])
     lines += ["", f"The least loaded bandwidth is {worst[3][1] / 1e9:.2f} GHz ({worst[0]}, {worst[1]} °C), "
-              f"against the 2 GHz of the specification."]
+              f"against the {least_band:g} GHz of the specification."]
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")

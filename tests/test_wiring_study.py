@@ -1,3 +1,6 @@
+import os
+import shutil
+
 import pytest
 
 from scripts import wiring_study as study
@@ -58,3 +61,54 @@ def test_feasibility_results(tmp_path):
     cut.write_text("\n".join(open("tests/fixtures/feasibility/results.txt").read().splitlines()[:8]))
     with pytest.raises(ValueError, match="no result"):
         study.feasibility(str(cut))
+
+
+def test_least_bandwidth_is_read_from_the_limits(tmp_path):
+    assert study.least_bandwidth("signoff/ifamp.limits.toml") == 2.0
+    with pytest.raises(FileNotFoundError):
+        study.least_bandwidth(str(tmp_path / "missing.toml"))
+    wrong_unit = tmp_path / "wrong_unit.toml"
+    wrong_unit.write_text('[[spec]]\nname = "bandwidth"\nmin = 2000\nunit = "MHz"\n')
+    with pytest.raises(ValueError, match="no single bandwidth row"):
+        study.least_bandwidth(str(wrong_unit))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[spec]\nname = "bandwidth"\n')
+    with pytest.raises(ValueError):
+        study.least_bandwidth(str(garbled))
+
+
+def _run_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy("tests/fixtures/feasibility/ifamp_core.cir", folder)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                folder)
+    return folder
+
+
+def test_deck_without_its_load_line_is_refused(tmp_path):
+    fixtures = tmp_path / "fixtures"
+    fixtures.mkdir()
+    deck = open("tests/fixtures/feasibility/corners.sp").read()
+    (fixtures / "corners.sp").write_text(deck.replace(study.LOAD_MARKER, "c2 outm 0 50f\n"))
+    with pytest.raises(ValueError, match="c2 outm 0"):
+        study.simulate(str(fixtures), str(_run_folder(tmp_path)), "tt", 27, {"out_ground": 20.0})
+
+
+def test_output_wiring_matches_a_larger_load_capacitor(tmp_path):
+    """Second simulation: 20 fF of wiring at each output is the deck's 50 fF load raised to 70 fF."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = _run_folder(tmp_path)
+    loaded = study.simulate("tests/fixtures/feasibility", str(folder), "tt", 27, {"out_ground": 20.0})
+    fixtures = tmp_path / "fixtures"
+    fixtures.mkdir()
+    deck = open("tests/fixtures/feasibility/corners.sp").read()
+    (fixtures / "corners.sp").write_text(deck.replace("cl=50f", "cl=70f"))
+    heavier = study.simulate(str(fixtures), str(folder), "tt", 27)
+    bare = study.simulate("tests/fixtures/feasibility", str(folder), "tt", 27)
+    assert loaded[1] == pytest.approx(heavier[1], rel=1e-3)
+    # outputs in antiphase: 10 fF between them loads each as 20 fF to ground
+    coupled = study.simulate("tests/fixtures/feasibility", str(folder), "tt", 27, {"out_couple": 10.0})
+    assert coupled[1] == pytest.approx(heavier[1], rel=1e-3)
+    assert loaded[1] < 0.9 * bare[1]
