@@ -2,10 +2,13 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := ifamp_pair ifamp_cascode
+CONFIGS ?= signoff/ifamp.toml signoff/primitives.toml
+CELLS := $(shell $(PYTHON) -c "import sys, tomllib; [print(*tomllib.load(open(c, 'rb'))['library']['cells']) for c in sys.argv[1:]]" $(CONFIGS))
+ifeq ($(strip $(CELLS)),)
+$(error no cells could be read from $(CONFIGS))
+endif
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS := signoff/ifamp.toml
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
 .PHONY: all deps layouts netlists signoff test rings bench wiring-study clean

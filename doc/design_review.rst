@@ -34,7 +34,7 @@ Findings of the first review
      - A Metal2 strap from every source, drain and gate does not fit the 0.51 um finger pitch at L 0.13 um.
      - serious
      - The gate fingers of each unit are joined by a poly bar in the head region, sources and gates go to the channel above the row and drains to the channel below.
-     - DRC and LVS of ifamp_pair (12 fingers) and ifamp_cascode (2 fingers) at L 0.13 um in signoff. The LVS sweep over more patterns is not run yet (huitile:proof:lvs_sweep).
+     - DRC and LVS of ifamp_pair (12 fingers) and ifamp_cascode (2 fingers) at L 0.13 um in signoff. The nmos points of the LVS sweep (pairs, mirrors and quads at L 0.13 um with 2, 3 and 5 fingers, and at L 0.5 um) pass DRC and LVS in `signoff run signoff/primitives.toml`. The pmos and rppd points are not drawn yet (huitile:proof:lvs_sweep).
    * - 5
      - With EN and ENB both low the block is at full gain, both high leaves 9.5 dB, and skewed edges pass full gain for the skew.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The bias mirror (1 x 4 um against 16 x 6 um) cannot be built from one unit, and shared contacts of different widths break Cnt.a.
      - minor
      - MT and MB are sized in whole units of one cell.
-     - Not built yet (huitile:primitive:mirror).
+     - The sweep point mirror_tail_1to24 (one diode unit in the centre of 24 output units, each 2 fingers of 4 um at L 0.5 um, pattern BBBBB/BBBBB/BBABB/BBBBB/BBBBB) passes DRC, LVS and PEX in `signoff run signoff/primitives.toml`. The block's own ifamp_bias is not drawn yet (huitile:block:ifamp).
    * - 8
      - The tail is not saturated at ss, -40 °C and carries 12.6 % less than meant.
      - minor

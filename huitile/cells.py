@@ -1,6 +1,6 @@
 import importlib
 
-MODULES = ["blocks.ifamp"]
+MODULES = ["blocks.ifamp", "blocks.sweep"]
 
 
 def registry(modules=None):

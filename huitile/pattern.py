@@ -44,6 +44,23 @@ def centroid_distance(rows, positions=None):
     return max((math.dist(a, b) for a, b in itertools.combinations(points, 2)), default=0.0)
 
 
+def orders(letters):
+    """Distinct orders of a multiset of letters, in sorted order, one at a time."""
+    order = sorted(letters)
+    while True:
+        yield order
+        i = len(order) - 2
+        while i >= 0 and order[i] >= order[i + 1]:
+            i -= 1
+        if i < 0:
+            return
+        j = len(order) - 1
+        while order[j] <= order[i]:
+            j -= 1
+        order = order[:i] + [order[j]] + order[i + 1:j] + [order[i]] + order[j + 1:]
+        order[i + 1:] = order[i + 1:][::-1]
+
+
 def least_centroid(counts, rows=1, limit=200000):
     """Pattern of the given unit counts with the least centroid distance.
 
@@ -55,10 +72,10 @@ def least_centroid(counts, rows=1, limit=200000):
         raise ValueError(f"{len(letters)} units do not fill {rows} equal rows")
     width = len(letters) // rows
     best = None
-    for index, order in enumerate(sorted(set(itertools.permutations(letters)))):
+    for index, order in enumerate(orders(letters)):
         if index >= limit:
             raise ValueError(f"more than {limit} patterns to search")
-        grid = [list(order[r * width:(r + 1) * width]) for r in range(rows)]
+        grid = [order[r * width:(r + 1) * width] for r in range(rows)]
         distance = round(centroid_distance(grid), 9)
         if best is None or distance < best[0]:
             best = (distance, "/".join("".join(row) for row in grid))

@@ -395,6 +395,7 @@ class _Router:
         positions = [[((p.x + p.unit.width / 2) / 1000, (self.bases[p.row] + self.height / 2) / 1000)
                       for p in row if not p.dummy] for row in self.tiling.rows]
         return {
+            **self.array.notes,
             "cell": self.array.name,
             "centroid_distance_um": round(_centroid(self.tiling, positions), 4),
             "width_um": (outer[2] - outer[0]) / 1000,

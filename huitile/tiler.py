@@ -21,7 +21,8 @@ class Array:
 
     Segments are tiled side by side in the same rows, each with its own end
     dummies (the two quads of a cascode array, say). currents gives the DC
-    current of each net in uA at 125 degC, for track widths.
+    current of each net in uA at 125 degC, for track widths. notes go into
+    the build report as they are.
     """
 
     name: str
@@ -31,6 +32,7 @@ class Array:
     ports: list
     currents: dict = field(default_factory=dict)
     matched: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
 
 
 @dataclass

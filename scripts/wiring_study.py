@@ -7,8 +7,11 @@ import subprocess
 import sys
 import tomllib
 
-CORNERS = [("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
-           ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125)]
+sys.path.insert(0, os.getcwd())
+
+from huitile import spice  # noqa: E402
+from huitile.spice import CORNERS  # noqa: E402
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 LOAD_MARKER = "c2 outm 0 {cl}\n"
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?$", re.IGNORECASE)
@@ -90,16 +93,8 @@ def simulate(fixtures, folder, process, temp, load=None):
         ("o1", "outp", "0", load.get("out_ground", 0)), ("o2", "outm", "0", load.get("out_ground", 0)),
         ("oo", "outp", "outm", load.get("out_couple", 0))) if value)
     deck = deck.replace(LOAD_MARKER, LOAD_MARKER + wiring, 1)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         env=env)
-    figures = dict(re.findall(r"^(gain_db|f3db_hz)\s+=\s+(\S+)", run.stdout, re.M))
-    if run.returncode or set(figures) != {"gain_db", "f3db_hz"}:
-        raise RuntimeError(f"ngspice at {process} {temp} degC gave no gain_db and f3db_hz "
-                           f"(exit {run.returncode})")
-    return float(figures["gain_db"]), float(figures["f3db_hz"])
+    figures = spice.run(deck, folder, ["gain_db", "f3db_hz"])
+    return figures["gain_db"], figures["f3db_hz"]
 
 
 def least_bandwidth(path):
@@ -149,8 +144,6 @@ def main(argv=None):
     folder = os.path.join("build", "study", "wiring")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(args.fixtures, "ifamp_core.cir"), folder)
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
-                folder)
     rows = []
     for process, temp in CORNERS:
         bare = simulate(args.fixtures, folder, process, temp)

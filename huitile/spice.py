@@ -1,0 +1,54 @@
+import os
+import re
+import shutil
+import subprocess
+
+CORNERS = [("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
+           ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125)]
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    folder = os.path.join(root or "", "ihp-sg13g2", "libs.tech", "ngspice")
+    if not root or not os.path.isdir(folder):
+        raise RuntimeError("PDK_ROOT holds no ihp-sg13g2 ngspice set-up")
+    return folder
+
+
+def header(process, temp, vdd=1.2):
+    """Model, temperature and supply lines of one corner."""
+    models = os.path.join(kit(), "models")
+    return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {models}/cornerRES.lib res_typ\n"
+            f".temp {temp}\n.param vdd={vdd}\n")
+
+
+def run(deck, folder, names, file="run.sp"):
+    """Runs a deck single-threaded in its folder and returns the named figures it printed."""
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(kit(), ".spiceinit"), folder)
+    with open(os.path.join(folder, file), "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", file], cwd=folder, capture_output=True, text=True,
+                            env=env)
+    with open(os.path.join(folder, file + ".out"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    printed = dict(FIGURE.findall(result.stdout))
+    missing = [name for name in names if name not in printed]
+    if result.returncode or missing:
+        raise RuntimeError(f"{folder}/{file}: ngspice exited {result.returncode} and printed no "
+                           f"{', '.join(missing) or 'error-free run'}")
+    try:
+        return {name: float(printed[name]) for name in names}
+    except ValueError:
+        raise RuntimeError(f"{folder}/{file}: a figure of {names} is not a number") from None
+
+
+def bench(path, netlists, process, temp, folder, names, vdd=1.2):
+    """A bench deck run on the given subcircuit files at one corner, as signoff runs it."""
+    with open(path) as handle:
+        title, _, body = handle.read().partition("\n")
+    includes = "".join(f".include {os.path.abspath(netlist)}\n" for netlist in netlists)
+    return run(f"{title}\n{header(process, temp, vdd)}{includes}{body}", folder, names)

@@ -2,7 +2,7 @@
 
 huitile compiles unit devices of the IHP SG13G2 process into matched layout arrays and writes the SPICE subcircuit of every array it tiles. One Python description of an array (its devices, a pattern string such as `ABBA/BAAB` and the nets) drives two back ends. The layout builder places the kit's SG13_dev PCells through KLayout and draws the gate bars, the routing channels and the tie ring. The netlister writes the same array as a subcircuit with one instance a unit. LVS therefore compares two independent renderings of one description.
 
-The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release. The rest of the block is listed in signoff/pending.
+The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release, and so is a sweep of nmos pairs, mirrors and quads that signs off the primitives. The rest of the block is listed in signoff/pending.
 
 ## Requirements
 
@@ -30,11 +30,11 @@ Two commands do the whole set-up on a fresh machine.
 | `make` | installs the Python packages if missing, builds every layout and netlist and runs `signoff run` on every configuration in signoff/ |
 | `make test` | the unit tests (pytest) and the ring check on the built cells |
 | `make rings` | the ring check alone |
-| `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice |
+| `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of the configurations |
 | `make wiring-study` | simulates the second-cut core at every corner with the wiring that signoff extracts from both cells, and writes doc/wiring_study.md |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 
-signoff/ifamp.toml is the only configuration of this release. signoff/primitives.toml comes with the primitives sweep.
+The configurations are signoff/ifamp.toml (the cells of the IF amplifier) and signoff/primitives.toml (the primitives sweep). The Makefile reads the cells from the `cells` list of each, and `CONFIGS=signoff/ifamp.toml` limits a target to one configuration. The planted faults build only their own configuration in this way.
 
 ## Descriptions
 
@@ -63,6 +63,30 @@ A matched pair of nets (the two drains of a pair, for example) is placed as mirr
 |---|---|---|
 | ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, each four units of 12 fingers of 6 um at L 0.13 um, pattern `ABBA/BAAB` |
 | ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, each device two units of 2 fingers of 6 um at L 0.13 um, patterns `ABCD/DCBA` and `HGFE/EFGH` |
+
+## Primitives
+
+| primitive | call | ports |
+|---|---|---|
+| differential pair | `primitives.pair(name, unit, pattern, nets, current_ua)` | DA DB GA GB S B |
+| ratioed mirror | `primitives.mirror(name, unit, pattern, nets, counts, unit_ua, rows)` | DA DB S B |
+| split-cascode quad | `primitives.quad(name, unit, pattern, nets, current_ua)` | DA DB DC DD GA GB GC GD S B |
+
+In a mirror, device A is the diode (drain and gate on DA) and device B the output (drain on DB, gate on DA). The unit counts follow the pattern, so `BAB` is 1:2 and `BBABABB` is 2:5. Unit counts (m, n) can be given in place of a pattern, and the pattern with the least centroid distance over the given number of rows is then taken (`BABB` for 1:3 in one row) and written with its distance into the build report. A pattern and counts given together must agree. The diode connection is drawn inside the cell, because the gate straps of A and its drains reach the same DA trunk. Track widths follow unit_ua, the current of one unit.
+
+Every build report (build/report/CELL.json) holds the centroid distance of the placed units in um.
+
+### Sweep
+
+blocks/sweep.py describes one cell for each point of the sweep, all of sg13_lv_nmos, and signoff/primitives.toml signs them off with parasitics "rc".
+
+| primitive | cells |
+|---|---|
+| pair | `ABBA/BAAB` with 2 fingers, `ABAB` in one row with 3 fingers, `AB/BA` with 5 fingers, `ABBA/BAAB` at L 0.5 um |
+| mirror | 1:1 `AB`, 1:2 `BAB`, 1:3 in one row and in two rows, 2:5 `BBABABB`, 1:4 `BBABB` with 3 fingers, and the tail mirror (one diode unit in the centre of a 5 by 5 array of units of 2 fingers of 4 um at L 0.5 um) |
+| quad | `ABCD/DCBA` with 2 and with 3 fingers, `ABCDDCBA` in one row |
+
+Two testbenches in benches/ measure the specification's rows on the extracted cells at every corner. The mirror testbench drives 88 uA into DA of the 1:3 cell built from the tail's unit, holds DB at the voltage of DA with an ideal source, and prints ratio_error_pct, the magnitude of I(DB)/(3·I(DA)) − 1 in percent. The pair testbench feeds `pair_abba_baab_f2` from an ideal 400 uA tail with two ideal 2 kOhm loads, sweeps the differential input around a common mode of 0.75 V and prints offset_mv, the magnitude of the input at which the differential output is zero. Its figure is a few uV, so the bench lists offset_mv as printed in mV. The tests run both decks on netlists written by the netlister: the mirror deck on a 1:2 and a 1:4 array must read 33 %, and the pair deck with 1 mV planted in either gate must read 1 mV.
 
 ## Ring check
 
