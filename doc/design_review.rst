@@ -34,7 +34,7 @@ Findings of the first review
      - A Metal2 strap from every source, drain and gate does not fit the 0.51 um finger pitch at L 0.13 um.
      - serious
      - The gate fingers of each unit are joined by a poly bar in the head region, sources and gates go to the channel above the row and drains to the channel below.
-     - DRC and LVS of ifamp_pair (12 fingers) and ifamp_cascode (2 fingers) at L 0.13 um in signoff. The nmos points of the LVS sweep (pairs, mirrors and quads at L 0.13 um with 2, 3 and 5 fingers, and at L 0.5 um) pass DRC and LVS in `signoff run signoff/primitives.toml`. The pmos and rppd points are not drawn yet (huitile:proof:lvs_sweep).
+     - DRC and LVS of ifamp_pair (12 fingers) and ifamp_cascode (2 fingers) at L 0.13 um in signoff. The nmos points of the LVS sweep (pairs, mirrors and quads at L 0.13 um with 2, 3 and 5 fingers, and at L 0.5 um) pass DRC and LVS in `signoff run signoff/primitives.toml`. The pmos points (pairs, mirrors and a quad) and the rppd points (a matched pair, 1:2, two rows and a bent unit) pass DRC and LVS there too.
    * - 5
      - With EN and ENB both low the block is at full gain, both high leaves 9.5 dB, and skewed edges pass full gain for the skew.
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - Resistance extraction in Magic can fail on cells with no MOS.
      - minor
      - Such cells keep ``parasitics = "c"`` with the reason in the configuration.
-     - Not built yet (huitile:block:ifamp holds ifamp_load). Both cells of this release hold MOS devices and are extracted with ``rc``.
+     - The rppd cells of the primitives sweep (rppd_pair_abba_w1, rppd_1to2_bab, rppd_ab_ba and rppd_bent_b1) keep ``parasitics = "c"`` with the reason written in signoff/primitives.toml, and pass PEX in `signoff run signoff/primitives.toml`. The block's own ifamp_load is not drawn yet (huitile:block:ifamp).
    * - 11
      - The mismatch budget was quoted at tt, but the worst corner is cold, and a layout residual at the 40 dB row takes the worst of 40 runs below 30 dB.
      - serious

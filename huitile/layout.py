@@ -10,6 +10,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "pSD": (14, 0),
+    "NWell": (31, 0),
+    "PolyRes": (128, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Via1": (19, 0),
@@ -81,34 +83,3 @@ def via_array(plan, layer, x1, y1, x2, y2, needed, inset=rules.VIA_METAL_ENDCAP.
             plan.box(layer, left + i * pitch, bottom + j * pitch,
                      left + i * pitch + size, bottom + j * pitch + size)
     return columns * rows_
-
-
-def ptap_ring(plan, net, inner, width=rules.RING_WIDTH):
-    """Closed Activ, pSD and Metal1 loop with contacts all round, labelled net."""
-    x1, y1, x2, y2 = inner
-    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
-    enclosure = rules.PSD_ENCLOSURE.value
-    plan.loops.append(("Activ", outer, inner))
-    plan.loops.append(("Metal1", outer, inner))
-    plan.loops.append(("pSD", (outer[0] - enclosure, outer[1] - enclosure,
-                               outer[2] + enclosure, outer[3] + enclosure),
-                       (x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)))
-    size = rules.CONT_SIZE.value
-    pitch = size + rules.RING_CONT_SPACE
-    half = width // 2
-    for along, fixed, horizontal in ((range(outer[0] + half, outer[2] - half), y1 - half, True),
-                                     (range(outer[0] + half, outer[2] - half), y2 + half, True),
-                                     (range(y1 + half, y2 - half), x1 - half, False),
-                                     (range(y1 + half, y2 - half), x2 + half, False)):
-        count = (along.stop - along.start - size) // pitch + 1
-        start = along.start + (along.stop - along.start - size - (count - 1) * pitch) // 2
-        start = rules.snap(start)
-        for k in range(count):
-            a = start + k * pitch
-            if horizontal:
-                plan.box("Cont", a, fixed - size // 2, a + size, fixed + size // 2)
-            else:
-                plan.box("Cont", fixed - size // 2, a, fixed + size // 2, a + size)
-    plan.labels.append(("Metal1.pin", net, (x1 + x2) // 2, y1 - half))
-    plan.box("Metal1.pin", (x1 + x2) // 2 - 400, y1 - width, (x1 + x2) // 2 + 400, y1)
-    return outer

@@ -8,8 +8,8 @@ def subckt(tiling, ports=None):
     lines = [f".subckt {array.name} {' '.join(ports)}"]
     for placed in tiling.units():
         nets = placed.nets
-        lines.append(placed.unit.netlist_line(tiling.instance_name(placed), nets["d"], nets["g"],
-                                              nets["s"], array.bulk))
+        terminals = [nets[terminal] for terminal in placed.unit.terminals]
+        lines.append(placed.unit.netlist_line(tiling.instance_name(placed), *terminals, array.bulk))
     lines.append(f".ends {array.name}")
     used = {net for placed in tiling.units() for net in placed.nets.values()} | {array.bulk}
     missing = sorted(used - set(ports))

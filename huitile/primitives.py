@@ -1,5 +1,5 @@
 from huitile import pattern as patterns
-from huitile.tiler import Array, Device
+from huitile.tiler import Array, Device, Resistor
 
 
 def pair(name, unit, pattern, nets, current_ua=0):
@@ -91,6 +91,21 @@ def quad(name, unit, pattern, nets, current_ua=0, letters="ABCD", device_names=N
         ports=[n[port] for port in ("DA", "DB", "DC", "DD", "GA", "GB", "GC", "GD", "S", "B")],
         currents=currents,
     )
+
+
+def resistors(name, unit, pattern, terminals, bulk, ports, current_ua=None, matched=()):
+    """Resistor array: each letter of terminals names a device and its (plus, minus) nets.
+
+    The units of one device are joined in parallel. current_ua gives the DC
+    current of each device, for track widths.
+    """
+    devices = {letter: Resistor(letter, unit, plus, minus)
+               for letter, (plus, minus) in terminals.items()}
+    currents = {}
+    for letter, (plus, minus) in terminals.items():
+        for net in (plus, minus):
+            currents[net] = currents.get(net, 0) + (current_ua or {}).get(letter, 0)
+    return Array(name, devices, [pattern], bulk, list(ports), currents, list(matched))
 
 
 def side_by_side(name, arrays, ports, matched=()):

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
-from huitile import layout, rules
+from huitile import layout, rings, rules
 from huitile import pattern as patterns
+from huitile.units import Rppd
 
 CHANNEL_GAP_TOP = rules.CHANNEL_GAP_TOP
 CHANNEL_GAP_BOTTOM = rules.CHANNEL_GAP_BOTTOM
@@ -99,14 +100,28 @@ def _ordered(nets, array, row):
 
 def route(tiling):
     """Straps, channels, trunks, tie ring and pins of a tiled array, as a Plan."""
-    return _Router(tiling).run()
+    units = {type(p.unit) for p in tiling.units()}
+    if Rppd in units and len(units) > 1:
+        raise ValueError(f"{tiling.array.name}: resistors and transistors in one array")
+    router = _ResistorRouter if Rppd in units else _Router
+    return router(tiling).run()
 
 
 class _Router:
+    gap_top = CHANNEL_GAP_TOP
+    gap_bottom = CHANNEL_GAP_BOTTOM
+
     def __init__(self, tiling):
         self.tiling = tiling
         self.array = array = tiling.array
         self.plan = layout.Plan(array.name)
+        self.ring = rings.for_units(array.name, [p.unit for p in tiling.units()])
+        self.row_left = min(p.x for p in tiling.units())
+        self.row_right = max(p.x + p.unit.width for p in tiling.units())
+        self.setup()
+
+    def setup(self):
+        array, tiling = self.array, self.tiling
         finger = {p.unit.finger_nm for p in tiling.units()}
         if len(finger) != 1:
             raise ValueError(f"{array.name}: units of one array must share a finger width")
@@ -115,8 +130,6 @@ class _Router:
         if self.height < least:
             raise ValueError(f"{array.name}: finger width {self.height} nm holds no Via1 in its "
                              f"Metal1 strip; a routed array needs {least} nm or more")
-        self.row_left = min(p.x for p in tiling.units())
-        self.row_right = max(p.x + p.unit.width for p in tiling.units())
 
     def run(self):
         self.find_straps()
@@ -241,8 +254,8 @@ class _Router:
         height = self.height
         self.bases, y = [], 0
         for r, channels in enumerate(self.channels):
-            low = -CHANNEL_GAP_BOTTOM - self.channel_height(channels["bottom"])
-            high = height + CHANNEL_GAP_TOP + self.channel_height(channels["top"])
+            low = -self.gap_bottom - self.channel_height(channels["bottom"])
+            high = height + self.gap_top + self.channel_height(channels["top"])
             base = y - low if r % 2 == 0 else y - height + high
             self.bases.append(base)
             y = base + high + ROW_GAP if r % 2 == 0 else base + height - low + ROW_GAP
@@ -260,7 +273,7 @@ class _Router:
         self.local_track, self.track_box = {}, {}
         for r, channels in enumerate(self.channels):
             for side in ("top", "bottom"):
-                edge = self.height + CHANNEL_GAP_TOP if side == "top" else -CHANNEL_GAP_BOTTOM
+                edge = self.height + self.gap_top if side == "top" else -self.gap_bottom
                 previous = None
                 for slot, slot_widths in channels[side]:
                     if previous is not None:
@@ -281,18 +294,21 @@ class _Router:
                     edge = edge + thick if side == "top" else edge - thick
 
     def draw_units(self):
-        height = self.height
         for placed in self.tiling.units():
             base = self.bases[placed.row]
-            unit = placed.unit
             self.plan.pcells.append({
-                "pcell": unit.pcell, "params": unit.pcell_params(),
-                "x": placed.x, "y": base, "width": unit.width, "height": height,
-                "flipped": placed.flipped,
-                "mirrored": placed.row % 2 == 1,
-                "extent": (placed.x, base - rules.GATE_ENDCAP.value,
-                           placed.x + unit.width, base + height + rules.GATE_ENDCAP.value)})
-            _gate_bar(lambda *box, r=placed.row: self.put(r, *box), placed, height)
+                "pcell": placed.unit.pcell, "params": placed.unit.pcell_params(),
+                "x": placed.x, "y": base, "width": placed.unit.width, "height": self.height,
+                "flipped": placed.flipped, "mirrored": placed.row % 2 == 1,
+                "extent": self.extent(placed, base)})
+            self.draw_head(placed)
+
+    def extent(self, placed, base):
+        reach = rules.GATE_ENDCAP.value
+        return (placed.x, base - reach, placed.x + placed.unit.width, base + self.height + reach)
+
+    def draw_head(self, placed):
+        _gate_bar(lambda *box, r=placed.row: self.put(r, *box), placed, self.height)
 
     def draw_straps(self):
         # A strap overlaps only the end of its Metal1 strip nearest its channel, so
@@ -360,7 +376,7 @@ class _Router:
         plan, bulk = self.plan, self.array.bulk
         x1, y1, x2, y2 = plan.extent()
         inner = (x1 - RING_CLEARANCE, y1 - RING_CLEARANCE, x2 + RING_CLEARANCE, y2 + RING_CLEARANCE)
-        outer = layout.ptap_ring(plan, bulk, inner)
+        outer = rings.draw(plan, self.ring, bulk, inner)
         ring_width = inner[0] - outer[0]
         for r, x in self.bulk_columns:
             top = self.height + BAR_METAL[1]
@@ -405,6 +421,83 @@ class _Router:
             "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1]
                                for (r, s, n), b in sorted(self.track_box.items())},
         }
+
+
+class _ResistorRouter(_Router):
+    """Each head of a resistor drops by a Metal2 strap to the channel beyond its end of the body.
+
+    Dummy resistors have both heads on the bulk net, which reaches the ring by its trunk.
+    """
+
+    gap_top = rules.RESISTOR_CHANNEL_GAP
+    gap_bottom = rules.RESISTOR_CHANNEL_GAP
+
+    def setup(self):
+        heights = {p.unit.height for p in self.tiling.units()}
+        if len(heights) != 1:
+            raise ValueError(f"{self.array.name}: resistors of one array must share the length "
+                             f"of their body")
+        self.height = heights.pop()
+        self.bulk_columns = []
+
+    def find_straps(self):
+        self.straps = []
+        for placed in self.tiling.units():
+            for terminal, x, end in placed.unit.heads():
+                self.straps.append(Strap(placed.row, placed.x + x, placed.nets[terminal], end, "head"))
+
+    def extent(self, placed, base):
+        end, side = rules.RPPD_END_EXTENSION, rules.RPPD_BLOCK_EXTENSION
+        return (placed.x - side, base - end, placed.x + placed.unit.width + side,
+                base + self.height + end)
+
+    def draw_head(self, placed):
+        pass
+
+    def draw_straps(self):
+        # A head that needs more Via1 cuts than one row across it holds gets
+        # rows added beyond it, on Metal1 drawn out from the PCell's head.
+        put, size = self.put, rules.VIA1_SIZE.value
+        pitch = size + rules.VIA1_SPACE.value
+        low, high = rules.RPPD_HEAD_METAL
+        endcap = rules.VIA1_METAL1_ENDCAP.value
+        first = (low + high - size) // 2
+        share = {net: self.current[net] / self.share[net] for net in self.share}
+        for strap in self.straps:
+            r, x, side = strap.row, strap.x, strap.side
+            width = next(p.unit.w_nm for p in self.tiling.rows[r] if p.x <= x < p.x + p.unit.width)
+            metal = width - 2 * rules.RPPD_HEAD_METAL_INSET
+            needed = rules.via_count(share[strap.net])
+            columns = min(needed, (metal - 2 * endcap + rules.VIA1_SPACE.value) // pitch)
+            rows = -(-needed // columns)
+            span = layout.cut_span(columns)
+            left = rules.snap(x - span / 2)
+            last = first + layout.cut_span(rows)
+            for j in range(rows):
+                for k in range(columns):
+                    box = (left + k * pitch, first + j * pitch, left + k * pitch + size, first + j * pitch + size)
+                    put(r, "Via1", *self.beyond(side, box))
+            if last + endcap > high:
+                put(r, "Metal1", *self.beyond(side, (x - metal // 2, low, x + metal // 2, last + endcap)))
+            put(r, "Metal2", *self.beyond(side, (left - ENDCAP, first - ENDCAP, left + span + ENDCAP,
+                                                 last + ENDCAP)))
+
+            # strap from the head to its track
+            _, ty1, _, ty2 = self.local_track[r, side, strap.net]
+            via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
+            put(r, "Via2", x - HALF_VIA, via_y, x + HALF_VIA, via_y + size)
+            _, head, _, _ = self.beyond(side, (0, first - ENDCAP, 1, first - ENDCAP + 1))
+            if side == "top":
+                put(r, "Metal2", x - HALF_STRAP, head, x + HALF_STRAP, via_y + size + ENDCAP)
+            else:
+                put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP, head + 1)
+
+    def beyond(self, side, box):
+        """A box given in distances beyond the end of the body, in row coordinates."""
+        x1, d1, x2, d2 = box
+        if side == "top":
+            return x1, self.height + d1, x2, self.height + d2
+        return x1, -d2, x2, -d1
 
 
 def _centroid(tiling, positions):

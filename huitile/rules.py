@@ -49,6 +49,14 @@ VIA2_ARRAY_SPACE = _rule("V2.b1", "5.20", 290, "Via2 space in an array of more t
 VIA_METAL_ENCLOSURE = _rule("M2.c", "5.17", 5, "Metal2 and Metal3 enclosure of Via1 and Via2")
 VIA_METAL_ENDCAP = _rule("M2.c1", "5.17", 50, "Metal2 and Metal3 endcap enclosure of Via1 and Via2")
 LATCHUP_DISTANCE = _rule("LU.b", "7.2", 20000, "N+Activ in PWell to a pSD-PWell tie")
+WELL_LATCHUP_DISTANCE = _rule("LU.a", "7.2", 20000, "P+Activ in NWell to an nSD-NWell tie")
+TIE_REACH = _rule("LU.d1", "7.2", 6000, "substrate tie Activ beyond Cont")
+WELL_TIE_REACH = _rule("LU.d", "7.2", 6000, "NWell tie Activ beyond Cont")
+NWELL_TIE_ENCLOSURE = _rule("NW.e", "5.1", 240, "NWell enclosure of an NWell tie in N+Activ")
+NWELL_PACTIV_ENCLOSURE = _rule("NW.c", "5.1", 310, "NWell enclosure of P+Activ")
+PSD_NACTIV_SPACE = _rule("pSD.d1", "5.10", 30, "pSD space to N+Activ in NWell")
+EXTBLOCK_SPACE = _rule("EXTB.b", "5.12", 310, "EXTBlock space or notch")
+SALBLOCK_SPACE = _rule("Sal.b", "5.13", 420, "SalBlock space or notch")
 RPPD_WIDTH = _rule("Rppd.a", "6.3", 500, "rppd GatPoly width")
 RPPD_LENGTH = _rule("Rppd.e", "6.3", 500, "rppd SalBlock length")
 
@@ -69,6 +77,16 @@ STRIP_VIA = (VIA1_METAL1_ENDCAP.value,
              max(VIA1_METAL1_ENDCAP.value,
                  METAL2_SPACE.value + 2 * VIA_METAL_ENDCAP.value - BAR_VIA[0]))
 
+# rppd PCell geometry: the space between the legs of a bend (its ps), the
+# reach of its SalBlock and EXTBlock beside the body, and its contact head
+# beyond each end of the body, Metal1 from 130 to 430 nm and 20 nm inside
+# the edges of the body
+RPPD_BEND_SPACE = 180
+RPPD_BLOCK_EXTENSION = 200
+RPPD_END_EXTENSION = 610
+RPPD_HEAD_METAL = (130, 430)
+RPPD_HEAD_METAL_INSET = 20
+
 # house clearances, each wider than the rule it keeps
 CHANNEL_GAP_TOP = BAR_POLY[1] + 120         # first Metal3 track above the poly bar
 CHANNEL_GAP_BOTTOM = GATE_ENDCAP.value + 240  # first Metal3 track below the fingers
@@ -78,6 +96,7 @@ RING_CLEARANCE = 300                          # ring to the outermost wire, whic
 MATCHED_SPACE = 1000                          # two nets of a matched pair side by side, against coupling
 RING_WIDTH = 400                              # tie Activ, at least Cnt.a plus twice Cnt.c
 RING_CONT_SPACE = CONT_SPACE.value + 20
+RESISTOR_CHANNEL_GAP = RPPD_END_EXTENSION + 90  # first Metal3 track beyond a resistor's contact head
 
 # The finger width under which the PCell moves its contacts to the corner
 # and under which an off-grid value loses the contacts without a warning.

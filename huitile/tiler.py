@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from huitile import pattern as patterns
-from huitile import rules
+from huitile.units import Mos
 
 
 @dataclass(frozen=True)
@@ -13,6 +13,24 @@ class Device:
     drain: str
     gate: str
     source: str
+
+    @property
+    def nets(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source}
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One resistor of an array: its unit cell and the nets of its two heads."""
+
+    name: str
+    unit: object
+    plus: str
+    minus: str
+
+    @property
+    def nets(self):
+        return {"a": self.plus, "b": self.minus}
 
 
 @dataclass
@@ -87,10 +105,6 @@ class Tiling:
         return f"{letter}_{placed.row}_{placed.column}"
 
 
-def _terminals(device):
-    return {"d": device.drain, "g": device.gate, "s": device.source}
-
-
 def _end_nets(unit, nets, flipped):
     left = nets[unit.column_terminal(0)]
     right = nets[unit.column_terminal(unit.fingers)]
@@ -104,7 +118,7 @@ def tile(array):
     for letter, device in array.devices.items():
         if len(letter) != 1 or not ("A" <= letter <= "Z"):
             raise ValueError(f"array {array.name}: device letter {letter!r} is not one upper-case letter")
-        if device.unit.fingers < 2:
+        if isinstance(device, Device) and device.unit.fingers < 2:
             raise ValueError(f"array {array.name}: device {letter} needs two fingers or more, "
                              f"for a strap slot of its gate")
     grids = [patterns.parse(segment, array.devices) for segment in array.segments]
@@ -117,11 +131,12 @@ def tile(array):
         for s, grid in enumerate(grids):
             letters = grid[r]
             first = array.devices[letters[0]].unit
-            sequence.append(("", first.with_fingers(1), s))
+            sequence.append(("", first.dummy(), s))
             sequence.extend((letter, array.devices[letter].unit, s) for letter in letters)
             last = array.devices[letters[-1]].unit
-            sequence.append(("", last.with_fingers(1), s))
-        row, joins = _place_row(array, sequence, r)
+            sequence.append(("", last.dummy(), s))
+        place = _place_row if isinstance(sequence[0][1], Mos) else _place_resistor_row
+        row, joins = place(array, sequence, r)
         rows.append(row)
         shared.append(joins)
     return Tiling(array, rows, shared)
@@ -138,7 +153,7 @@ def _orient(array, sequence):
         if not letter:
             best.append(None)
             continue
-        nets = _terminals(array.devices[letter])
+        nets = array.devices[letter].nets
         previous = best[index - 1] if index else None
         before = sequence[index - 1] if index else None
         states = {}
@@ -148,7 +163,7 @@ def _orient(array, sequence):
             if previous:
                 prev_unit = before[1]
                 for prev_flipped, (score, path) in previous.items():
-                    prev_nets = _terminals(array.devices[before[0]])
+                    prev_nets = array.devices[before[0]].nets
                     _, prev_right = _end_nets(prev_unit, prev_nets, prev_flipped)
                     gain = int(prev_unit.shares_with(unit) and prev_right == left)
                     options.append((score + gain, -sum(path) - flipped, path + [flipped]))
@@ -175,7 +190,7 @@ def _place_row(array, sequence, r):
     placed = []
     for index, (letter, unit, segment) in enumerate(sequence):
         if letter:
-            nets = _terminals(array.devices[letter])
+            nets = array.devices[letter].nets
             placed.append(Placed(letter, unit, r, index, segment, 0, flips[index], nets))
         else:
             placed.append(Placed("", unit, r, index, segment, 0, False, None))
@@ -203,6 +218,15 @@ def _place_row(array, sequence, r):
             if share:
                 x += before.unit.width - before.unit.end_width
             else:
-                x += before.unit.width + rules.ACTIV_SPACE.value
+                x += before.unit.width + before.unit.space
         item.x = x
     return placed, joins
+
+
+def _place_resistor_row(array, sequence, r):
+    placed, x = [], 0
+    for index, (letter, unit, segment) in enumerate(sequence):
+        nets = array.devices[letter].nets if letter else {"a": array.bulk, "b": array.bulk}
+        placed.append(Placed(letter, unit, r, index, segment, x, False, nets))
+        x += unit.width + unit.space
+    return placed, [False] * (len(placed) - 1)

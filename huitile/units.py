@@ -47,6 +47,7 @@ class Mos:
 
     pcell = None
     model = None
+    terminals = ("d", "g", "s")
 
     @classmethod
     def make(cls, w, l, fingers):
@@ -84,6 +85,9 @@ class Mos:
     def with_fingers(self, fingers):
         return type(self).make(um_string(self.finger_nm * fingers), um_string(self.l_nm), fingers)
 
+    def dummy(self):
+        return self.with_fingers(1)
+
     # geometry of the PCell, x from the left end of its Activ
 
     @property
@@ -95,6 +99,10 @@ class Mos:
     @property
     def pitch(self):
         return rules.CONT_SIZE.value + 2 * self.gate_contact_space + self.l_nm
+
+    @property
+    def space(self):
+        return rules.ACTIV_SPACE.value
 
     @property
     def end_width(self):
@@ -141,6 +149,7 @@ class Rppd:
 
     pcell = "rppd"
     model = "rppd"
+    terminals = ("a", "b")
 
     @classmethod
     def make(cls, w, l, bends=0):
@@ -162,6 +171,40 @@ class Rppd:
     def netlist_line(self, name, plus, minus, substrate):
         return (f"XR{name} {plus} {minus} {substrate} {self.model} "
                 f"w={um_string(self.w_nm)} l={um_string(self.l_nm)} b={self.bends} m=1")
+
+    def dummy(self):
+        return self
+
+    def shares_with(self, other):
+        return False
+
+    # geometry of the PCell, x from the left edge of its first leg and y from
+    # the lower end of its body
+
+    @property
+    def legs(self):
+        if self.bends > 1:
+            raise ValueError(f"rppd with {self.bends} bends: the tiler draws rppd units with "
+                             f"no bend or one bend")
+        return self.bends + 1
+
+    @property
+    def width(self):
+        return self.legs * self.w_nm + (self.legs - 1) * rules.RPPD_BEND_SPACE
+
+    @property
+    def height(self):
+        return self.l_nm + (self.legs - 1) * self.w_nm
+
+    @property
+    def space(self):
+        return max(rules.EXTBLOCK_SPACE.value, rules.SALBLOCK_SPACE.value) + 2 * rules.RPPD_BLOCK_EXTENSION
+
+    def heads(self):
+        """Terminal, centre x and end of the body (bottom or top) of each contact head."""
+        second = self.width - self.w_nm // 2
+        return [("a", self.w_nm // 2, "bottom"),
+                ("b", second, "top" if self.legs == 1 else "bottom")]
 
 
 def nmos(w, l, fingers):

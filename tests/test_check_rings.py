@@ -1,4 +1,3 @@
-import importlib.util
 import random
 import subprocess
 import sys
@@ -7,17 +6,20 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "check_rings.py"
-spec = importlib.util.spec_from_file_location("check_rings", SCRIPT)
-check_rings = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(check_rings)
+from huitile import ringcheck
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "check_rings.py"
 
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 METAL2, METAL2_PIN, VIA1 = (10, 0), (10, 2), (19, 0)
+NWELL, POLYRES = (31, 0), (128, 0)
 INNER = (0, 0, 16000, 14000)
+BESIDE = (26000, 0, 42000, 14000)
 WIDTH = 400
 CUT = 160
+WELL = 240
 
 
 class Cell:
@@ -34,9 +36,17 @@ class Cell:
         return path
 
 
-def device(cell, x, y):
+def device(cell, x, y, pmos=False):
     cell.add(ACTIV, db.Box(x, y, x + 1000, y + 1000))
     cell.add(GATPOLY, db.Box(x + 435, y - 200, x + 565, y + 1200))
+    if pmos:
+        cell.add(PSD, db.Box(x - 300, y - 300, x + 1300, y + 1300))
+
+
+def resistor(cell, x, y):
+    cell.add(GATPOLY, db.Box(x, y, x + 500, y + 4000))
+    cell.add(PSD, db.Box(x - 180, y - 180, x + 680, y + 4180))
+    cell.add(POLYRES, db.Box(x, y + 400, x + 500, y + 3600))
 
 
 def sides(inner):
@@ -52,7 +62,7 @@ def cuts_along(low, high):
 
 
 def ring(cell, inner=INNER, open_side=None, metal_open_side=None, bare_side=None,
-         south_cuts=None, label=METAL1_PIN, name="VSS"):
+         south_cuts=None, label=METAL1_PIN, name="VSS", kind="ptap", well=None):
     x1, y1, x2, y2 = inner
     band = {side: db.Region(box) for side, box in sides(inner).items()}
     loop = db.Region()
@@ -63,8 +73,13 @@ def ring(cell, inner=INNER, open_side=None, metal_open_side=None, bare_side=None
             if side != metal_open_side:
                 metal += region
     cell.add(ACTIV, loop.merged())
-    cell.add(PSD, loop.merged().sized(30))
     cell.add(METAL1, metal.merged())
+    if kind == "ptap":
+        cell.add(PSD, loop.merged().sized(30))
+    else:
+        grow = {"south": WELL, "north": WELL, "west": WELL, "east": WELL, **(well or {})}
+        cell.add(NWELL, db.Box(x1 - WIDTH - grow["west"], y1 - WIDTH - grow["south"],
+                               x2 + WIDTH + grow["east"], y2 + WIDTH + grow["north"]))
 
     # contacts on the centre line of each side
     half = WIDTH // 2
@@ -93,14 +108,34 @@ def good_cell(**options):
     return cell
 
 
-def run(path, net=None):
-    passed, lines = check_rings.check([str(path)], net)
+def pmos(cell, inner):
+    for x in (2000, 7000, 12000):
+        device(cell, inner[0] + x, 2000, pmos=True)
+
+
+def well_cell(inner=INNER, **options):
+    cell = Cell()
+    pmos(cell, inner)
+    ring(cell, inner, kind="nwell", name="VDD", **options)
+    return cell
+
+
+def run(path, net=None, well_net=None):
+    passed, lines = ringcheck.check([str(path)], net, well_net)
     assert lines[-1] == ("RINGS PASS" if passed else "RINGS FAIL")
     return passed, lines
 
 
 def failed(lines, item):
     return [line for line in lines if line.startswith("fail") and f" {item}: " in line]
+
+
+def failures(lines):
+    return [line for line in lines if line.startswith("fail")]
+
+
+def kind_lines(lines, kind):
+    return [line for line in lines if f" ({kind}) " in line]
 
 
 def test_good_ring_passes(tmp_path):
@@ -112,7 +147,7 @@ def test_good_ring_passes(tmp_path):
 def test_command_line_exit_status(tmp_path):
     path = good_cell().write(tmp_path / "good.gds")
     result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", str(path)],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stdout
     assert result.stdout.splitlines()[-1] == "RINGS PASS"
 
@@ -211,7 +246,7 @@ def test_two_rings_one_bad(tmp_path, bad, order):
 
 def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.gds")],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     lines = result.stdout.splitlines()
     assert lines[0].startswith("fail") and lines[-1] == "RINGS FAIL"
@@ -222,7 +257,7 @@ def test_garbled_file_fails(tmp_path, head):
     path = tmp_path / "garbled.gds"
     path.write_bytes(head + random.Random(7).randbytes(4096))
     result = subprocess.run([sys.executable, str(SCRIPT), str(path)],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     lines = result.stdout.splitlines()
     assert lines[0].startswith("fail") and lines[-1] == "RINGS FAIL"
@@ -232,3 +267,116 @@ def test_empty_top_cell_fails(tmp_path):
     passed, lines = run(Cell().write(tmp_path / "empty.gds"))
     assert not passed
     assert "empty" in lines[0]
+
+
+@pytest.mark.parametrize("well_net", [None, "VDD"])
+def test_good_nwell_ring_passes(tmp_path, well_net):
+    passed, lines = run(well_cell().write(tmp_path / "well.gds"), "VSS", well_net)
+    assert passed, lines
+    assert len(kind_lines(lines, "nwell")) == 6
+    assert [line for line in lines if line.startswith("pass") and " well: " in line]
+
+
+def test_command_line_well_net(tmp_path):
+    path = well_cell().write(tmp_path / "well.gds")
+    for name, status in (("VDD", 0), ("VSS", 1)):
+        result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", "--well-net", name,
+                                 str(path)], capture_output=True, text=True, cwd=ROOT)
+        assert result.returncode == status, result.stdout
+        assert result.stdout.splitlines()[-1] == ("RINGS PASS" if status == 0 else "RINGS FAIL")
+
+
+def test_nwell_ring_with_side_left_out_fails(tmp_path):
+    passed, lines = run(well_cell(open_side="east").write(tmp_path / "open.gds"))
+    assert not passed
+    assert "no closed tie ring" in failed(kind_lines(lines, "nwell"), "activ")[0]
+
+
+def test_nwell_text_label_without_pin_fails(tmp_path):
+    path = well_cell(label=METAL1_TEXT).write(tmp_path / "label.gds")
+    passed, lines = run(path, well_net="VDD")
+    assert not passed
+    assert [line for line in lines if line.startswith("pass") and " label: " in line]
+    assert not failed(lines, "activ") and not failed(lines, "contacts")
+    assert "no VDD pin on the traced net" in failed(lines, "pin")[0]
+
+
+@pytest.mark.parametrize("side", ["east", "south"])
+@pytest.mark.parametrize("enclosure, expected", [(240, True), (235, False), (-100, False)])
+def test_nwell_enclosure(tmp_path, side, enclosure, expected):
+    path = well_cell(well={side: enclosure}).write(tmp_path / "enclosure.gds")
+    passed, lines = run(path, well_net="VDD")
+    assert passed == expected, lines
+    short = failed(lines, "well")
+    assert bool(short) != expected
+    if not expected:
+        assert f"{side} side" in short[0]
+        assert len(failures(lines)) == 1
+
+
+def test_nwell_contact_gap_fails(tmp_path):
+    south = [x for x in cuts_along(INNER[0] - WIDTH, INNER[2] + WIDTH)
+             if x + CUT <= 1000 or x >= 1000 + CUT + 12100] + [1000, 1000 + CUT + 12100]
+    passed, lines = run(well_cell(south_cuts=south).write(tmp_path / "gap.gds"))
+    assert not passed
+    assert "LU.d" in failed(lines, "contacts")[0]
+
+
+def test_pmos_inside_ptap_ring_only_fails(tmp_path):
+    cell = good_cell()
+    cell.add(NWELL, db.Box(1000, 1000, 15000, 4000))
+    pmos(cell, INNER)
+    passed, lines = run(cell.write(tmp_path / "pmos.gds"), "VSS", "VDD")
+    assert not passed
+    assert not failures(kind_lines(lines, "ptap"))
+    assert "no closed tie ring" in failed(kind_lines(lines, "nwell"), "activ")[0]
+
+
+def test_nothing_to_check_fails(tmp_path):
+    cell = Cell()
+    cell.add(METAL1, db.Box(0, 0, 1000, 1000))
+    passed, lines = run(cell.write(tmp_path / "nothing.gds"))
+    assert not passed
+    assert "no closed tie ring" in failed(lines, "activ")[0]
+
+
+@pytest.mark.parametrize("x, expected", [(5000, True), (20000, False)])
+def test_rppd_body(tmp_path, x, expected):
+    cell = Cell()
+    ring(cell)
+    resistor(cell, x, 5000)
+    passed, lines = run(cell.write(tmp_path / "rppd.gds"), "VSS")
+    assert passed == expected, lines
+    if not expected:
+        assert "1 poly resistors" in failed(lines, "activ")[0]
+
+
+def test_one_ring_of_each_kind_passes(tmp_path):
+    cell = good_cell()
+    pmos(cell, BESIDE)
+    ring(cell, BESIDE, kind="nwell", name="VDD")
+    passed, lines = run(cell.write(tmp_path / "both.gds"), "VSS", "VDD")
+    assert passed, lines
+    assert len(kind_lines(lines, "ptap")) == 5 and len(kind_lines(lines, "nwell")) == 6
+
+
+@pytest.mark.parametrize("bad", ["nwell", "ptap"])
+@pytest.mark.parametrize("left", ["nwell", "ptap"])
+def test_one_ring_of_each_kind_one_bad(tmp_path, bad, left):
+    cell = Cell()
+    places = {left: INNER, ("ptap" if left == "nwell" else "nwell"): BESIDE}
+    for x in (2000, 7000, 12000):
+        device(cell, places["ptap"][0] + x, 2000)
+    pmos(cell, places["nwell"])
+    for kind, name in (("ptap", "VSS"), ("nwell", "VDD")):
+        ring(cell, places[kind], kind=kind, name=name, bare_side="east" if kind == bad else None)
+    passed, lines = run(cell.write(tmp_path / "both.gds"), "VSS", "VDD")
+    assert not passed
+    assert len(failures(lines)) == 1
+    assert f"({bad})" in failed(lines, "contacts")[0]
+
+
+def test_other_well_net_name_fails(tmp_path):
+    passed, lines = run(well_cell().write(tmp_path / "net.gds"), "VSS", "GND")
+    assert not passed
+    assert "GND expected" in failed(lines, "label")[0]

@@ -1,0 +1,370 @@
+import gzip
+import math
+import os
+
+import klayout.db as db
+
+from huitile import layout, rings
+
+# layers the tiler never draws
+OTHER_LAYERS = {
+    "Metal1.text": (8, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+LABELS = ("Metal1.pin", "Metal1.text")
+PSD = rings.PTAP.implant
+NWELL = rings.NWELL.well
+DISC_POINTS = 256
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def layer_of(name):
+    return layout.LAYERS.get(name) or OTHER_LAYERS[name]
+
+
+def to_dbu(nm, dbu):
+    return round(nm / 1000 / dbu)
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def at(box, dbu):
+    return f"({um(box.center().x, dbu)}, {um(box.center().y, dbu)}) um"
+
+
+def first(region):
+    return next(iter(region.each()))
+
+
+def largest(region):
+    return max(region.each(), key=lambda polygon: polygon.area())
+
+
+def hole_region(polygon, index):
+    return db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+
+
+def hull_region(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def facing(box, point):
+    gaps = {"south": abs(point.y - box.bottom), "north": abs(point.y - box.top),
+            "west": abs(point.x - box.left), "east": abs(point.x - box.right)}
+    return min(gaps, key=gaps.get)
+
+
+def disc(radius):
+    # The disc is inscribed in the circle, so the reach test errs toward failing.
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / DISC_POINTS)),
+                                round(radius * math.sin(2 * math.pi * k / DISC_POINTS)))
+                       for k in range(DISC_POINTS)])
+
+
+def tally(devices):
+    return ", ".join(f"{region.count()} {name}" for name, region in devices.items())
+
+
+def read_top(path):
+    if not os.path.isfile(path):
+        raise RuntimeError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        head = handle.read(4)
+    if head[:2] == b"\x1f\x8b":
+        with gzip.open(path, "rb") as handle:
+            head = handle.read(4)
+    if head != GDS_HEADER:
+        raise RuntimeError(f"{path}: not a GDSII stream (no HEADER record)")
+    cells = db.Layout()
+    cells.read(path)
+    tops = cells.top_cells()
+    if len(tops) != 1:
+        raise RuntimeError(f"{path}: {len(tops)} top cells")
+    top = tops[0]
+    if top.bbox().empty():
+        raise RuntimeError(f"{path}: top cell {top.name} is empty")
+    return cells, top
+
+
+class Flat:
+    def __init__(self, cells, top):
+        self.layout = cells
+        self.top = top
+
+    def region(self, name):
+        index = self.layout.find_layer(*layer_of(name))
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def texts(self, name):
+        index = self.layout.find_layer(*layer_of(name))
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.top.begin_shapes_rec(index))
+
+
+def tie_activ(flat, kind):
+    activ = flat.region("Activ")
+    if kind.implant:
+        activ = activ & flat.region(kind.implant)
+    else:
+        activ = activ - flat.region(PSD)
+    if kind.well:
+        # Whole polygons are kept, so a ring Activ that leaves its well is still
+        # judged as a ring and the well item can say where the well stops short.
+        return activ.merged().overlapping(flat.region(kind.well))
+    return (activ - flat.region(NWELL)).merged()
+
+
+def devices_of(flat, kind):
+    gates = flat.region("GatPoly") & flat.region("Activ")
+    psd = flat.region(PSD)
+    nwell = flat.region(NWELL)
+    if kind is rings.NWELL:
+        return {"pmos gates": (gates & psd & nwell).merged()}
+    return {"nmos gates": (gates - psd - nwell).merged(),
+            "poly resistors": flat.region("PolyRes")}
+
+
+def trace(flat, start):
+    metals = [flat.region(name) for name in METALS]
+    vias = [flat.region(name) for name in VIAS]
+    net = [metals[0].interacting(start)] + [db.Region() for _ in METALS[1:]]
+    sizes = None
+    while sizes != [n.count() for n in net]:
+        sizes = [n.count() for n in net]
+        for level, via in enumerate(vias):
+            down = via.overlapping(net[level + 1])
+            up = via.overlapping(net[level])
+            net[level + 1] = metals[level + 1].overlapping(up) + net[level + 1]
+            net[level] = metals[level].overlapping(down) + net[level]
+            net[level + 1].merge()
+            net[level].merge()
+    return net
+
+
+def find_pins(flat, net, name):
+    pins = []
+    for metal, shapes in zip(METALS, net):
+        if shapes.is_empty():
+            continue
+        for text in flat.texts(f"{metal}.pin").with_text(name, False).interacting(shapes).each():
+            pins.append((metal, text))
+    return pins
+
+
+def judge_well(flat, kind, ring):
+    dbu = flat.layout.dbu
+    band = db.Region(ring)
+    well = flat.region(kind.well)
+    needed = to_dbu(kind.well_enclosure, dbu)
+
+    # Square sizing is stricter than the Euclidean NW.e at outer corners, so the
+    # test errs toward failing there.
+    short = band.sized(needed) - well
+    if short.is_empty():
+        return True, f"{kind.well} encloses the ring Activ by {kind.well_enclosure} nm or more"
+
+    box = ring.bbox()
+    sides = []
+    for piece in sorted(short.each(), key=lambda polygon: -polygon.area()):
+        side = facing(box, piece.bbox().center())
+        if side not in sides:
+            sides.append(side)
+    where = f"{kind.well} short of {kind.well_enclosure} nm on the {', '.join(sides)} side"
+    outside = band - well
+    if not outside.is_empty():
+        return False, (f"{where}, ring Activ outside the {kind.well} near "
+                       f"{at(largest(outside).bbox(), dbu)}")
+    pairs = list(well.enclosing_check(band, needed).each())
+    spot = at(largest(short).bbox(), dbu)
+    if not pairs:
+        return False, f"{where} near {spot}"
+    least = min(pairs, key=lambda pair: pair.distance())
+    return False, (f"{where}, {round(least.distance() * dbu * 1000)} nm near "
+                   f"{at(least.bbox(), dbu)}")
+
+
+def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
+    dbu = flat.layout.dbu
+    band = db.Region(ring)
+    box = ring.bbox()
+    items = []
+
+    # activ loop
+    holes = ring.holes()
+    total = sum(region.count() for region in devices.values())
+    if holes != 1:
+        items.append((False, "activ", f"Activ loop has {holes} holes, one expected, "
+                      f"ring centred at {at(box, dbu)}"))
+        hole = None
+    else:
+        hole = hole_region(ring, 0)
+        outside = {name: region - hole for name, region in devices.items()}
+        stray = [region for region in outside.values() if not region.is_empty()]
+        if not stray:
+            items.append((True, "activ", f"closed Activ loop around {tally(devices)}"))
+        else:
+            count = sum(region.count() for region in stray)
+            items.append((False, "activ", f"{count} of {total} devices outside the ring "
+                          f"({tally(outside)}), first at {at(first(stray[0]).bbox(), dbu)}"))
+
+    # well enclosure
+    if kind.well:
+        verdict, seen = judge_well(flat, kind, ring)
+        items.append((verdict, "well", seen))
+
+    # metal1 loop
+    over = (metal1 & band).merged()
+    enclosed = hole_region(ring, 0) if holes else db.Region()
+    loops = [polygon for polygon in over.each() if polygon.holes() and not enclosed.is_empty()
+             and (enclosed - hull_region(polygon)).is_empty()]
+    if loops:
+        items.append((True, "metal1", "closed Metal1 loop over the ring Activ"))
+        ring_metal = metal1.interacting(db.Region(loops))
+    else:
+        bare = band - metal1
+        spot = largest(bare).bbox() if not bare.is_empty() else box
+        items.append((False, "metal1", f"Metal1 loop open, ring Activ bare near {at(spot, dbu)}"))
+        ring_metal = metal1.interacting(over)
+
+    # contacts
+    cuts = contacts.inside(band)
+    reach = kind.reach
+    if cuts.is_empty():
+        items.append((False, "contacts",
+                      f"no contact in the ring Activ, ring centred at {at(box, dbu)}"))
+    else:
+        missing = []
+        if hole is not None:
+            inner = hole.bbox()
+            sides = {"south": db.Box(inner.left, box.bottom, inner.right, inner.bottom),
+                     "north": db.Box(inner.left, inner.top, inner.right, box.top),
+                     "west": db.Box(box.left, inner.bottom, inner.left, inner.top),
+                     "east": db.Box(inner.right, inner.bottom, box.right, inner.top)}
+            missing = [side for side, area in sides.items()
+                       if cuts.overlapping(db.Region(area) & band).is_empty()]
+        far = band - cuts.minkowski_sum(disc(to_dbu(reach.value, dbu))).merged()
+        distance = f"{reach.value / 1000:g} um ({reach.name})"
+        if missing:
+            spot = sides[missing[0]]
+            items.append((False, "contacts", f"no contact on the {', '.join(missing)} side, "
+                          f"centred at {at(spot, dbu)}"))
+        elif not far.is_empty():
+            items.append((False, "contacts", f"ring Activ farther than {distance} from "
+                          f"any contact near {at(first(far).bbox(), dbu)}"))
+        else:
+            items.append((True, "contacts", f"{cuts.count()} contacts, every point of the ring "
+                          f"Activ within {distance} of one"))
+
+    # label
+    names = {}
+    for name in LABELS:
+        for text in flat.texts(name).interacting(ring_metal).each():
+            names.setdefault(text.string, (layer_of(name), text))
+    net = None
+    if not names:
+        items.append((False, "label", f"no text on the ring Metal1 at {at(box, dbu)}"))
+    elif len(names) > 1:
+        items.append((False, "label", f"ring Metal1 labelled {', '.join(sorted(names))}"))
+    else:
+        net, (layer, text) = next(iter(names.items()))
+        where = f"{layer[0]}/{layer[1]} at ({um(text.x, dbu)}, {um(text.y, dbu)}) um"
+        if expected is not None and net != expected:
+            items.append((False, "label", f"label {net} on {where}, {expected} expected"))
+        else:
+            items.append((True, "label", f"label {net} on {where}"))
+
+    # pin on the traced net
+    if net is None:
+        items.append((False, "pin", f"no net name to look for, ring centred at {at(box, dbu)}"))
+    else:
+        traced = trace(flat, ring_metal)
+        reached = [metal for metal, shapes in zip(METALS, traced) if not shapes.is_empty()]
+        pins = find_pins(flat, traced, net)
+        if pins:
+            metal, text = pins[0]
+            items.append((True, "pin", f"{net} pin on {metal} at ({um(text.x, dbu)}, "
+                          f"{um(text.y, dbu)}) um, net spans {', '.join(reached)}"))
+        else:
+            items.append((False, "pin", f"no {net} pin on the traced net (spans "
+                          f"{', '.join(reached)}), ring centred at {at(box, dbu)}"))
+    return net, items
+
+
+def check_file(path, expected):
+    cells, top = read_top(path)
+    flat = Flat(cells, top)
+    dbu = cells.dbu
+    metal1 = flat.region("Metal1")
+    contacts = flat.region("Cont")
+    lines = []
+    number = 0
+    seen_rings = 0
+    seen_devices = 0
+
+    for kind in rings.KINDS:
+        ties = tie_activ(flat, kind)
+        devices = devices_of(flat, kind)
+        count = sum(region.count() for region in devices.values())
+        loops = sorted((polygon for polygon in ties.each() if polygon.holes()),
+                       key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        seen_rings += len(loops)
+        seen_devices += count
+
+        if not loops and count:
+            seen = (f", tie Activ without a hole at {at(first(ties).bbox(), dbu)}"
+                    if not ties.is_empty() else ", no tie Activ")
+            lines.append((False, top.name, "-", kind.name, "?", "activ",
+                          f"no closed tie ring around {tally(devices)}{seen}"))
+
+        for ring in loops:
+            number += 1
+            net, items = judge_ring(flat, kind, ring, devices, metal1, contacts,
+                                    expected.get(kind.name))
+            for verdict, item, seen in items:
+                lines.append((verdict, top.name, number, kind.name, net or "?", item, seen))
+
+    if not seen_rings and not seen_devices:
+        lines.append((False, top.name, "-", None, "?", "activ",
+                      "no closed tie ring and no device of either kind"))
+    return lines
+
+
+def check(paths, net=None, well_net=None):
+    """The verdict and the report lines for the tie rings of each GDS."""
+    expected = {rings.PTAP.name: net, rings.NWELL.name: well_net}
+    lines = []
+    passed = bool(paths)
+    if not paths:
+        lines.append("fail - no GDS given")
+    for path in paths:
+        try:
+            results = check_file(path, expected)
+        except Exception as error:
+            passed = False
+            lines.append(f"fail {path} {type(error).__name__}: {error}")
+            continue
+        for verdict, cell, number, kind, name, item, seen in results:
+            passed = passed and verdict
+            tag = f" ({kind})" if kind else ""
+            lines.append(f"{'pass' if verdict else 'fail'} {cell} ring {number}{tag} net {name} "
+                         f"{item}: {seen}")
+    lines.append("RINGS PASS" if passed else "RINGS FAIL")
+    return passed, lines

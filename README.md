@@ -2,7 +2,7 @@
 
 huitile compiles unit devices of the IHP SG13G2 process into matched layout arrays and writes the SPICE subcircuit of every array it tiles. One Python description of an array (its devices, a pattern string such as `ABBA/BAAB` and the nets) drives two back ends. The layout builder places the kit's SG13_dev PCells through KLayout and draws the gate bars, the routing channels and the tie ring. The netlister writes the same array as a subcircuit with one instance a unit. LVS therefore compares two independent renderings of one description.
 
-The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release, and so is a sweep of nmos pairs, mirrors and quads that signs off the primitives. The rest of the block is listed in signoff/pending.
+The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release, and so is a sweep of nmos and pmos pairs, mirrors and quads and of rppd arrays that signs off the primitives. The rest of the block is listed in signoff/pending.
 
 ## Requirements
 
@@ -71,23 +71,34 @@ A matched pair of nets (the two drains of a pair, for example) is placed as mirr
 | differential pair | `primitives.pair(name, unit, pattern, nets, current_ua)` | DA DB GA GB S B |
 | ratioed mirror | `primitives.mirror(name, unit, pattern, nets, counts, unit_ua, rows)` | DA DB S B |
 | split-cascode quad | `primitives.quad(name, unit, pattern, nets, current_ua)` | DA DB DC DD GA GB GC GD S B |
+| resistor array | `primitives.resistors(name, unit, pattern, terminals, bulk, ports, current_ua, matched)` | as given |
 
 In a mirror, device A is the diode (drain and gate on DA) and device B the output (drain on DB, gate on DA). The unit counts follow the pattern, so `BAB` is 1:2 and `BBABABB` is 2:5. Unit counts (m, n) can be given in place of a pattern, and the pattern with the least centroid distance over the given number of rows is then taken (`BABB` for 1:3 in one row) and written with its distance into the build report. A pattern and counts given together must agree. The diode connection is drawn inside the cell, because the gate straps of A and its drains reach the same DA trunk. Track widths follow unit_ua, the current of one unit.
+
+A resistor array takes rppd units, and terminals gives each device letter its two nets (plus, minus). The units of one device are joined in parallel. Each row gets a dummy resistor at each end with both terminals on the bulk net. Units are placed 0.82 um apart (Sal.b beside the SalBlock of each), and never share anything. The head of each unit drops by a Metal2 strap to the channel beyond its end of the body, and a head that needs more Via1 cuts than its width holds gets more rows on Metal1 drawn out beyond it. The tiler draws rppd units with no bend or with one bend, whose two heads both lie at the lower end. The units of one array must share the length of their body.
+
+A pmos array is drawn like an nmos array and is enclosed by an nwell ring in place of the ptap ring. NWell covers the ring and the array and encloses the ring by NW.e. The dummies have their gates and outer terminals on the well net. An array holds either nmos, pmos or rppd units alone.
 
 Every build report (build/report/CELL.json) holds the centroid distance of the placed units in um.
 
 ### Sweep
 
-blocks/sweep.py describes one cell for each point of the sweep, all of sg13_lv_nmos, and signoff/primitives.toml signs them off with parasitics "rc".
+blocks/sweep.py describes one cell for each point of the sweep, and signoff/primitives.toml signs them off with parasitics "rc". The rppd cells hold no MOS and keep parasitics "c", because Magic's resistance extraction can fail on such cells.
 
 | primitive | cells |
 |---|---|
 | pair | `ABBA/BAAB` with 2 fingers, `ABAB` in one row with 3 fingers, `AB/BA` with 5 fingers, `ABBA/BAAB` at L 0.5 um |
 | mirror | 1:1 `AB`, 1:2 `BAB`, 1:3 in one row and in two rows, 2:5 `BBABABB`, 1:4 `BBABB` with 3 fingers, and the tail mirror (one diode unit in the centre of a 5 by 5 array of units of 2 fingers of 4 um at L 0.5 um) |
 | quad | `ABCD/DCBA` with 2 and with 3 fingers, `ABCDDCBA` in one row |
+| pmos pair | `ABBA/BAAB` with 2 fingers, `ABAB` in one row with 3 fingers |
+| pmos mirror | 1:3 in one row, 2:5 `BBABABB` |
+| pmos quad | `ABCD/DCBA` |
+| rppd | matched pair `ABBA` of units w 1 um and l 1.8 um (two in parallel make one load of the second cut), 1:2 `BAB`, `AB/BA` in two rows, one unit with one bend |
 
 Two testbenches in benches/ measure the specification's rows on the extracted cells at every corner. The mirror testbench drives 88 uA into DA of the 1:3 cell built from the tail's unit, holds DB at the voltage of DA with an ideal source, and prints ratio_error_pct, the magnitude of I(DB)/(3·I(DA)) − 1 in percent. The pair testbench feeds `pair_abba_baab_f2` from an ideal 400 uA tail with two ideal 2 kOhm loads, sweeps the differential input around a common mode of 0.75 V and prints offset_mv, the magnitude of the input at which the differential output is zero. Its figure is a few uV, so the bench lists offset_mv as printed in mV. The tests run both decks on netlists written by the netlister: the mirror deck on a 1:2 and a 1:4 array must read 33 %, and the pair deck with 1 mV planted in either gate must read 1 mV.
 
 ## Ring check
 
-Extraction cannot see a tie ring that is open or tied to nothing, so scripts/check_rings.py judges the rings of each GDS (`python3 scripts/check_rings.py --net VSS build/gds/*.gds`). A ring passes when its Activ and its Metal1 each form one closed loop around every device, contacts stand on all four sides with no point of the tie Activ farther than 6 um from a contact (LU.d1), its Metal1 carries the label of its net, and a path of metals and vias leads from its Metal1 to a pin of that net. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
+Extraction cannot see a tie ring that is open or tied to nothing, so scripts/check_rings.py judges the rings of each GDS (`python3 scripts/check_rings.py --net VSS --well-net VDD build/gds/*.gds`). A ptap ring is P+ Activ under pSD outside NWell, and must enclose every nmos gate and every rppd body. An nwell ring is N+ Activ inside NWell, and must enclose every pmos gate. A ring passes when its Activ and its Metal1 each form one closed loop around those devices, contacts stand on all four sides with no point of the tie Activ farther than 6 um from a contact (LU.d1 and LU.d), its Metal1 carries the label of its net (`--net` for ptap rings, `--well-net` for nwell rings), and a path of metals and vias leads from its Metal1 to a pin of that net. The NWell must enclose an nwell ring by 0.24 um (NW.e) on every side. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
+
+The ring kinds, their layers and their rules are written once in huitile/rings.py, which the router draws from and huitile/ringcheck.py checks against. The latch-up distances (LU.a and LU.b) are not judged by the ring check. They are judged by the kit's DRC in signoff and by the routing tests.
