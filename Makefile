@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench wiring-study clean
+.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean
 
 all: deps layouts netlists signoff
 
@@ -50,6 +50,13 @@ bench: deps
 wiring-study: layouts netlists
 	signoff run signoff/ifamp.toml --only pex
 	$(PYTHON) scripts/wiring_study.py
+
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+sizing: layouts netlists
+	signoff run signoff/ifamp.toml --only pex
+	$(PYTHON) scripts/sizing.py
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import tomllib
 
 sys.path.insert(0, os.getcwd())
 
-from huitile import spice  # noqa: E402
+from huitile import coresim, spice  # noqa: E402
 from huitile.spice import CORNERS  # noqa: E402
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -86,12 +86,7 @@ def simulate(fixtures, folder, process, temp, load=None):
         if marker not in deck:
             raise ValueError(f"corners.sp holds no {marker.strip()!r} to set the run by")
     deck = deck.replace("CORNER", f"mos_{process}").replace(".param vdd", f".temp {temp}\n.param vdd", 1)
-    load = load or {}
-    wiring = "".join(f"c{name} {a} {b} {value:.3f}f\n" for name, a, b, value in (
-        ("x1", "x1.x1", "0", load.get("x_ground", 0)), ("x2", "x1.x2", "0", load.get("x_ground", 0)),
-        ("xx", "x1.x1", "x1.x2", load.get("x_couple", 0)),
-        ("o1", "outp", "0", load.get("out_ground", 0)), ("o2", "outm", "0", load.get("out_ground", 0)),
-        ("oo", "outp", "outm", load.get("out_couple", 0))) if value)
+    wiring = coresim.wiring_caps(load, digits=3)
     deck = deck.replace(LOAD_MARKER, LOAD_MARKER + wiring, 1)
     figures = spice.run(deck, folder, ["gain_db", "f3db_hz"])
     return figures["gain_db"], figures["f3db_hz"]

@@ -28,6 +28,7 @@ def test_no_multiplier_but_one():
 
 
 def test_read_back_by_spicelib(tmp_path):
+    size = ifamp.sizes()["pair"]
     deck = tmp_path / "pair.net"
     deck.write_text("* read back\n" + netlister.subckt(tile(ifamp.pair())) + ".end\n")
     circuit = SpiceEditor(str(deck)).get_subcircuit_named("ifamp_pair")
@@ -37,23 +38,27 @@ def test_read_back_by_spicelib(tmp_path):
         params = circuit.get_component_parameters(name)
         width = float(str(params["w"]).rstrip("u"))
         totals[tuple(nodes)] = totals.get(tuple(nodes), 0) + width
-        assert str(params["l"]) == "0.13u"
-    assert totals[("XA", "INP", "TAIL", "VSS")] == pytest.approx(288)
-    assert totals[("XB", "INM", "TAIL", "VSS")] == pytest.approx(288)
-    assert totals[("TAIL", "VSS", "VSS", "VSS")] == pytest.approx(4 * 6)
+        assert str(params["l"]) == size["l"]
+    device = float(size["w"][:-1]) * size["units"]
+    assert totals[("XA", "INP", "TAIL", "VSS")] == pytest.approx(device)
+    assert totals[("XB", "INM", "TAIL", "VSS")] == pytest.approx(device)
+    finger = float(size["w"][:-1]) / size["fingers"]
+    assert totals[("TAIL", "VSS", "VSS", "VSS")] == pytest.approx(4 * finger)
 
 
 def test_cascode_devices_as_in_the_schematic():
+    size = ifamp.sizes()["cascode"]
+    unit, device = float(size["w"][:-1]), float(size["w"][:-1]) * size["units"]
     text = netlister.subckt(tile(ifamp.cascode()))
     widths = {}
     for line in text.splitlines()[1:-1]:
         name, drain, gate, source = line.split()[:4]
         if "DUM" not in name:
-            widths[drain, gate, source] = widths.get((drain, gate, source), 0) + 12
-    assert widths == {("OUTM", "VCAS", "XA"): 24, ("OUTM", "EN", "XA"): 24,
-                      ("OUTP", "ENB", "XA"): 24, ("OUTP", "VSS", "XA"): 24,
-                      ("OUTP", "VCAS", "XB"): 24, ("OUTP", "EN", "XB"): 24,
-                      ("OUTM", "ENB", "XB"): 24, ("OUTM", "VSS", "XB"): 24}
+            widths[drain, gate, source] = widths.get((drain, gate, source), 0) + unit
+    assert widths == {("OUTM", "VCAS", "XA"): device, ("OUTM", "EN", "XA"): device,
+                      ("OUTP", "ENB", "XA"): device, ("OUTP", "VSS", "XA"): device,
+                      ("OUTP", "VCAS", "XB"): device, ("OUTP", "EN", "XB"): device,
+                      ("OUTM", "ENB", "XB"): device, ("OUTM", "VSS", "XB"): device}
 
 
 def test_net_missing_from_ports_is_refused():

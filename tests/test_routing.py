@@ -31,11 +31,13 @@ def test_track_width_hand_calculation():
 
 
 def test_tracks_follow_current(plans):
+    # half the tail in each row at 1 mA/um of Metal3 at 125 degC, a quarter for each drain
+    tail = ifamp.sizes()["tail_ua_ff_hot"]
     widths = plans["pair"].report["track_width_nm"]
-    assert widths["0:top:TAIL"] == 1155
-    assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == 580
+    assert widths["0:top:TAIL"] == rules.ceil_grid(tail / 2)
+    assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == rules.ceil_grid(tail / 4)
     assert widths["0:top:INP"] == 200
-    assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == 1155
+    assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == rules.ceil_grid(tail / 2)
 
 
 def test_matched_tracks_symmetric_about_the_axis(plans):

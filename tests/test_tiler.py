@@ -20,7 +20,8 @@ def test_end_dummies_on_bulk_in_every_row():
         for dummy in (row[0], row[-1]):
             assert dummy.nets["g"] == "VSS" and dummy.nets["s"] == "VSS"
             assert dummy.nets["d"] == "TAIL"
-            assert dummy.unit.finger_nm == 6000 and dummy.unit.l_nm == 130
+            assert dummy.unit.l_nm == tiling.array.devices["A"].unit.l_nm
+            assert dummy.unit.finger_nm == tiling.array.devices["A"].unit.finger_nm
 
 
 def test_shared_contacts_land_on_each_other():
@@ -69,11 +70,12 @@ def test_cascode_quads_are_mirror_images():
     tiling = tile(ifamp.cascode())
     row = tiling.rows[0]
     letters = [p.letter or "-" for p in row]
-    assert "".join(letters) == "-ABCD--HGFE-"
+    side = len(row) // 2 - 2
+    assert "".join(letters) == "-" + "ABCDDCBA"[:side] + "--" + "HGFEEFGH"[:side] + "-"
     axis = (row[0].x + row[-1].x + row[-1].unit.width) / 2
     for left, right in zip(row, reversed(row)):
         assert left.x + right.x + right.unit.width == pytest.approx(2 * axis)
-    assert tiling.shared[0][5] is True
+    assert tiling.shared[0][side + 1] is True
 
 
 @pytest.mark.parametrize("pattern, words", [("", "empty"), ("AB/A", "differ"), ("AX", "X is not defined")])

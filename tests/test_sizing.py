@@ -1,0 +1,127 @@
+import json
+import re
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+import pytest
+
+from blocks import ifamp
+from huitile import coresim, gmid, handcalc
+from huitile.spice import CORNERS
+from scripts import sizing
+
+SIZES = ifamp.sizes()
+WIRING = SIZES["wiring_fF"]
+
+
+def _figures(args):
+    process, temp, folder = args
+    return (process, temp), coresim.corner_figures(SIZES, process, temp, folder, wiring=WIRING)
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    base = tmp_path_factory.mktemp("corners")
+    with ProcessPoolExecutor(3) as pool:
+        return dict(pool.map(_figures, [(p, t, str(base / f"{p}{t}")) for p, t in CORNERS]))
+
+
+def test_every_conducting_device_saturated_at_every_corner(figures):
+    names = {name for row in figures.values() for name in row if name.startswith("margin_")}
+    assert {"margin_enabled_mt", "margin_enabled_m1", "margin_enabled_m3a", "margin_disabled_m5a"} <= names
+    for corner, row in figures.items():
+        for name in names:
+            assert row[name] * 1e3 >= 30, f"{name} at {corner}: {row[name] * 1e3:.1f} mV"
+
+
+def test_core_meets_the_targets_with_the_wiring(figures):
+    assert min(row["gain_db"] for row in figures.values()) >= 9
+    assert min(row["f3db_hz"] for row in figures.values()) >= 2.5e9
+    assert figures["ff", 125]["enabled_ma"] <= 2.4
+    assert figures["ff", 125]["disabled_ma"] == pytest.approx(figures["ff", 125]["enabled_ma"], abs=1e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", SIZES["worst_corner"]])
+def test_hand_estimates_against_simulation(figures, tmp_path, corner):
+    process, temp = gmid.CORNERS[corner]
+    resistance = sizing.resistance(SIZES["load"], temp, str(tmp_path / "rppd"))
+    estimate = handcalc.estimate(SIZES, gmid.load("nmos", corner), temp, resistance, WIRING)
+    simulated = figures[process, temp]
+    assert estimate["gain_db"] == pytest.approx(simulated["gain_db"], abs=1)
+    assert estimate["f3db_hz"] == pytest.approx(simulated["f3db_hz"], rel=0.15)
+    assert estimate["noise_nv"] == pytest.approx(simulated["noise_nv"], rel=0.2)
+    assert estimate["enabled_ma"] == pytest.approx(simulated["enabled_ma"], rel=0.1)
+
+
+def test_one_cold_corner_repeats_the_spread_report(tmp_path):
+    with open("doc/ifamp_spread.md") as handle:
+        rows = re.findall(r"^\| units \| sf_cold \|.*\| ([0-9.]+) \|$", handle.read(), re.M)
+    assert len(rows) == 1
+    residuals = coresim.spread(SIZES, "sf", -40, range(1, 201), str(tmp_path), jobs=4)
+    assert coresim.summary(residuals)["worse"]["sigma35_db"] == pytest.approx(float(rows[0]), abs=1)
+
+
+def test_isolation_summary_by_hand():
+    # residuals of 0.01 and 0.02: rms 0.01581, 3.5 of it is 0.05534 or 25.14 dB
+    residuals = np.array([[0.01, 0.02], [0.02, 0.01]])
+    result = coresim.summary(residuals)
+    assert result["outp"]["sigma35_db"] == pytest.approx(25.14, abs=0.01)
+    assert result["outp"]["worst_db"] == pytest.approx(33.98, abs=0.01)
+    assert result["worse"]["worst_db"] == pytest.approx(33.98, abs=0.01)
+    assert result["worse"]["median_db"] == pytest.approx(33.98, abs=0.01)
+    swapped = coresim.summary(residuals[:, ::-1])
+    assert swapped["outm"] == result["outp"] and swapped["worse"] == result["worse"]
+
+
+def test_spread_parser_refuses_missing_and_short_runs():
+    good = "enabled 1 1 1 1 1 2 2 2 2\ndisabled 1 0.01 0.02 0.01 0.01 0.02 0.02 0.02 0.04\n"
+    assert coresim.parse_spread(good, [1])[0].tolist() == pytest.approx([0.02, 0.02])
+    with pytest.raises(RuntimeError, match="seed 2 gave no result"):
+        coresim.parse_spread(good, [1, 2])
+    with pytest.raises(RuntimeError, match="magnitudes"):
+        coresim.parse_spread("enabled 1 1 1 1\n", [1])
+
+
+def test_targets_from_the_limits(tmp_path):
+    goal = sizing.targets("signoff/ifamp.limits.toml")
+    assert goal["gain_db"] == 9 and goal["f3db_hz"] == 2.5e9 and goal["current_ma"] == pytest.approx(2.4)
+    missing = tmp_path / "limits.toml"
+    missing.write_text('[[spec]]\nname = "gain"\nmin = 8\n')
+    with pytest.raises(ValueError, match="bandwidth"):
+        sizing.targets(str(missing))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda r: r.pop("cascode"), "cascode lacks"),
+    (lambda r: r["pair"].pop("l"), "pair lacks"),
+    (lambda r: r["tail"].update(units=0), "no positive whole number"),
+    (lambda r: r.update(ibias_ua="88"), "ibias_ua is not a positive number"),
+    (lambda r: r["pair"].update(units=2), "ABBA/BAAB"),
+    (lambda r: r["cascode"].update(units=3), "no pattern"),
+])
+def test_sizes_refused(tmp_path, change, words):
+    record = json.loads(open(ifamp.SIZES).read())
+    change(record)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match=words):
+        ifamp.sizes(str(path))
+
+
+def test_garbled_or_missing_sizes_refused(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ pair")
+    for path in (garbled, tmp_path / "missing.json"):
+        with pytest.raises(ValueError, match="no sizes to read"):
+            ifamp.sizes(str(path))
+
+
+def test_cells_follow_the_sizes():
+    pair = ifamp.pair()
+    unit = pair.devices["A"].unit
+    assert (unit.w_nm / 1000, unit.l_nm / 1000, unit.fingers) == (
+        float(SIZES["pair"]["w"][:-1]), float(SIZES["pair"]["l"][:-1]), SIZES["pair"]["fingers"])
+    assert pair.currents["TAIL"] == SIZES["tail_ua_ff_hot"]
+    cascode = ifamp.cascode()
+    letters = "".join(cascode.segments).replace("/", "")
+    assert all(letters.count(letter) == SIZES["cascode"]["units"] for letter in "ABCDEFGH")

@@ -17,7 +17,7 @@ The first design is the differential cascode IF amplifier of a pulsed-radar rece
 
 The kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes them once loaded. Two KLayout runs that start together in one TMPDIR can therefore remove each other's file and fail with a FileNotFoundError. The Makefile gives each run a TMPDIR of its own under build/tmp; do the same when starting `klayout` by hand beside another run.
 
-scipy is not a dependency yet, because no module imports it. It joins the list with the sizing script.
+scipy is not a dependency, because no module imports it. The gm/ID loader and the sizing script use numpy alone.
 
 `signoff` is a required tool. It is the sign-off of the project, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -32,6 +32,8 @@ Two commands do the whole set-up on a fresh machine.
 | `make rings` | the ring check alone |
 | `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of the configurations |
 | `make wiring-study` | simulates the second-cut core at every corner with the wiring that signoff extracts from both cells, and writes doc/wiring_study.md |
+| `make gmid` | regenerates the gm/ID tables in data/gmid |
+| `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 
 The configurations are signoff/ifamp.toml (the cells of the IF amplifier) and signoff/primitives.toml (the primitives sweep). The Makefile reads the cells from the `cells` list of each, and `CONFIGS=signoff/ifamp.toml` limits a target to one configuration. The planted faults build only their own configuration in this way.
@@ -96,6 +98,27 @@ blocks/sweep.py describes one cell for each point of the sweep, and signoff/prim
 | rppd | matched pair `ABBA` of units w 1 um and l 1.8 um (two in parallel make one load of the second cut), 1:2 `BAB`, `AB/BA` in two rows, one unit with one bend |
 
 Two testbenches in benches/ measure the specification's rows on the extracted cells at every corner. The mirror testbench drives 88 uA into DA of the 1:3 cell built from the tail's unit, holds DB at the voltage of DA with an ideal source, and prints ratio_error_pct, the magnitude of I(DB)/(3·I(DA)) − 1 in percent. The pair testbench feeds `pair_abba_baab_f2` from an ideal 400 uA tail with two ideal 2 kOhm loads, sweeps the differential input around a common mode of 0.75 V and prints offset_mv, the magnitude of the input at which the differential output is zero. Its figure is a few uV, so the bench lists offset_mv as printed in mV. The tests run both decks on netlists written by the netlister: the mirror deck on a 1:2 and a 1:4 array must read 33 %, and the pair deck with 1 mV planted in either gate must read 1 mV.
+
+## gm/ID tables
+
+scripts/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice with the kit's .spiceinit and cornerMOSlv.lib, one run for each device type and corner, in parallel with one thread each. The swept device is w 10 um in 2 fingers of 5 um. VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.2, 0.4 and 0.6 V, for L of 0.13, 0.2, 0.3, 0.5 and 1 um, at the nine corners of the specification. The values of pmos are magnitudes. The tables are generated text files, data/gmid/DEVICE_CORNER.txt, rounded to four significant figures.
+
+| field | unit | meaning |
+|---|---|---|
+| id_w | A/um | drain current per width |
+| gm_id | 1/V | gm/ID |
+| gds_id | 1/V | gds/ID |
+| cgg_w | F/um | gate capacitance per width, overlaps included |
+| cdd_w | F/um | drain capacitance per width, overlap and junction of the 2-finger device included |
+| ft | Hz | gm/(2π Cgg) |
+| sid_w | A²/Hz/um | drain thermal noise current density of the PSP model per width |
+| vth, vdsat | V | threshold and saturation voltage |
+
+`huitile.gmid.load(device, corner)` reads a table. `Table.at(l, vds, vgs, field)` interpolates linearly in VGS and VDS, and `Table.vgs_for(l, vds, field, value)` inverts a field that rises or falls steadily with VGS. The loader refuses a device, corner or L that the tables do not hold, a bias outside the grid and a missing or garbled file. The tables hold devices with their source on the bulk, so hand estimates from them leave out the body effect.
+
+## Sizing
+
+scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cascodes, tail, bias diode, loads and IBIAS) in whole units and writes blocks/ifamp_sizes.json, which blocks/ifamp.py reads. It takes its targets from the specification's limits with margins for the block's own wiring (9 dB, 2.5 GHz, 2.4 mA at ff, 125 °C), and from the headroom and mismatch budgets (30 mV of vds − vdsat for every conducting device at every corner, 31.5 dB of isolation at 3.5 standard deviations). It screens a grid of candidates with hand estimates from the gm/ID tables, simulates the survivors in ngspice at every corner with the wiring that signoff extracts from ifamp_pair and ifamp_cascode (so `signoff run signoff/ifamp.toml --only pex` must have run), and runs 400 fixed mismatch seeds at every corner on two netlists of the chosen core (one instance a unit, and one a finger as signoff extracts). doc/ifamp_sizing.md and doc/ifamp_spread.md are its reports. A whole run takes several minutes on 8 cores and is not part of CI. The tests repeat the saturation margins at every corner, the hand estimates at two corners and one cold corner of the spread with 200 seeds.
 
 ## Ring check
 
