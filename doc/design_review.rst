@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read by three reviewers before the first layout, and a second review added one case later. Each finding is listed below with its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it, and its test comes with that part.
+The plan was read by three reviewers before the first layout, and later reviews added two cases. Each finding is listed below with its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it, and its test comes with that part.
 
 Findings of the first review
 ----------------------------
@@ -54,7 +54,7 @@ Findings of the first review
      - The tail is not saturated at ss, -40 °C and carries 12.6 % less than meant.
      - minor
      - The tail is resized for its vds over vdsat margin at that corner.
-     - Not built yet (huitile:sizing:ifamp).
+     - The tail is 24 units of 2 fingers of 4 um at L 0.5 um from IBIAS into one unit of the same cell. The sizing report (Sizing of the IF amplifier core, section Saturation margins) reads its margin from the ngspice operating point at every corner, least 83 mV at ss, 125 °C, and test_every_conducting_device_saturated_at_every_corner fails under 30 mV.
    * - 9
      - Common-centroid feasibility was decided by the parity of the unit count.
      - minor
@@ -69,25 +69,25 @@ Findings of the first review
      - The mismatch budget was quoted at tt, but the worst corner is cold, and a layout residual at the 40 dB row takes the worst of 40 runs below 30 dB.
      - serious
      - One shared budget, the layout residual held at 46 dB or better and the mismatch rows judged at all nine corners.
-     - Not built yet (ifamp:spec, huitile:bench:isolation).
+     - The sizing holds the core at 31.5 dB or more at 3.5 standard deviations over 400 seeds at every corner on both netlists (Mismatch spread of the sized core). The signoff rows on the extracted block are not built yet (ifamp:spec, huitile:bench:isolation).
    * - 12
      - The cascodes sat in triode at ff, 125 °C, so the gain margin came from triode devices.
      - serious
      - The gain is taken from a pair three times as wide with a load drop of about 0.28 V.
-     - Not built yet (huitile:sizing:ifamp). The pair of this release has the second-cut size.
+     - test_every_conducting_device_saturated_at_every_corner reads vds − vdss of every conducting device of the sized core at all nine corners in both states and fails under 30 mV. The least is 37.8 mV, of M3A at ff, 125 °C (Sizing of the IF amplifier core).
    * - 13
      - Widening devices buys no isolation, because the kit varies L of each instance by the same amount.
      - serious
      - The isolation budget is taken from the netlist that signoff simulates, with the instance count of each device recorded.
-     - Not built yet (huitile:sizing:ifamp, ifamp:spec). The netlister writes one instance a unit, with no m= above 1.
+     - The sizing records the units and fingers of each device in blocks/ifamp_sizes.json and runs the spread on one instance a unit and on one instance a finger (Mismatch spread of the sized core). The signoff rows on the extracted block are not built yet (ifamp:spec).
    * - 14
      - A saturated tail still carries 1.904 mA at ss, -40 °C, and raising the ratio to the nominal current would draw about 2.69 mA at ff, 125 °C.
      - minor
      - The supply budget is taken from the ff, 125 °C value.
-     - Not built yet (ifamp:spec, current rows). The track widths of this release use the ff, 125 °C tail current of 2.31 mA.
+     - The sizing holds the core at 2.4 mA or less at ff, 125 °C (2.307 mA simulated, Sizing of the IF amplifier core), and the track widths use the tail current of that corner from blocks/ifamp_sizes.json. The current rows on the extracted block are not built yet (ifamp:spec).
 
-Finding of the second review
-----------------------------
+Findings of later reviews
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,8 @@ Finding of the second review
      - serious
      - The ring check traces Metal1 to TopMetal2 and their vias from each ring to a pin of the ring net (a text on a pin layer over metal of the traced net). Labels, Activ, contacts and the substrate never connect.
      - The ring check tests (a ring with a plain text label and no pin fails, the same ring with a Metal2 pin tied by a Via1 passes and fails with the Via1 left out, a pin reached only through Activ or Cont fails) and the untied_ring fault, which must fail the ring check on both cells.
+   * - 16
+     - The 6.8 dB mismatch margin was one draw. Ten blocks of 40 seeds gave 30.5 to 36.8 dB at sf, -40 °C, and the isolation at 3.5 standard deviations of the second cut is 29.1 dB, so the locked row would pass or fail by chance.
+     - serious
+     - The sizing budgets the spread, 400 seeds at every corner on the units and the per-finger netlist, at least 31.5 dB at 3.5 standard deviations, with longer cascode and pair L paid for by shorter loads.
+     - test_spread_repeats_the_second_cut reruns the second cut at sf, -40 °C with seeds 1 to 400 and must repeat the 29.1 dB at 3.5 standard deviations, the 42.4 dB median and the ten 40-seed worst values from 30.5 to 36.8 dB. The sized core gives at least 32.09 dB (Mismatch spread of the sized core), and test_one_cold_corner_repeats_the_spread_report reruns sf, -40 °C with 200 seeds within 1 dB of the report.

@@ -73,12 +73,12 @@ def corner_figures(sizes, process, temp, folder, per_finger=False, wiring=None):
     return spice.run(deck, folder, names)
 
 
-def spread_deck(sizes, process, temp, seeds, vdd=1.2):
+def spread_deck(ibias_ua, process, temp, seeds, vdd=1.2):
     models = os.path.join(spice.kit(), "models")
     lines = ["ifamp core mismatch seeds",
              f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
              f".lib {models}/cornerRES.lib res_typ_mismatch", f".temp {temp}", ".include core.cir",
-             stimulus(sizes["ibias_ua"], None, vdd).rstrip(), ".control"]
+             stimulus(ibias_ua, None, vdd).rstrip(), ".control"]
     for seed in seeds:
         lines += [f"setseed {seed}", "reset"]
         for state, en, enb in (("enabled", vdd, 0), ("disabled", 0, vdd)):
@@ -92,11 +92,11 @@ def spread_deck(sizes, process, temp, seeds, vdd=1.2):
 
 
 def _spread_chunk(args):
-    sizes, process, temp, seeds, folder, per_finger = args
+    netlist, ibias_ua, process, temp, seeds, folder = args
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "core.cir"), "w") as handle:
-        handle.write(core.netlist(sizes, per_finger))
-    spice.run(spread_deck(sizes, process, temp, seeds), folder, [])
+        handle.write(netlist)
+    spice.run(spread_deck(ibias_ua, process, temp, seeds), folder, [])
     with open(os.path.join(folder, "run.sp.out")) as handle:
         return parse_spread(handle.read(), seeds)
 
@@ -118,11 +118,11 @@ def parse_spread(text, seeds):
     return residuals
 
 
-def spread(sizes, process, temp, seeds, folder, per_finger=False, jobs=1, chunk=50):
-    """Residual at OUTP and OUTM of every seed, run in chunks of seeds, one ngspice each."""
+def spread(netlist, ibias_ua, process, temp, seeds, folder, jobs=1, chunk=50):
+    """Residual at OUTP and OUTM of every seed for a core subcircuit ifamp, in chunks of seeds."""
     seeds = list(seeds)
     parts = [seeds[i:i + chunk] for i in range(0, len(seeds), chunk)]
-    tasks = [(sizes, process, temp, part, os.path.join(folder, f"seeds_{part[0]}"), per_finger)
+    tasks = [(netlist, ibias_ua, process, temp, part, os.path.join(folder, f"seeds_{part[0]}"))
              for part in parts]
     if jobs > 1:
         with ProcessPoolExecutor(jobs) as pool:

@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from huitile import coresim, gmid, handcalc, spice  # noqa: E402
+from huitile import core, coresim, gmid, handcalc, spice  # noqa: E402
 from huitile.spice import CORNERS  # noqa: E402
 from scripts import wiring_study  # noqa: E402
 from scripts.wiring_study import revision  # noqa: E402
@@ -138,9 +138,8 @@ def spread_all(sizes, folder, jobs, seeds=SEEDS):
     for per_finger in (False, True):
         netlist = "finger" if per_finger else "units"
         for process, temp in CORNERS:
-            residuals = coresim.spread(sizes, process, temp, seeds,
-                                       os.path.join(folder, netlist, NAMES[process, temp]),
-                                       per_finger=per_finger, jobs=jobs)
+            residuals = coresim.spread(core.netlist(sizes, per_finger), sizes["ibias_ua"], process, temp,
+                                       seeds, os.path.join(folder, netlist, NAMES[process, temp]), jobs=jobs)
             result[netlist, NAMES[process, temp]] = coresim.summary(residuals)
     return result
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from blocks import ifamp
-from huitile import coresim, gmid, handcalc
+from huitile import core, coresim, gmid, handcalc
 from huitile.spice import CORNERS
 from scripts import sizing
 
@@ -57,8 +57,23 @@ def test_one_cold_corner_repeats_the_spread_report(tmp_path):
     with open("doc/ifamp_spread.md") as handle:
         rows = re.findall(r"^\| units \| sf_cold \|.*\| ([0-9.]+) \|$", handle.read(), re.M)
     assert len(rows) == 1
-    residuals = coresim.spread(SIZES, "sf", -40, range(1, 201), str(tmp_path), jobs=4)
+    residuals = coresim.spread(core.netlist(SIZES), SIZES["ibias_ua"], "sf", -40, range(1, 201),
+                               str(tmp_path), jobs=4)
     assert coresim.summary(residuals)["worse"]["sigma35_db"] == pytest.approx(float(rows[0]), abs=1)
+
+
+def test_spread_repeats_the_second_cut(tmp_path):
+    # the plan's figures for the second cut at sf, -40 degC over seeds 1 to 400:
+    # 29.1 dB at 3.5 standard deviations, a median of 42.4 dB and ten 40-seed
+    # blocks whose worst runs range from 30.5 to 36.8 dB
+    with open("tests/fixtures/feasibility/ifamp_core.cir") as handle:
+        netlist = handle.read()
+    residuals = coresim.spread(netlist, 88, "sf", -40, range(1, 401), str(tmp_path), jobs=4)
+    result = coresim.summary(residuals)["worse"]
+    assert result["sigma35_db"] == pytest.approx(29.1, abs=0.05)
+    assert result["median_db"] == pytest.approx(42.4, abs=0.1)
+    blocks = [coresim.summary(residuals[k:k + 40])["worse"]["worst_db"] for k in range(0, 400, 40)]
+    assert min(blocks) == pytest.approx(30.5, abs=0.05) and max(blocks) == pytest.approx(36.8, abs=0.05)
 
 
 def test_isolation_summary_by_hand():
