@@ -486,11 +486,11 @@ class _ResistorRouter(_Router):
             _, ty1, _, ty2 = self.local_track[r, side, strap.net]
             via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
             put(r, "Via2", x - HALF_VIA, via_y, x + HALF_VIA, via_y + size)
-            _, head, _, _ = self.beyond(side, (0, first - ENDCAP, 1, first - ENDCAP + 1))
             if side == "top":
-                put(r, "Metal2", x - HALF_STRAP, head, x + HALF_STRAP, via_y + size + ENDCAP)
+                put(r, "Metal2", x - HALF_STRAP, self.height + first - ENDCAP, x + HALF_STRAP,
+                    via_y + size + ENDCAP)
             else:
-                put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP, head + 1)
+                put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP, ENDCAP - first)
 
     def beyond(self, side, box):
         """A box given in distances beyond the end of the body, in row coordinates."""
