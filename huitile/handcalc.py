@@ -84,10 +84,9 @@ def estimate(sizes, table, temp, resistance, wiring=None, vdd=1.2):
     gds_pair = m1.get("gds_id") * m1.current
     share = g_x / (g_x + gds_pair)
 
-    # cascode source pole at the X node
-    off_source = table.at(cas.l, _clip(out - v_x), 0.0, "cdd_w") * _width_um(cascode)
+    # cascode source pole at the X node, the off devices' source junction taken as their drain's
     c_x = (1e-15 * (wiring.get("x_ground", 0) + 2 * wiring.get("x_couple", 0))
-           + m1.get("cdd_w") * m1.width + 2 * cas.get("cgg_w") * cas.width + 2 * off_source)
+           + m1.get("cdd_w") * m1.width + 2 * cas.get("cgg_w") * cas.width + 2 * off_cdd)
     pole_x = (g_x + gds_pair) / (2 * math.pi * c_x)
 
     dc_gain = m1.gm * resistance * share
