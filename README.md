@@ -63,8 +63,10 @@ A matched pair of nets (the two drains of a pair, for example) is placed as mirr
 
 | cell | ports | content |
 |---|---|---|
-| ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, each four units of 12 fingers of 6 um at L 0.13 um, pattern `ABBA/BAAB` |
-| ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, each device two units of 2 fingers of 6 um at L 0.13 um, patterns `ABCD/DCBA` and `HGFE/EFGH` |
+| ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, pattern `ABBA/BAAB` |
+| ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, patterns `ABCDDCBA/DCBAABCD` and `HGFEEFGH/EFGHHGFE` for four units a device (`ABCD/DCBA` and `HGFE/EFGH` for two) |
+
+Both cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, and four units a device of 2 fingers of 3 um at L 0.2 um for each cascode.
 
 ## Primitives
 
