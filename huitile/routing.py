@@ -101,8 +101,6 @@ def _ordered(nets, array, row):
 def route(tiling):
     """Straps, channels, trunks, tie ring and pins of a tiled array, as a Plan."""
     units = {type(p.unit) for p in tiling.units()}
-    if Rppd in units and len(units) > 1:
-        raise ValueError(f"{tiling.array.name}: resistors and transistors in one array")
     router = _ResistorRouter if Rppd in units else _Router
     return router(tiling).run()
 

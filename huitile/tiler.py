@@ -121,6 +121,8 @@ def tile(array):
         if isinstance(device, Device) and device.unit.fingers < 2:
             raise ValueError(f"array {array.name}: device {letter} needs two fingers or more, "
                              f"for a strap slot of its gate")
+    if len({isinstance(device.unit, Mos) for device in array.devices.values()}) > 1:
+        raise ValueError(f"{array.name}: resistors and transistors in one array")
     grids = [patterns.parse(segment, array.devices) for segment in array.segments]
     if len({len(grid) for grid in grids}) > 1:
         raise ValueError(f"array {array.name}: segments differ in their number of rows")

@@ -102,6 +102,8 @@ def test_load_tracks_follow_the_current():
 @pytest.mark.parametrize("devices, words", [
     ({"A": Resistor("A", rppd("1u", "1.8u"), "P", "M"), "B": Device("B", nmos("2u", "0.13u", 2), "D", "G", "S")},
      "resistors and transistors in one array"),
+    ({"A": Device("A", nmos("2u", "0.13u", 2), "D", "G", "S"), "B": Resistor("B", rppd("1u", "1.8u"), "P", "M")},
+     "resistors and transistors in one array"),
     ({"A": Resistor("A", rppd("1u", "1.8u"), "P", "M"), "B": Resistor("B", rppd("1u", "2u"), "P", "N")},
      "share the length of their body"),
     ({"A": Resistor("A", rppd("1u", "1.8u", 2), "P", "M")}, "no bend or one bend"),
