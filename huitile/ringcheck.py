@@ -59,6 +59,13 @@ def hole_region(polygon, index):
     return db.Region(db.Polygon(list(polygon.each_point_hole(index))))
 
 
+def holes_region(polygon):
+    region = db.Region()
+    for index in range(polygon.holes()):
+        region += hole_region(polygon, index)
+    return region.merged()
+
+
 def hull_region(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
 
@@ -78,6 +85,20 @@ def disc(radius):
 
 def tally(devices):
     return ", ".join(f"{region.count()} {name}" for name, region in devices.items())
+
+
+def tally_present(devices):
+    return ", ".join(f"{region.count()} {name}" for name, region in devices.items()
+                     if not region.is_empty())
+
+
+def count(devices):
+    return sum(region.count() for region in devices.values())
+
+
+def lowest(regions):
+    return min((polygon.bbox() for region in regions for polygon in region.each()),
+               key=lambda box: (box.left, box.bottom))
 
 
 def read_top(path):
@@ -209,21 +230,13 @@ def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
 
     # activ loop
     holes = ring.holes()
-    total = sum(region.count() for region in devices.values())
     if holes != 1:
         items.append((False, "activ", f"Activ loop has {holes} holes, one expected, "
                       f"ring centred at {at(box, dbu)}"))
         hole = None
     else:
         hole = hole_region(ring, 0)
-        outside = {name: region - hole for name, region in devices.items()}
-        stray = [region for region in outside.values() if not region.is_empty()]
-        if not stray:
-            items.append((True, "activ", f"closed Activ loop around {tally(devices)}"))
-        else:
-            count = sum(region.count() for region in stray)
-            items.append((False, "activ", f"{count} of {total} devices outside the ring "
-                          f"({tally(outside)}), first at {at(first(stray[0]).bbox(), dbu)}"))
+        items.append((True, "activ", f"closed Activ loop around {tally(devices)}"))
 
     # well enclosure
     if kind.well:
@@ -308,6 +321,50 @@ def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
     return net, items
 
 
+def judge_guard(number, found, holes, within, everything, dbu):
+    others = [other for other in found if other != number]
+    outside = [other for other in others
+               if not within[other, number] and not within[number, other]]
+    stray = {name: region.not_inside(holes[number]) for name, region in everything.items()}
+    parts = []
+    if outside:
+        named = ", ".join(f"ring {other} ({found[other][0].name}) centred at "
+                          f"{at(found[other][1].bbox(), dbu)}" for other in outside)
+        parts.append(f"{len(outside)} of {len(others)} rings outside ({named})")
+    if count(stray):
+        spot = lowest(region for region in stray.values() if not region.is_empty())
+        parts.append(f"{count(stray)} of {count(everything)} devices outside "
+                     f"({tally_present(stray)}), first at {at(spot, dbu)}")
+    if parts:
+        return False, "guard", f"guard ring leaves {' and '.join(parts)}"
+    inner = sum(within[other, number] for other in others)
+    return True, "guard", f"guard ring around {inner} rings and every device ({tally(everything)})"
+
+
+def judge_strays(kind, devices, loops, ties, dbu):
+    covered = db.Region()
+    for ring in loops:
+        covered += holes_region(ring)
+    stray = {name: region.not_inside(covered.merged()) for name, region in devices.items()}
+    open_ties = sorted((polygon.bbox() for polygon in ties.each() if not polygon.holes()),
+                       key=lambda box: (box.left, box.bottom))
+    lines = []
+    if count(stray):
+        spot = lowest(region for region in stray.values() if not region.is_empty())
+        if loops:
+            seen = f", outside every {kind.name} ring"
+        elif open_ties:
+            seen = f", tie Activ without a hole at {at(open_ties[0], dbu)}"
+        else:
+            seen = ", no tie Activ"
+        lines.append(f"no closed tie ring around {tally_present(stray)}, first at "
+                     f"{at(spot, dbu)}{seen}")
+    if open_ties and (loops or not count(stray)):
+        more = f" and {len(open_ties) - 1} more" if len(open_ties) > 1 else ""
+        lines.append(f"open tie Activ without a hole centred at {at(open_ties[0], dbu)}{more}")
+    return lines
+
+
 def check_file(path, expected):
     cells, top = read_top(path)
     flat = Flat(cells, top)
@@ -315,33 +372,43 @@ def check_file(path, expected):
     metal1 = flat.region("Metal1")
     contacts = flat.region("Cont")
     lines = []
-    number = 0
-    seen_rings = 0
-    seen_devices = 0
+
+    # rings and devices of each kind
+    devices = {}
+    ties = {}
+    found = {}
+    for kind in rings.KINDS:
+        ties[kind] = tie_activ(flat, kind)
+        devices[kind] = devices_of(flat, kind)
+        loops = sorted((polygon for polygon in ties[kind].each() if polygon.holes()),
+                       key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        for ring in loops:
+            found[len(found) + 1] = (kind, ring)
+    everything = {name: region for kind in rings.KINDS for name, region in devices[kind].items()}
+
+    # rings inside the holes of others
+    holes = {number: holes_region(ring) for number, (_, ring) in found.items()}
+    within = {(inner, outer): inner != outer
+              and (hull_region(found[inner][1]) - holes[outer]).is_empty()
+              for inner in found for outer in found}
 
     for kind in rings.KINDS:
-        ties = tie_activ(flat, kind)
-        devices = devices_of(flat, kind)
-        count = sum(region.count() for region in devices.values())
-        loops = sorted((polygon for polygon in ties.each() if polygon.holes()),
-                       key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-        seen_rings += len(loops)
-        seen_devices += count
+        own = [number for number, (ring_kind, _) in found.items() if ring_kind is kind]
+        for seen in judge_strays(kind, devices[kind], [found[number][1] for number in own],
+                                 ties[kind], dbu):
+            lines.append((False, top.name, "-", kind.name, "?", "activ", seen))
 
-        if not loops and count:
-            seen = (f", tie Activ without a hole at {at(first(ties).bbox(), dbu)}"
-                    if not ties.is_empty() else ", no tie Activ")
-            lines.append((False, top.name, "-", kind.name, "?", "activ",
-                          f"no closed tie ring around {tally(devices)}{seen}"))
-
-        for ring in loops:
-            number += 1
-            net, items = judge_ring(flat, kind, ring, devices, metal1, contacts,
+        for number in own:
+            inside = {name: region.inside(holes[number])
+                      for name, region in devices[kind].items()}
+            net, items = judge_ring(flat, kind, found[number][1], inside, metal1, contacts,
                                     expected.get(kind.name))
+            if any(within[other, number] for other in found):
+                items.insert(1, judge_guard(number, found, holes, within, everything, dbu))
             for verdict, item, seen in items:
                 lines.append((verdict, top.name, number, kind.name, net or "?", item, seen))
 
-    if not seen_rings and not seen_devices:
+    if not found and not count(everything):
         lines.append((False, top.name, "-", None, "?", "activ",
                       "no closed tie ring and no device of either kind"))
     return lines

@@ -23,13 +23,22 @@ WELL = 240
 
 
 class Cell:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("TOP")
+    def __init__(self, layout=None, name="TOP"):
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = 0.001
+        self.layout = layout
+        self.top = self.layout.create_cell(name)
 
     def add(self, layer, shape):
         self.top.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def child(self, name):
+        return Cell(self.layout, name)
+
+    def place(self, child, x, y, mirrored=False):
+        turn = db.Trans.M90 if mirrored else db.Trans.R0
+        self.top.insert(db.CellInstArray(child.top.cell_index(), db.Trans(turn, x, y)))
 
     def write(self, path):
         self.layout.write(str(path))
@@ -219,7 +228,9 @@ def test_device_outside_ring_fails(tmp_path):
     device(cell, 20000, 2000)
     passed, lines = run(cell.write(tmp_path / "outside.gds"))
     assert not passed
-    assert "outside the ring" in failed(lines, "activ")[0]
+    assert len(failures(lines)) == 1
+    assert ("ring - (ptap) net ? activ: no closed tie ring around 1 nmos gates, "
+            "first at (20.500, 2.500) um" in failed(lines, "activ")[0])
 
 
 def test_other_net_name_fails(tmp_path):
@@ -380,3 +391,129 @@ def test_other_well_net_name_fails(tmp_path):
     passed, lines = run(well_cell().write(tmp_path / "net.gds"), "VSS", "GND")
     assert not passed
     assert "GND expected" in failed(lines, "label")[0]
+
+
+BOTH = (-2000, -2000, 44000, 16000)
+
+
+def block(guard=BOTH, pmos_cell=False, **options):
+    cell = Cell()
+    array = cell.child("NMOS")
+    for x in (2000, 7000, 12000):
+        device(array, x, 2000)
+    ring(array)
+    cell.place(array, 0, 0)
+    if pmos_cell:
+        other = cell.child("PMOS")
+        pmos(other, INNER)
+        ring(other, kind="nwell", name="VDD")
+        cell.place(other, BESIDE[0], 0)
+    else:
+        cell.place(array, BESIDE[2], 0, mirrored=True)
+    if guard:
+        ring(cell, guard, **options)
+    return cell
+
+
+def item_lines(lines, item):
+    return [line for line in lines if f" {item}: " in line]
+
+
+def test_guard_ring_around_two_ringed_cells_passes(tmp_path):
+    passed, lines = run(block().write(tmp_path / "block.gds"), "VSS")
+    assert passed, lines
+    assert len(item_lines(lines, "activ")) == 3
+    guard = item_lines(lines, "guard")
+    assert len(guard) == 1 and guard[0].startswith("pass TOP ring 1 (ptap)")
+    assert "around 2 rings and every device (6 nmos gates" in guard[0]
+
+
+@pytest.mark.parametrize("left_out, guard, number, outside",
+                         [("left", (24000, -2000, 44000, 16000), 2, 1),
+                          ("right", (-2000, -2000, 18000, 16000), 1, 3)])
+def test_guard_ring_leaving_a_cell_outside_fails(tmp_path, left_out, guard, number, outside):
+    passed, lines = run(block(guard).write(tmp_path / "block.gds"), "VSS")
+    assert not passed
+    assert len(failures(lines)) == 1
+    line = failed(lines, "guard")[0]
+    assert line.startswith(f"fail TOP ring {number} (ptap)")
+    assert f"1 of 2 rings outside (ring {outside} (ptap)" in line
+    assert "3 of 6 devices outside (3 nmos gates)" in line
+
+
+def test_open_guard_ring_fails(tmp_path):
+    passed, lines = run(block(open_side="east").write(tmp_path / "block.gds"), "VSS")
+    assert not passed
+    assert len(failures(lines)) == 1
+    assert ("ring - (ptap) net ? activ: open tie Activ without a hole centred at "
+            "(21.000, 7.000) um" in failed(lines, "activ")[0])
+    assert not item_lines(lines, "guard")
+
+
+@pytest.mark.parametrize("shift, expected", [(0, True), (-5, False)])
+def test_resistor_at_guard_hole_edge(tmp_path, shift, expected):
+    cell = block()
+    cell.add(POLYRES, db.Box(BOTH[0] + shift, 4000, BOTH[0] + shift + 500, 10000))
+    passed, lines = run(cell.write(tmp_path / "edge.gds"), "VSS")
+    assert passed == expected, lines
+    if not expected:
+        assert "1 of 7 devices outside (1 poly resistors)" in failed(lines, "guard")[0]
+
+
+def test_nested_guard_rings_pass(tmp_path):
+    cell = block()
+    ring(cell, (-4000, -4000, 46000, 18000))
+    passed, lines = run(cell.write(tmp_path / "nested.gds"), "VSS")
+    assert passed, lines
+    guard = item_lines(lines, "guard")
+    assert len(guard) == 2
+    assert "around 3 rings" in guard[0] and "around 2 rings" in guard[1]
+
+
+def test_two_separate_ptap_rings_pass(tmp_path):
+    cell = good_cell()
+    for x in (2000, 7000, 12000):
+        device(cell, BESIDE[0] + x, 2000)
+    ring(cell, BESIDE)
+    passed, lines = run(cell.write(tmp_path / "separate.gds"), "VSS")
+    assert passed, lines
+    assert len(lines) == 11 and not item_lines(lines, "guard")
+
+
+@pytest.mark.parametrize("strays", [[(19000, 9000), (21000, 6000)],
+                                    [(21000, 6000), (19000, 9000)]])
+def test_devices_outside_two_rings_fail(tmp_path, strays):
+    cell = good_cell()
+    for x in (2000, 7000, 12000):
+        device(cell, BESIDE[0] + x, 2000)
+    ring(cell, BESIDE)
+    for x, y in strays:
+        device(cell, x, y)
+    passed, lines = run(cell.write(tmp_path / "outside.gds"), "VSS")
+    assert not passed
+    assert failures(lines) == ["fail TOP ring - (ptap) net ? activ: no closed tie ring around "
+                               "2 nmos gates, first at (19.500, 9.500) um, outside every ptap ring"]
+
+
+@pytest.mark.parametrize("stray", [False, True])
+def test_pmos_cell_inside_guard_ring(tmp_path, stray):
+    cell = block(pmos_cell=True)
+    if stray:
+        cell.add(NWELL, db.Box(18000, 5000, 21000, 8000))
+        device(cell, 19000, 6000, pmos=True)
+    path = cell.write(tmp_path / "block.gds")
+    passed, lines = run(path, "VSS", "VDD")
+    assert passed != stray, lines
+    assert len(kind_lines(lines, "nwell")) == 6 + stray
+    guard = item_lines(lines, "guard")
+    assert len(guard) == 1 and guard[0].startswith("pass TOP ring 1 (ptap)")
+    assert f"{3 + stray} pmos gates" in guard[0]
+    if stray:
+        assert failures(lines) == [
+            "fail TOP ring - (nwell) net ? activ: no closed tie ring around 1 pmos gates, "
+            "first at (19.500, 6.500) um, outside every nwell ring"]
+
+    result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", "--well-net", "VDD",
+                             str(path)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == (1 if stray else 0), result.stdout
+    assert result.stdout.splitlines() == lines

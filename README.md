@@ -124,6 +124,22 @@ scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cas
 
 ## Ring check
 
-Extraction cannot see a tie ring that is open or tied to nothing, so scripts/check_rings.py judges the rings of each GDS (`python3 scripts/check_rings.py --net VSS --well-net VDD build/gds/*.gds`). A ptap ring is P+ Activ under pSD outside NWell, and must enclose every nmos gate and every rppd body. An nwell ring is N+ Activ inside NWell, and must enclose every pmos gate. A ring passes when its Activ and its Metal1 each form one closed loop around those devices, contacts stand on all four sides with no point of the tie Activ farther than 6 um from a contact (LU.d1 and LU.d), its Metal1 carries the label of its net (`--net` for ptap rings, `--well-net` for nwell rings), and a path of metals and vias leads from its Metal1 to a pin of that net. The NWell must enclose an nwell ring by 0.24 um (NW.e) on every side. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
+Extraction cannot see a tie ring that is open or tied to nothing, so scripts/check_rings.py judges the rings of each GDS (`python3 scripts/check_rings.py --net VSS --well-net VDD build/gds/*.gds`). The top cell is read flattened, and the rings of placed cells are judged together with those drawn in the top cell. A ptap ring is P+ Activ under pSD outside NWell, and an nwell ring is N+ Activ inside NWell. Every nmos gate and every rppd body must lie in the hole of a ptap ring, and every pmos gate in the hole of an nwell ring. Each ring is judged around the devices of its kind in its hole. Separate rings, each around its array, are accepted, and so are rings nested in one another.
+
+Each ring is judged on the items below. Every item gives one report line with the verdict (`pass` or `fail`), the cell, the ring number, the kind, the net, the item and what was seen.
+
+| item | a ring passes when |
+|---|---|
+| activ | its Activ forms one closed loop |
+| guard | as a guard ring, it encloses every device and every other ring |
+| well | the NWell encloses an nwell ring by 0.24 um (NW.e) on every side |
+| metal1 | its Metal1 forms one closed loop over the ring Activ |
+| contacts | contacts stand on all four sides, with no point of the tie Activ farther than 6 um from one (LU.d1 and LU.d) |
+| label | its Metal1 carries the label of its net (`--net` for ptap rings, `--well-net` for nwell rings) |
+| pin | a path of metals and vias leads from its Metal1 to a pin of that net |
+
+A ring that holds another ring of either kind in its hole is a guard ring, such as the ptap ring that a block draws around its cells and ties to VSS. A guard ring must enclose every device of the file (pmos gates included) and every other ring, except a ring that encloses the guard ring in turn. The nwell ring of a pmos cell can therefore lie in the hole of a ptap guard ring beside nmos cells and carry the label of its net.
+
+A device that no ring of its kind encloses fails on a line without a ring number, which gives its position. A piece of tie Activ without a hole fails in the same way, because the library draws tie Activ only in rings and such a piece is a ring left open. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
 
 The ring kinds, their layers and their rules are written once in huitile/rings.py, which the router draws from and huitile/ringcheck.py checks against. The latch-up distances (LU.a and LU.b) are not judged by the ring check. They are judged by the kit's DRC in signoff and by the routing tests.
