@@ -38,7 +38,7 @@ signoff: layouts netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 rings: layouts
-	$(PYTHON) scripts/check_rings.py --net VSS --well-net VDD $(GDS)
+	$(PYTHON) scripts/check_rings.py --net VSS --well-net VDD,VCAS $(GDS)
 
 test: deps layouts netlists
 	$(PYTHON) -m pytest -q

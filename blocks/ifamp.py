@@ -2,9 +2,12 @@ import json
 import os
 
 from huitile import primitives
-from huitile.units import nmos
+from huitile.block import Block, Pin, Place, Port, Wire, outline, plan
+from huitile.tiler import Array, Device
+from huitile.units import nmos, pmos, rppd
 
 SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_sizes.json")
+DRIVERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_drivers.json")
 ROLES = ("pair", "cascode", "tail", "bias", "load")
 CASCODE_PATTERNS = {2: ("ABCD/DCBA", "HGFE/EFGH"), 4: ("ABCDDCBA/DCBAABCD", "HGFEEFGH/EFGHHGFE")}
 
@@ -40,10 +43,12 @@ def unit(size):
 
 def pair(path=SIZES):
     chosen = sizes(path)
-    return primitives.pair(
+    array = primitives.pair(
         "ifamp_pair", unit(chosen["pair"]), "ABBA/BAAB",
         {"DA": "XA", "DB": "XB", "GA": "INP", "GB": "INM", "S": "TAIL", "B": "VSS"},
         current_ua=chosen["tail_ua_ff_hot"])
+    array.pin_ends = {"INP": "bottom", "INM": "bottom", "TAIL": "bottom"}
+    return array
 
 
 def cascode(path=SIZES):
@@ -61,10 +66,139 @@ def cascode(path=SIZES):
         {"DA": "OUTP", "DB": "OUTP", "DC": "OUTM", "DD": "OUTM",
          "GA": "VCAS", "GB": "EN", "GC": "ENB", "GD": "VSS", "S": "XB", "B": "VSS"},
         current_ua=side_ua, letters="EFGH", device_names=["M3B", "M4B", "M5B", "M6B"])
-    return primitives.side_by_side(
+    array = primitives.side_by_side(
         "ifamp_cascode", [side_a, side_b],
         ports=["OUTP", "OUTM", "XA", "XB", "VCAS", "EN", "ENB", "VSS"],
         matched=[("XA", "XB"), ("OUTP", "OUTM")])
+    array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS", "EN", "ENB", "VSS")}
+    return array
 
 
-CELLS = {"ifamp_pair": pair, "ifamp_cascode": cascode}
+def load(path=SIZES):
+    """R1 (VDD to OUTP) and R2 (VDD to OUTM) side by side between dummy resistors."""
+    chosen = sizes(path)
+    size = chosen["load"]
+    side_ua = chosen["tail_ua_ff_hot"] / 2
+    units = size["units"]
+    array = primitives.resistors(
+        "ifamp_load", rppd(size["w"], size["l"]), "A" * units + "B" * units,
+        {"A": ("VDD", "OUTP"), "B": ("VDD", "OUTM")}, "VSS", ["OUTP", "OUTM", "VDD", "VSS"],
+        current_ua={"A": side_ua, "B": side_ua}, matched=[("OUTP", "OUTM")])
+    array.pin_ends = {"OUTP": "bottom", "OUTM": "bottom"}
+    return array
+
+
+def bias(path=SIZES):
+    """MB, the diode, at the centre of the tail MT, in rows of the tail's unit."""
+    chosen = sizes(path)
+    tail, diode = chosen["tail"], chosen["bias"]
+    if (tail["w"], tail["l"], tail["fingers"]) != (diode["w"], diode["l"], diode["fingers"]):
+        raise ValueError("ifamp_bias: the bias diode and the tail must share one unit")
+    units = tail["units"] + diode["units"]
+    rows = next(r for r in range(int(units ** 0.5), 0, -1) if units % r == 0)
+    array = primitives.mirror(
+        "ifamp_bias", unit(tail), None, {"DA": "IBIAS", "DB": "TAIL", "S": "VSS", "B": "VSS"},
+        counts=(diode["units"], tail["units"]), unit_ua=chosen["tail_ua_ff_hot"] / tail["units"],
+        rows=rows)
+    array.ports = ["IBIAS", "TAIL", "VSS"]
+    array.pin_ends = {"IBIAS": "bottom", "VSS": "bottom"}
+    return array
+
+
+def driver_sizes(path=DRIVERS):
+    """The units of the EN and ENB buffers that scripts/drivers.py chose."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: no driver sizes to read ({error})") from None
+    for kind in ("nmos", "pmos"):
+        size = record.get(kind)
+        if not isinstance(size, dict) or any(key not in size for key in ("w", "l", "fingers")):
+            raise ValueError(f"{path}: {kind} lacks one of w, l, fingers")
+    for stage in ("first", "last"):
+        counts = record.get(stage)
+        if not isinstance(counts, dict) or not all(
+                isinstance(counts.get(key), int) and counts[key] > 0 for key in ("nmos_units", "pmos_units")):
+            raise ValueError(f"{path}: {stage} lacks a positive nmos_units or pmos_units")
+    return record
+
+
+def buffer_row(first, last):
+    """One row of units in which every device stands as often left of the axis as right of it.
+
+    Both buffers therefore have their nets on both sides, and each net leaves
+    by twin pins.
+    """
+    for count, stage in ((first, "first"), (last, "last")):
+        if count % 2:
+            raise ValueError(f"ifamp_drivers: {count} {stage} units a device do not split about the axis")
+    half = "BD" * (last // 2) + "AC" * (first // 2)
+    return half + half[::-1]
+
+
+def driver_array(kind, path=DRIVERS):
+    """The pull-ups (pmos, on VCAS) or pull-downs (nmos, on VSS) of both buffers."""
+    chosen = driver_sizes(path)
+    make, supply = (pmos, "VCAS") if kind == "pmos" else (nmos, "VSS")
+    device = make(chosen[kind]["w"], chosen[kind]["l"], chosen[kind]["fingers"])
+    devices = {"A": ("ENI", "EN"), "B": ("ENO", "ENI"), "C": ("ENBI", "ENB"), "D": ("ENBO", "ENBI")}
+    array = Array(
+        f"ifamp_drivers_{kind[0]}",
+        {letter: Device(letter, device, drain, gate, supply)
+         for letter, (drain, gate) in devices.items()},
+        [buffer_row(chosen["first"][f"{kind}_units"], chosen["last"][f"{kind}_units"])],
+        supply, ["EN", "ENB", "ENI", "ENBI", "ENO", "ENBO", supply])
+    end = "bottom" if kind == "pmos" else "top"
+    array.pin_ends = {net: end for net in array.ports}
+    return array
+
+
+DRIVER_GAP = 4000
+DRIVER_WIRE = 300
+DRIVER_PORTS = ("EN", "ENB", "ENO", "ENBO")
+
+
+def drivers(path=DRIVERS):
+    """Both buffers: the pmos array above the nmos array, each centred on the axis.
+
+    Every net joins its twin pins left and right of the axis, so both sides of
+    the amplifier see the same gate wiring, and each port leaves on both sides
+    on Metal5 at a height of its own.
+    """
+    up, down = driver_array("pmos", path), driver_array("nmos", path)
+    up_box, down_box = outline(plan(up)), outline(plan(down))
+    down_place = Place("n", down, _snap((down_box[0] - down_box[2]) / 2), 0,
+                       {net: net for net in down.ports})
+    low = down_box[3] - down_box[1]
+    up_place = Place("p", up, _snap((up_box[0] - up_box[2]) / 2), low + DRIVER_GAP,
+                     {net: net for net in up.ports})
+    edge = max(down_box[2] - down_box[0], up_box[2] - up_box[0]) // 2 + DRIVER_WIRE
+    wires = []
+    for net in ("EN", "ENB", "ENI", "ENBI", "ENO", "ENBO"):
+        for side in ("left", "right"):
+            wires.append(Wire(net, [Pin("n", net, side), (Pin("n", net, side), low + DRIVER_GAP // 2),
+                                    (Pin("p", net, side), low + DRIVER_GAP // 2), Pin("p", net, side)],
+                              DRIVER_WIRE))
+    step = DRIVER_GAP // (len(DRIVER_PORTS) + 1)
+    for level, net in enumerate(DRIVER_PORTS):
+        y = low + step * (level + 1)
+        for side, sign in (("left", -1), ("right", 1)):
+            wires.append(Wire(net, [(Pin("n", net, side), y), (_snap(sign * edge), y), Port(net)],
+                              DRIVER_WIRE))
+    wires.append(Wire("VSS", [Pin("n", "VSS", "axis", "bottom"), (0, -DRIVER_WIRE), Port("VSS")],
+                      DRIVER_WIRE))
+    top = low + DRIVER_GAP + up_box[3] - up_box[1]
+    wires.append(Wire("VCAS", [Pin("p", "VCAS", "axis", "top"), (0, top + DRIVER_WIRE), Port("VCAS")],
+                      DRIVER_WIRE))
+    return Block("ifamp_drivers", ["EN", "ENB", "ENO", "ENBO", "VCAS", "VSS"],
+                 [down_place, up_place], wires)
+
+
+def _snap(value):
+    return int(round(value / 5)) * 5
+
+
+CELLS = {"ifamp_pair": pair, "ifamp_cascode": cascode, "ifamp_load": load, "ifamp_bias": bias,
+         "ifamp_drivers_p": lambda: driver_array("pmos"), "ifamp_drivers_n": lambda: driver_array("nmos"),
+         "ifamp_drivers": drivers}

@@ -18,7 +18,24 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
 }
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A place where a wire of the level above can land: a box on a metal, in nm."""
+
+    net: str
+    layer: str
+    box: tuple
+    side: str
+    end: str = ""
 
 
 @dataclass
@@ -33,6 +50,8 @@ class Plan:
     report: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     trunks: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    children: list = field(default_factory=list)
 
     def box(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

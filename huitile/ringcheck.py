@@ -299,8 +299,8 @@ def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
     else:
         net, (layer, text) = next(iter(names.items()))
         where = f"{layer[0]}/{layer[1]} at ({um(text.x, dbu)}, {um(text.y, dbu)}) um"
-        if expected is not None and net != expected:
-            items.append((False, "label", f"label {net} on {where}, {expected} expected"))
+        if expected and net not in expected:
+            items.append((False, "label", f"label {net} on {where}, {' or '.join(expected)} expected"))
         else:
             items.append((True, "label", f"label {net} on {where}"))
 
@@ -415,8 +415,12 @@ def check_file(path, expected):
 
 
 def check(paths, net=None, well_net=None):
-    """The verdict and the report lines for the tie rings of each GDS."""
-    expected = {rings.PTAP.name: net, rings.NWELL.name: well_net}
+    """The verdict and the report lines for the tie rings of each GDS.
+
+    net and well_net each name the label of one kind of ring, or give several
+    names separated by commas, any of which a ring may carry.
+    """
+    expected = {rings.PTAP.name: _names(net), rings.NWELL.name: _names(well_net)}
     lines = []
     passed = bool(paths)
     if not paths:
@@ -435,3 +439,12 @@ def check(paths, net=None, well_net=None):
                          f"{item}: {seen}")
     lines.append("RINGS PASS" if passed else "RINGS FAIL")
     return passed, lines
+
+
+def _names(text):
+    if text is None:
+        return ()
+    names = tuple(name.strip() for name in text.split(","))
+    if not all(names):
+        raise ValueError(f"empty net name in {text!r}")
+    return names

@@ -14,6 +14,7 @@ HALF_STRAP = rules.METAL2_WIDTH.value // 2
 MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
 MIN_TRUNK_AREA = round(1e6 * rules.METAL2_AREA.value)
 PIN_LENGTH = 400
+RING_LANDING = 800
 STRAP_VIAS = 2
 HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
 HALF_VIA = rules.VIA1_SIZE.value // 2
@@ -355,11 +356,15 @@ class _Router:
             lo, hi = spans.get(net, (y1 - ENDCAP, y2 + ENDCAP))
             spans[net] = (min(lo, y1 - ENDCAP), max(hi, y2 + ENDCAP))
         for net, (lo, hi) in spans.items():
-            # a trunk that meets one narrow track is lengthened for M2.d and its pin box
+            # a trunk that meets one narrow track is lengthened for M2.d
             narrowest = min(b - a for (n, _), (a, b) in self.trunk_x.items() if n == net)
             shortest = max(PIN_LENGTH, MIN_TRUNK_AREA // narrowest + 1)
             if hi - lo < shortest:
                 spans[net] = (hi - rules.ceil_grid(shortest), hi)
+        for a, b in self.array.matched:
+            if a in spans and b in spans:
+                spans[a] = spans[b] = (min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1]))
+        self.pin_boxes = self.place_pins(spans)
         for (net, side), (x1, x2) in self.trunk_x.items():
             y1, y2 = spans[net]
             self.plan.box("Metal2", x1, y1, x2, y2)
@@ -390,20 +395,90 @@ class _Router:
             if net == bulk:
                 plan.box("Metal2", tx1, self.spans[net][1], tx2, inner[3] + ring_width)
                 layout.via_array(plan, "Via1", tx1, inner[3], tx2, inner[3] + ring_width, 1)
+
+        # a block ties the ring by metal at the middle of its lower and upper sides
+        middle = rules.snap((inner[0] + inner[2]) / 2)
+        for end, y in (("bottom", inner[1] - ring_width), ("top", inner[3])):
+            box = (middle - RING_LANDING // 2, y, middle + RING_LANDING // 2, y + ring_width)
+            for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4")):
+                layout.via_array(plan, via, *box, 2)
+                plan.box(metal, *box)
+            plan.pins.append(layout.Pin(bulk, "Metal4", box, "axis", end))
         return outer
 
-    def draw_pins(self):
-        """Port labels on the outer end of a trunk."""
+    def pin_sides(self, net):
+        """Trunk sides that carry a pin: mirror twins for a matched pair, every side otherwise."""
+        sides = sorted(side for n, side in self.trunk_x if n == net)
+        for a, b in self.array.matched:
+            if net == a and "left" in sides:
+                return ["left"]
+            if net == b and "right" in sides:
+                return ["right"]
+        return sides
+
+    def place_pins(self, spans):
+        """Pin boxes on the trunks, lengthened to a band of the rows that no Metal3 crosses.
+
+        The pins leaving by the top sit in the highest band that holds the longest
+        of them, those leaving by the bottom in the lowest; with none, beyond
+        every track.
+        """
+        occupied = []
+        for _, y1, _, y2 in sorted(self.track_box.values(), key=lambda box: box[1]):
+            if occupied and y1 <= occupied[-1][1] + WIDE_SPACE:
+                occupied[-1][1] = max(occupied[-1][1], y2)
+            else:
+                occupied.append([y1, y2])
+        bands = [(a[1] + WIDE_SPACE, b[0] - WIDE_SPACE) for a, b in zip(occupied, occupied[1:])]
+
+        wanted = []
         for net in self.array.ports:
-            if net == self.array.bulk:
-                continue
-            side = "left" if (net, "left") in self.trunk_x else "right"
-            if (net, side) not in self.trunk_x:
+            sides = self.pin_sides(net)
+            if not sides:
+                if net == self.array.bulk:
+                    continue
                 raise ValueError(f"{self.array.name}: port {net} has no wire")
-            tx1, tx2 = self.trunk_x[net, side]
-            hi = self.spans[net][1]
-            self.plan.box("Metal2.pin", tx1, hi - PIN_LENGTH, tx2, hi)
-            self.plan.labels.append(("Metal2.pin", net, (tx1 + tx2) // 2, hi - PIN_LENGTH // 2))
+            end = self.array.pin_ends.get(net, "top")
+            if end not in ("top", "bottom"):
+                raise ValueError(f"{self.array.name}: pin end {end!r} of {net} is neither top nor bottom")
+            needed = rules.via_count(self.current.get(net, 0) / len(sides))
+            for side in sides:
+                x1, x2 = self.trunk_x[net, side]
+                columns = layout.cuts_across(x2 - x1 - 2 * ENDCAP)
+                rows = -(-needed // columns)
+                length = rules.ceil_grid(max(PIN_LENGTH, layout.cut_span(rows) + 2 * ENDCAP,
+                                             MIN_TRUNK_AREA / (x2 - x1)))
+                wanted.append((net, side, end, x1, x2, length, needed))
+
+        pins = {}
+        for end in ("top", "bottom"):
+            mine = [item for item in wanted if item[2] == end]
+            if not mine:
+                continue
+            longest = max(item[5] for item in mine)
+            fits = [band for band in bands if band[1] - band[0] >= longest]
+            for net, side, _, x1, x2, length, needed in mine:
+                if end == "top":
+                    y2 = max(band[1] for band in fits) if fits else occupied[-1][1] + WIDE_SPACE + length
+                    y1 = y2 - length
+                else:
+                    y1 = min(band[0] for band in fits) if fits else occupied[0][0] - WIDE_SPACE - length
+                    y2 = y1 + length
+                pins[net, side] = (x1, y1, x2, y2), needed
+                lo, hi = spans[net]
+                spans[net] = (min(lo, y1), max(hi, y2))
+        return pins
+
+    def draw_pins(self):
+        """Each pin stacks up from its trunk to a Metal4 pad, labelled with its port."""
+        plan = self.plan
+        for (net, side), (box, needed) in self.pin_boxes.items():
+            for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4")):
+                layout.via_array(plan, via, *box, needed)
+                plan.box(metal, *box)
+            plan.box("Metal4.pin", *box)
+            plan.labels.append(("Metal4.pin", net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+            plan.pins.append(layout.Pin(net, "Metal4", box, side))
 
     def report(self, outer):
         positions = [[((p.x + p.unit.width / 2) / 1000, (self.bases[p.row] + self.height / 2) / 1000)
@@ -418,6 +493,7 @@ class _Router:
             "trunk_width_nm": {f"{n}:{s}": b - a for (n, s), (a, b) in sorted(self.trunk_x.items())},
             "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1]
                                for (r, s, n), b in sorted(self.track_box.items())},
+            "pins_um": pin_report(self.plan.pins),
         }
 
 
@@ -496,6 +572,12 @@ class _ResistorRouter(_Router):
         if side == "top":
             return x1, self.height + d1, x2, self.height + d2
         return x1, -d2, x2, -d1
+
+
+def pin_report(pins):
+    """Centre of every pin in um, by net and side."""
+    return {f"{pin.net}:{pin.side}" + (f":{pin.end}" if pin.side == "axis" else ""):
+            [(pin.box[0] + pin.box[2]) / 2000, (pin.box[1] + pin.box[3]) / 2000] for pin in pins}
 
 
 def _centroid(tiling, positions):

@@ -40,7 +40,8 @@ class Array:
     Segments are tiled side by side in the same rows, each with its own end
     dummies (the two quads of a cascode array, say). currents gives the DC
     current of each net in uA at 125 degC, for track widths. notes go into
-    the build report as they are.
+    the build report as they are. pin_ends gives the end of the cell (top or
+    bottom) at which each port leaves; top unless named.
     """
 
     name: str
@@ -51,6 +52,7 @@ class Array:
     currents: dict = field(default_factory=dict)
     matched: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
+    pin_ends: dict = field(default_factory=dict)
 
 
 @dataclass

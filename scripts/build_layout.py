@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from huitile import cells, routing, tiler  # noqa: E402
+from huitile import block, cells  # noqa: E402
 from huitile.draw import draw  # noqa: E402
 
 name = globals().get("cell")
@@ -14,7 +14,7 @@ if not name:
 out = globals().get("out") or f"build/gds/{name}.gds"
 modules = globals().get("module")
 try:
-    plan = routing.route(tiler.tile(cells.describe(name, modules.split(",") if modules else None)))
+    plan = block.plan(cells.describe(name, modules.split(",") if modules else None))
 except ValueError as error:
     # KLayout ends with status 0 on SystemExit with a message, so the status is set here
     message = str(error) if str(error).startswith(f"{name}:") else f"{name}: {error}"

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from huitile import cells, netlister, tiler  # noqa: E402
+from huitile import block, cells  # noqa: E402
 
 parser = argparse.ArgumentParser(description="writes the SPICE subcircuit of a cell")
 parser.add_argument("cell")
@@ -13,8 +13,11 @@ parser.add_argument("--module", action="append", help="description module (defau
 args = parser.parse_args()
 out = args.out or f"build/netlist/{args.cell}.spice"
 try:
-    netlister.write(tiler.tile(cells.describe(args.cell, args.module)), out)
+    text = block.netlist(cells.describe(args.cell, args.module))
 except ValueError as error:
     message = str(error) if str(error).startswith(f"{args.cell}:") else f"{args.cell}: {error}"
     sys.exit(f"build_netlist.py: {message}")
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+with open(out, "w") as handle:
+    handle.write(text)
 print(out)

@@ -10,8 +10,8 @@ from huitile import ringcheck  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Checks the ptap and nwell tie rings of GDS cells.")
-    parser.add_argument("--net", help="net name the ptap ring labels must carry")
-    parser.add_argument("--well-net", help="net name the nwell ring labels must carry")
+    parser.add_argument("--net", help="net name the ptap ring labels must carry (A,B for either)")
+    parser.add_argument("--well-net", help="net name the nwell ring labels must carry (A,B for either)")
     parser.add_argument("gds", nargs="+", help="GDS files, each judged by its top cell")
     try:
         arguments = parser.parse_args(argv)

@@ -122,10 +122,10 @@ def pmos(cell, inner):
         device(cell, inner[0] + x, 2000, pmos=True)
 
 
-def well_cell(inner=INNER, **options):
+def well_cell(inner=INNER, name="VDD", **options):
     cell = Cell()
     pmos(cell, inner)
-    ring(cell, inner, kind="nwell", name="VDD", **options)
+    ring(cell, inner, kind="nwell", name=name, **options)
     return cell
 
 
@@ -517,3 +517,19 @@ def test_pmos_cell_inside_guard_ring(tmp_path, stray):
                              str(path)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == (1 if stray else 0), result.stdout
     assert result.stdout.splitlines() == lines
+
+
+@pytest.mark.parametrize("names, expected", [("VDD,VCAS", True), ("VCAS,VDD", True), ("VDD", False),
+                                             ("VCAS", True)])
+def test_well_net_of_several_names(tmp_path, names, expected):
+    path = well_cell(name="VCAS").write(tmp_path / "branch.gds")
+    passed, lines = run(path, "VSS", names)
+    assert passed is expected, lines
+
+
+@pytest.mark.parametrize("names", ["VDD,", ",VDD", "VDD,,VCAS"])
+def test_empty_name_in_a_list_fails(tmp_path, names):
+    path = well_cell(name="VCAS").write(tmp_path / "branch.gds")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", "--well-net", names, str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout.splitlines()[-1] == "RINGS FAIL"

@@ -27,5 +27,12 @@ def good_small():
     return primitives.pair("good_small", nmos("1u", "0.13u", 2), "AB/BA", PAIR_NETS)
 
 
-CELLS = {"finger_off_step": finger_off_step, "finger_without_via": finger_without_via,
+def port_on_no_net():
+    from huitile.block import Block, Place
+
+    nets = {"DA": "DA", "DB": "DB", "GA": "G", "GB": "G", "VSS": "VSS"}
+    return Block("port_on_no_net", ["DA", "DB", "G", "VSS"], [Place("x", good_small(), 0, 0, nets)])
+
+
+CELLS = {"port_on_no_net": port_on_no_net, "finger_off_step": finger_off_step, "finger_without_via": finger_without_via,
          "one_row": one_row, "rows_unequal": rows_unequal, "good_small": good_small}

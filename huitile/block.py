@@ -1,0 +1,382 @@
+from dataclasses import dataclass, field
+
+from huitile import layout, rings, routing, rules, tiler
+from huitile.netlister import subckt
+
+WIRE_WIDTH = 300
+LAYER = {"vertical": "Metal4", "horizontal": "Metal5"}
+VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+               ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+GUARD_CLEARANCE = 1000
+GUARD_WIDTH = rules.RING_WIDTH
+SPACE = {"Metal4": rules.METAL2_SPACE.value, "Metal5": rules.METAL2_SPACE.value}
+
+
+@dataclass
+class Place:
+    """A cell placed in a block: its outline's lower left corner at (x, y) in nm.
+
+    mirror flips the cell left to right inside the same outline. nets joins
+    each port of the cell to a net of the block.
+    """
+
+    name: str
+    cell: object
+    x: int
+    y: int
+    nets: dict
+    mirror: bool = False
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A wire end on a pin of a placed cell; side picks one of twin pins (left, right or axis)."""
+
+    place: str
+    port: str
+    side: str = ""
+    end: str = ""
+
+
+@dataclass(frozen=True)
+class Port:
+    """A wire end that is a port of the block, labelled on the wire's metal."""
+
+    net: str
+
+
+@dataclass(frozen=True)
+class Tap:
+    """A wire end on the guard ring: the last segment runs straight to the ring's lower or upper side."""
+
+    side: str
+
+
+@dataclass
+class Wire:
+    """A net's wire through points in nm; vertical runs are Metal4, horizontal runs Metal5.
+
+    The first and last point may be a Pin, a Port or a Tap, and a coordinate
+    of any point may be a Pin, for that coordinate of the pin's centre. A Port
+    or Tap end sits on its neighbour.
+    """
+
+    net: str
+    points: list
+    width: int = WIRE_WIDTH
+
+
+@dataclass
+class Block:
+    """Cells placed as instances, the wires that join them and the block's ports."""
+
+    name: str
+    ports: list
+    places: list
+    wires: list = field(default_factory=list)
+    guard_ring: bool = False
+    bulk: str = "VSS"
+
+
+def ports_of(cell):
+    return list(cell.ports)
+
+
+def check(block):
+    """Refuses a block whose nets, ports or positions are wrong, naming the cell and the port."""
+    names = [place.name for place in block.places]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{block.name}: an instance name is used twice")
+    nets = set()
+    for place in block.places:
+        ports = ports_of(place.cell)
+        for port in place.nets:
+            if port not in ports:
+                raise ValueError(f"{block.name}: {place.name} ({place.cell.name}) has no port {port}")
+        for port in ports:
+            if port not in place.nets:
+                raise ValueError(f"{block.name}: port {port} of {place.name} ({place.cell.name}) "
+                                 f"is on no net")
+        for value, axis in ((place.x, "x"), (place.y, "y")):
+            if not isinstance(value, int) or value % rules.GRID.value:
+                raise ValueError(f"{block.name}: {place.name} ({place.cell.name}) at {axis} = {value} "
+                                 f"nm is off the {rules.GRID.value} nm grid")
+        nets |= set(place.nets.values())
+    for port in block.ports:
+        if port not in nets:
+            raise ValueError(f"{block.name}: port {port} joins no cell")
+    if block.bulk not in block.ports:
+        raise ValueError(f"{block.name}: bulk net {block.bulk} is not a port")
+
+
+def plan(cell):
+    """The layout plan of an array or a block, in nm."""
+    if isinstance(cell, Block):
+        return _Builder(cell).run()
+    return routing.route(tiler.tile(cell))
+
+
+def netlist(cell):
+    """The subcircuits of a cell and of every cell under it, each once, the cell last."""
+    found = {}
+    _subcircuits(cell, found)
+    return "".join(found.values())
+
+
+def _subcircuits(cell, found):
+    if cell.name in found:
+        return
+    if not isinstance(cell, Block):
+        found[cell.name] = subckt(tiler.tile(cell))
+        return
+    check(cell)
+    for place in cell.places:
+        _subcircuits(place.cell, found)
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for place in cell.places:
+        nets = [place.nets[port] for port in ports_of(place.cell)]
+        lines.append(f"X{place.name} {' '.join(nets)} {place.cell.name}")
+    lines.append(f".ends {cell.name}")
+    found[cell.name] = "\n".join(lines) + "\n"
+
+
+def outline(child):
+    """The box of a plan: its outermost ring, or everything it draws."""
+    boxes = [box[1:] for box in child.boxes]
+    boxes += [loop[1] for loop in child.loops]
+    boxes += [item["extent"] for item in child.pcells]
+    boxes += [place_box for _, _, _, _, place_box in child.children]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+class _Builder:
+    def __init__(self, block):
+        check(block)
+        self.block = block
+        self.plan = layout.Plan(block.name)
+        self.placed = {}
+
+    def run(self):
+        self.place_cells()
+        self.check_overlaps()
+        self.draw_wires()
+        self.join_ends()
+        outer = self.draw_guard_ring()
+        self.name_port_sides(outer)
+        self.plan.report = self.report(outer)
+        return self.plan
+
+    def place_cells(self):
+        for place in self.block.places:
+            child = plan(place.cell)
+            x1, y1, x2, y2 = outline(child)
+            if place.mirror:
+                dx = place.x + x2
+            else:
+                dx = place.x - x1
+            dy = place.y - y1
+            box = (place.x, place.y, place.x + x2 - x1, place.y + y2 - y1)
+            self.plan.children.append((child, place.mirror, dx, dy, box))
+            pins = []
+            for pin in child.pins:
+                a, b, c, d = pin.box
+                if place.mirror:
+                    a, c = -c, -a
+                    side = {"left": "right", "right": "left"}.get(pin.side, pin.side)
+                else:
+                    side = pin.side
+                pins.append(layout.Pin(pin.net, pin.layer, (a + dx, b + dy, c + dx, d + dy), side, pin.end))
+            self.placed[place.name] = (place, box, pins)
+
+    def check_overlaps(self):
+        items = list(self.placed.values())
+        for i, (first, a, _) in enumerate(items):
+            for second, b, _ in items[i + 1:]:
+                if a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]:
+                    raise ValueError(f"{self.block.name}: {first.name} ({first.cell.name}) overlaps "
+                                     f"{second.name} ({second.cell.name})")
+
+    def pin(self, end, net):
+        place, _, pins = self.placed.get(end.place, (None, None, None))
+        if place is None:
+            raise ValueError(f"{self.block.name}: a wire of {net} ends on {end.place}, which is not placed")
+        if end.port not in ports_of(place.cell):
+            raise ValueError(f"{self.block.name}: {place.name} ({place.cell.name}) has no port {end.port}")
+        if place.nets[end.port] != net:
+            raise ValueError(f"{self.block.name}: a wire of {net} ends on port {end.port} of {place.name} "
+                             f"({place.cell.name}), which is on {place.nets[end.port]}")
+        found = [pin for pin in pins if pin.net == end.port
+                 and (not end.side or pin.side == end.side) and (not end.end or pin.end == end.end)]
+        if len(found) != 1:
+            raise ValueError(f"{self.block.name}: port {end.port} of {place.name} ({place.cell.name}) has "
+                             f"{len(found)} pins on side {end.side or 'any'}, one needed")
+        return found[0]
+
+    def resolve(self, wire):
+        """Points of a wire in nm, with the pin, port or tap at each end.
+
+        A coordinate of a point may be a Pin, which stands for that coordinate
+        of the pin's centre.
+        """
+        def centre(end):
+            box = self.pin(end, wire.net).box
+            return rules.snap((box[0] + box[2]) / 2), rules.snap((box[1] + box[3]) / 2)
+
+        points, ends = [], []
+        for index, point in enumerate(wire.points):
+            if isinstance(point, Pin):
+                points.append(centre(point))
+                ends.append((index, self.pin(point, wire.net)))
+            elif isinstance(point, (Port, Tap)):
+                if index not in (0, len(wire.points) - 1):
+                    raise ValueError(f"{self.block.name}: a port or tap of {wire.net} inside its wire")
+                points.append(None)
+                ends.append((index, point))
+            else:
+                x, y = point
+                points.append((centre(x)[0] if isinstance(x, Pin) else x,
+                               centre(y)[1] if isinstance(y, Pin) else y))
+        if points[0] is None:
+            points[0] = points[1]
+        if points[-1] is None:
+            points[-1] = points[-2]
+        for point in points:
+            if any(not isinstance(value, int) or value % rules.GRID.value for value in point):
+                raise ValueError(f"{self.block.name}: wire of {wire.net} has a point {point} off the "
+                                 f"{rules.GRID.value} nm grid")
+        return points, ends
+
+    def draw_wires(self):
+        self.wire_boxes = []
+        self.taps = []
+        self.joins = []
+        for wire in self.block.wires:
+            if wire.net not in {net for p in self.block.places for net in p.nets.values()}:
+                raise ValueError(f"{self.block.name}: wire of {wire.net}, which joins no cell")
+            if wire.width < WIRE_WIDTH:
+                raise ValueError(f"{self.block.name}: wire of {wire.net} is {wire.width} nm wide, "
+                                 f"under {WIRE_WIDTH} nm")
+            points, ends = self.resolve(wire)
+            ports = dict(ends)
+            for index in (0, len(points) - 1):
+                if index not in ports:
+                    self.joins.append((wire, points[index]))
+            segments = []
+            for (x1, y1), (x2, y2) in zip(points, points[1:]):
+                if (x1, y1) == (x2, y2):
+                    continue
+                if x1 != x2 and y1 != y2:
+                    raise ValueError(f"{self.block.name}: wire of {wire.net} runs askew from "
+                                     f"({x1}, {y1}) to ({x2}, {y2})")
+                direction = "vertical" if x1 == x2 else "horizontal"
+                segments.append((direction, (x1, y1), (x2, y2)))
+            if not segments and not any(isinstance(end, Tap) for end in ports.values()):
+                raise ValueError(f"{self.block.name}: wire of {wire.net} has no length")
+            half = wire.width // 2
+            for direction, (x1, y1), (x2, y2) in segments:
+                box = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+                self.add(wire.net, LAYER[direction], box)
+            for (first, *_), (second, point, _) in zip(segments, segments[1:]):
+                if first != second:
+                    x, y = point
+                    self.via(wire.net, "Metal4", "Metal5", (x - half, y - half, x + half, y + half))
+            for index, end in ports.items():
+                if not segments:
+                    direction = "vertical"
+                else:
+                    direction = segments[0][0] if index == 0 else segments[-1][0]
+                layer = LAYER[direction]
+                x, y = points[index]
+                square = (x - half, y - half, x + half, y + half)
+                if isinstance(end, layout.Pin):
+                    self.land(wire.net, end, layer, (x, y))
+                elif isinstance(end, Port):
+                    if end.net != wire.net:
+                        raise ValueError(f"{self.block.name}: port {end.net} on a wire of {wire.net}")
+                    if end.net not in self.block.ports:
+                        raise ValueError(f"{self.block.name}: {end.net} is no port of the block")
+                    self.plan.box(f"{layer}.pin", *square)
+                    self.plan.labels.append((f"{layer}.pin", end.net, x, y))
+                    self.plan.pins.append(layout.Pin(end.net, layer, square, "", ""))
+                else:
+                    if direction != "vertical" or end.side not in ("bottom", "top"):
+                        raise ValueError(f"{self.block.name}: a tap of {wire.net} must end a vertical run "
+                                         f"toward the bottom or top of the guard ring")
+                    self.taps.append((wire, end, points[index], half))
+
+    def join_ends(self):
+        """A wire that ends on another wire of its net meets it there by a Via4 where their metals differ."""
+        for wire, (x, y) in self.joins:
+            half = wire.width // 2
+            own = [(layer, box) for net, layer, box in self.wire_boxes if net == wire.net
+                   and box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+            layers = {layer for layer, _ in own}
+            if len(own) < 2:
+                raise ValueError(f"{self.block.name}: wire of {wire.net} ends at ({x / 1000:g}, "
+                                 f"{y / 1000:g}) um on nothing of its net")
+            if layers == {"Metal4", "Metal5"}:
+                self.via(wire.net, "Metal4", "Metal5", (x - half, y - half, x + half, y + half))
+
+    def add(self, net, layer, box):
+        x1, y1, x2, y2 = box
+        space = SPACE.get(layer, 0)
+        for other, other_layer, (a, b, c, d) in self.wire_boxes:
+            if other == net or other_layer != layer:
+                continue
+            if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
+                raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
+                                 f"{other} near ({(x1 + x2) / 2000:g}, {(y1 + y2) / 2000:g}) um")
+        self.wire_boxes.append((net, layer, box))
+        self.plan.box(layer, *box)
+
+    def via(self, net, lower, upper, box, needed=1):
+        layout.via_array(self.plan, VIA_BETWEEN[lower, upper], *box, needed)
+
+    def land(self, net, pin, layer, point):
+        """Stacks vias from the pin's metal up to the wire's metal inside the pin box."""
+        x1, y1, x2, y2 = pin.box
+        low, high = STACK.index(pin.layer), STACK.index(layer)
+        for lower, upper in zip(STACK[low:high], STACK[low + 1:high + 1]):
+            self.via(net, lower, upper, pin.box)
+            if upper != layer:
+                self.plan.box(upper, x1, y1, x2, y2)
+
+    def draw_guard_ring(self):
+        if not self.block.guard_ring:
+            if self.taps:
+                raise ValueError(f"{self.block.name}: a wire taps a guard ring the block does not have")
+            return outline(self.plan)
+        x1, y1, x2, y2 = outline(self.plan)
+        inner = (x1 - GUARD_CLEARANCE, y1 - GUARD_CLEARANCE, x2 + GUARD_CLEARANCE, y2 + GUARD_CLEARANCE)
+        inner = tuple(rules.snap(value) for value in inner)
+        outer = rings.draw(self.plan, rings.PTAP, self.block.bulk, inner, GUARD_WIDTH)
+        for wire, tap, (x, y), half in self.taps:
+            band = (inner[1] - GUARD_WIDTH, inner[1]) if tap.side == "bottom" else (inner[3], inner[3] + GUARD_WIDTH)
+            box = (x - half, band[0], x + half, band[1])
+            self.add(wire.net, "Metal4", (x - half, min(y, band[0]), x + half, max(y, band[1])))
+            for lower, upper in (("Metal1", "Metal2"), ("Metal2", "Metal3"), ("Metal3", "Metal4")):
+                self.via(wire.net, lower, upper, box)
+                if upper != "Metal4":
+                    self.plan.box(upper, *box)
+        return outer
+
+    def name_port_sides(self, outer):
+        axis = (outer[0] + outer[2]) / 2
+        for index, pin in enumerate(self.plan.pins):
+            centre = (pin.box[0] + pin.box[2]) / 2
+            side = "axis" if abs(centre - axis) < 1 else ("left" if centre < axis else "right")
+            self.plan.pins[index] = layout.Pin(pin.net, pin.layer, pin.box, side, pin.end)
+
+    def report(self, outer):
+        return {
+            "cell": self.block.name,
+            "width_um": (outer[2] - outer[0]) / 1000,
+            "height_um": (outer[3] - outer[1]) / 1000,
+            "area_um2": round((outer[2] - outer[0]) * (outer[3] - outer[1]) / 1e6, 3),
+            "places": {place.name: {"cell": place.cell.name, "box_um": [v / 1000 for v in box],
+                                    "mirror": place.mirror}
+                       for place, box, _ in self.placed.values()},
+            "pins_um": routing.pin_report(self.plan.pins),
+        }

@@ -1,0 +1,179 @@
+import re
+
+import pytest
+
+from blocks import ifamp
+from huitile import block, layout, rules
+from huitile.block import Block, Pin, Place, Port, Tap, Wire
+from tests.cases import small_cells
+
+
+def two_cells(nets=None, second=(20000, 0), wires=None, guard=False, ports=None):
+    cell = small_cells.good_small()
+    nets = nets or {"DA": "DA", "DB": "DB", "GA": "G", "GB": "G", "S": "S", "VSS": "VSS"}
+    places = [Place("left", cell, 0, 0, dict(nets)), Place("right", cell, *second, dict(nets))]
+    return Block("twin", ports or ["DA", "DB", "G", "S", "VSS"], places, wires or [], guard)
+
+
+def test_net_on_a_port_the_cell_lacks_is_refused():
+    nets = {"DA": "DA", "DB": "DB", "GA": "G", "GB": "G", "S": "S", "VSS": "VSS", "D": "X"}
+    with pytest.raises(ValueError, match=r"twin: left \(good_small\) has no port D"):
+        block.netlist(two_cells(nets))
+
+
+def test_port_on_no_net_is_refused():
+    nets = {"DA": "DA", "DB": "DB", "GA": "G", "GB": "G", "VSS": "VSS"}
+    with pytest.raises(ValueError, match=r"port S of left \(good_small\) is on no net"):
+        block.netlist(two_cells(nets))
+
+
+def test_overlapping_cells_are_refused():
+    width = block.outline(block.plan(small_cells.good_small()))
+    inside = width[2] - width[0] - 5
+    with pytest.raises(ValueError, match=r"left \(good_small\) overlaps right \(good_small\)"):
+        block.plan(two_cells(second=(inside, 0)))
+    block.plan(two_cells(second=(inside + 5, 0)))
+
+
+@pytest.mark.parametrize("x", [20002, 20000.5])
+def test_position_off_the_grid_is_refused(x):
+    with pytest.raises(ValueError, match=r"right \(good_small\) at x = .* off the 5 nm grid"):
+        block.plan(two_cells(second=(x, 0)))
+
+
+def test_nothing_written_for_a_refused_block(tmp_path):
+    import subprocess
+    import sys
+
+    out = tmp_path / "x.spice"
+    result = subprocess.run([sys.executable, "scripts/build_netlist.py", "port_on_no_net", "--out", str(out),
+                             "--module", "tests.cases.small_cells"], capture_output=True, text=True)
+    assert result.returncode and not out.exists()
+    assert "port S of x (good_small) is on no net" in result.stderr
+
+
+def test_block_netlist_instantiates_each_cell_once_defined():
+    text = block.netlist(ifamp.drivers())
+    assert text.count(".subckt ifamp_drivers_n ") == 1 and text.count(".subckt ifamp_drivers_p ") == 1
+    assert text.index(".subckt ifamp_drivers_n") < text.index(".subckt ifamp_drivers ")
+    body = text[text.index(".subckt ifamp_drivers "):].splitlines()
+    assert body[0] == ".subckt ifamp_drivers EN ENB ENO ENBO VCAS VSS"
+    assert body[1:3] == ["Xn EN ENB ENI ENBI ENO ENBO VSS ifamp_drivers_n",
+                         "Xp EN ENB ENI ENBI ENO ENBO VCAS ifamp_drivers_p"]
+    assert not re.search(r"\bm=(?!1\b)", text)
+
+
+def test_wire_onto_a_pin_of_another_net_is_refused():
+    wires = [Wire("DA", [Pin("left", "DB"), (Pin("left", "DB"), 30000), Port("DA")])]
+    with pytest.raises(ValueError, match=r"ends on port DB of left \(good_small\), which is on DB"):
+        block.plan(two_cells(wires=wires))
+
+
+def test_wires_of_two_nets_too_close_are_refused():
+    gap = rules.METAL2_SPACE.value + block.WIRE_WIDTH
+    wires = [Wire("DA", [(0, 30000), (0, 32000), Port("DA")]),
+             Wire("DB", [(gap - 5, 30000), (gap - 5, 32000), Port("DB")])]
+    with pytest.raises(ValueError, match="Metal4 of DB comes within 210 nm of DA"):
+        block.plan(two_cells(wires=wires))
+    wires[1] = Wire("DB", [(gap, 30000), (gap, 32000), Port("DB")])
+    with pytest.raises(ValueError, match="ends at .* on nothing of its net"):
+        block.plan(two_cells(wires=wires))
+
+
+def test_askew_wire_is_refused():
+    wires = [Wire("DA", [Pin("left", "DA"), (1000, 30000), Port("DA")])]
+    with pytest.raises(ValueError, match="runs askew"):
+        block.plan(two_cells(wires=wires))
+
+
+def test_corner_gets_a_via4_and_a_pin_on_metal5_lands_by_one():
+    wires = [Wire("DA", [Pin("left", "DA"), (Pin("left", "DA"), 30000), (40000, 30000), Port("DA")])]
+    plan = block.plan(two_cells(wires=wires))
+    assert len([b for b in plan.boxes if b[0] == "Via4"]) >= 1
+    assert ("Metal5.pin", "DA") in [label[:2] for label in plan.labels]
+
+
+def test_mirrored_cell_swaps_its_twin_pins():
+    cell = small_cells.good_small()
+    pins = {pin.net: pin for pin in block.plan(cell).pins if pin.side in ("left", "right")}
+    box = block.outline(block.plan(cell))
+    placed = Block("m", ["DA", "DB", "G", "S", "VSS"],
+                   [Place("x", cell, 0, 0, {"DA": "DA", "DB": "DB", "GA": "G", "GB": "G", "S": "S",
+                                           "VSS": "VSS"}, mirror=True)])
+    builder = block._Builder(placed)
+    builder.place_cells()
+    moved = {pin.net: pin for pin in builder.placed["x"][2] if pin.side in ("left", "right")}
+    for net, pin in pins.items():
+        width = box[2] - box[0]
+        assert moved[net].side != pin.side
+        assert moved[net].box[0] == width - (pin.box[2] - box[0])
+
+
+def test_guard_ring_encloses_everything_and_taps_reach_it():
+    wires = [Wire("VSS", [Pin("left", "VSS", "axis", "bottom"), Tap("bottom")])]
+    plan = block.plan(two_cells(wires=wires, guard=True))
+    outer, inner = [(o, i) for layer, o, i in plan.loops if layer == "Activ"][0]
+    for _, _, _, _, box in plan.children:
+        assert inner[0] < box[0] and inner[1] < box[1] and box[2] < inner[2] and box[3] < inner[3]
+    assert [b for b in plan.boxes if b[0] == "Via1" and b[2] <= inner[1]]
+    with pytest.raises(ValueError, match="taps a guard ring the block does not have"):
+        block.plan(two_cells(wires=wires))
+
+
+def test_cell_pins_of_matched_nets_are_mirror_twins():
+    for make, pairs in ((ifamp.pair, [("XA", "XB"), ("INP", "INM")]),
+                        (ifamp.cascode, [("XA", "XB"), ("OUTP", "OUTM")]),
+                        (ifamp.load, [("OUTP", "OUTM")])):
+        plan = block.plan(make())
+        x1, _, x2, _ = block.outline(plan)
+        pins = {(pin.net, pin.side): pin.box for pin in plan.pins}
+        for a, b in pairs:
+            left, right = pins[a, "left"], pins[b, "right"]
+            assert (left[1], left[3]) == (right[1], right[3])
+            assert left[0] - x1 == x2 - right[2]
+
+
+def test_control_nets_leave_as_twins_or_on_the_axis():
+    for make, nets in ((ifamp.cascode, ["EN", "ENB", "VCAS"]), (ifamp.pair, ["TAIL"]),
+                       (ifamp.bias, ["IBIAS", "TAIL"])):
+        plan = block.plan(make())
+        x1, _, x2, _ = block.outline(plan)
+        for net in nets:
+            boxes = {pin.side: pin.box for pin in plan.pins if pin.net == net}
+            assert set(boxes) == {"left", "right"}, (make.__name__, net)
+            assert boxes["left"][0] - x1 == x2 - boxes["right"][2]
+            assert boxes["left"][1] == boxes["right"][1]
+
+
+def test_pins_leave_at_the_ends_asked():
+    plan = block.plan(ifamp.pair())
+    centre = {(pin.net, pin.side): (pin.box[1] + pin.box[3]) / 2 for pin in plan.pins}
+    assert centre["XA", "left"] > centre["INP", "left"] or centre["XA", "left"] > 0
+    tops = [centre["XA", "left"], centre["XB", "right"]]
+    bottoms = [centre["INP", "left"], centre["INM", "right"], centre["TAIL", "left"]]
+    assert min(tops) > max(bottoms)
+
+
+def test_pin_stack_reaches_metal4_clear_of_metal3_tracks():
+    for make in (ifamp.pair, ifamp.cascode, ifamp.load, ifamp.bias):
+        plan = block.plan(make())
+        tracks = list(plan.tracks.values())
+        for pin in plan.pins:
+            if pin.side == "axis":
+                continue
+            x1, y1, x2, y2 = pin.box
+            for a, b, c, d in tracks:
+                if a < x2 and x1 < c:
+                    assert y2 + rules.METAL_WIDE_SPACE.value <= b or d + rules.METAL_WIDE_SPACE.value <= y1
+
+
+def test_pin_of_a_wrong_end_is_refused():
+    array = ifamp.pair()
+    array.pin_ends = {"INP": "left"}
+    with pytest.raises(ValueError, match="pin end 'left' of INP is neither top nor bottom"):
+        block.plan(array)
+
+
+def test_layers_of_the_block_are_known():
+    for name in ("Metal4", "Metal5", "Via3", "Via4", "Metal4.pin", "Metal5.pin"):
+        assert name in layout.LAYERS
