@@ -2,7 +2,7 @@ import json
 import os
 
 from huitile import primitives
-from huitile.block import Block, Pin, Place, Port, Wire, outline, plan
+from huitile.block import Block, Pin, Place, Port, Wire, axis, outline, plan
 from huitile.tiler import Array, Device
 from huitile.units import nmos, pmos, rppd
 
@@ -168,10 +168,9 @@ def drivers(path=DRIVERS):
     """
     up, down = driver_array("pmos", path), driver_array("nmos", path)
     up_box, down_box = outline(plan(up)), outline(plan(down))
-    down_place = Place("n", down, _snap((down_box[0] - down_box[2]) / 2), 0,
-                       {net: net for net in down.ports})
+    down_place = Place("n", down, down_box[0] - axis(plan(down)), 0, {net: net for net in down.ports})
     low = down_box[3] - down_box[1]
-    up_place = Place("p", up, _snap((up_box[0] - up_box[2]) / 2), low + DRIVER_GAP,
+    up_place = Place("p", up, up_box[0] - axis(plan(up)), low + DRIVER_GAP,
                      {net: net for net in up.ports})
     edge = max(down_box[2] - down_box[0], up_box[2] - up_box[0]) // 2 + DRIVER_WIRE
     wires = []

@@ -151,6 +151,17 @@ def outline(child):
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def axis(child):
+    """The x of a plan's axis of symmetry, from a net's twin pins left and right of it."""
+    for pin in child.pins:
+        if pin.side != "left":
+            continue
+        for other in child.pins:
+            if other.net == pin.net and other.side == "right":
+                return (pin.box[0] + other.box[2]) // 2
+    raise ValueError(f"{child.name}: no net with pins on both sides marks an axis")
+
+
 class _Builder:
     def __init__(self, block):
         check(block)
