@@ -125,16 +125,18 @@ def driver_sizes(path=DRIVERS):
 
 
 def buffer_row(first, last):
-    """One row of units in which every device stands as often left of the axis as right of it.
+    """One row of units, the ENB buffer the mirror image of the EN buffer about the axis.
 
-    Both buffers therefore have their nets on both sides, and each net leaves
-    by twin pins.
+    The last inverters (B, D) stand as often left of the axis as right of it, so
+    ENO and ENBO leave by twin pins on both sides. First inverters of an odd
+    count put their middle units A and C on either side of the axis.
     """
-    for count, stage in ((first, "first"), (last, "last")):
-        if count % 2:
-            raise ValueError(f"ifamp_drivers: {count} {stage} units a device do not split about the axis")
-    half = "BD" * (last // 2) + "AC" * (first // 2)
-    return half + half[::-1]
+    if last % 2:
+        raise ValueError(f"ifamp_drivers: {last} last units a device do not split about the axis")
+    left = "BD" * (last // 2) + "AC" * (first // 2)
+    if first % 2:
+        return left + "AC" + left[::-1]
+    return left + left[::-1]
 
 
 def driver_array(kind, path=DRIVERS):
@@ -156,15 +158,16 @@ def driver_array(kind, path=DRIVERS):
 
 DRIVER_GAP = 4000
 DRIVER_WIRE = 300
-DRIVER_PORTS = ("EN", "ENB", "ENO", "ENBO")
+# the height of each port's Metal5 in the gap, the inputs as mirror twins
+DRIVER_PORTS = {"EN": 0, "ENB": 0, "ENO": 1, "ENBO": 2}
 
 
 def drivers(path=DRIVERS):
     """Both buffers: the pmos array above the nmos array, each centred on the axis.
 
-    Every net joins its twin pins left and right of the axis, so both sides of
-    the amplifier see the same gate wiring, and each port leaves on both sides
-    on Metal5 at a height of its own.
+    ENO and ENBO join their twin pins left and right of the axis, so both sides
+    of the amplifier see the same gate wiring. Each port leaves on Metal5 at a
+    height of its own, on every side where its net has a pin.
     """
     up, down = driver_array("pmos", path), driver_array("nmos", path)
     up_box, down_box = outline(plan(up)), outline(plan(down))
@@ -173,16 +176,18 @@ def drivers(path=DRIVERS):
     up_place = Place("p", up, up_box[0] - axis(plan(up)), low + DRIVER_GAP,
                      {net: net for net in up.ports})
     edge = max(down_box[2] - down_box[0], up_box[2] - up_box[0]) // 2 + DRIVER_WIRE
+    sides = {net: [pin.side for pin in plan(down).pins if pin.net == net] for net in down.ports}
     wires = []
     for net in ("EN", "ENB", "ENI", "ENBI", "ENO", "ENBO"):
-        for side in ("left", "right"):
+        for side in sides[net]:
             wires.append(Wire(net, [Pin("n", net, side), (Pin("n", net, side), low + DRIVER_GAP // 2),
                                     (Pin("p", net, side), low + DRIVER_GAP // 2), Pin("p", net, side)],
                               DRIVER_WIRE))
-    step = DRIVER_GAP // (len(DRIVER_PORTS) + 1)
-    for level, net in enumerate(DRIVER_PORTS):
+    step = DRIVER_GAP // (max(DRIVER_PORTS.values()) + 2)
+    for net, level in DRIVER_PORTS.items():
         y = low + step * (level + 1)
-        for side, sign in (("left", -1), ("right", 1)):
+        for side in sides[net]:
+            sign = -1 if side == "left" else 1
             wires.append(Wire(net, [(Pin("n", net, side), y), (_snap(sign * edge), y), Port(net)],
                               DRIVER_WIRE))
     wires.append(Wire("VSS", [Pin("n", "VSS", "axis", "bottom"), (0, -DRIVER_WIRE), Port("VSS")],
