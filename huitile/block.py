@@ -10,7 +10,8 @@ VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 GUARD_CLEARANCE = 1000
 GUARD_WIDTH = rules.RING_WIDTH
-SPACE = {"Metal4": rules.METAL2_SPACE.value, "Metal5": rules.METAL2_SPACE.value}
+SPACE = {"Metal4": rules.METALN_SPACE.value, "Metal5": rules.METALN_SPACE.value}
+WIDE_LINE = 390
 
 
 @dataclass
@@ -332,10 +333,11 @@ class _Builder:
 
     def add(self, net, layer, box):
         x1, y1, x2, y2 = box
-        space = SPACE.get(layer, 0)
         for other, other_layer, (a, b, c, d) in self.wire_boxes:
             if other == net or other_layer != layer:
                 continue
+            wide = max(min(x2 - x1, y2 - y1), min(c - a, d - b)) > WIDE_LINE
+            space = rules.METAL_WIDE_SPACE.value if wide else SPACE[layer]
             if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
                 raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
                                  f"{other} near ({(x1 + x2) / 2000:g}, {(y1 + y2) / 2000:g}) um")

@@ -70,13 +70,22 @@ def test_wire_onto_a_pin_of_another_net_is_refused():
 
 
 def test_wires_of_two_nets_too_close_are_refused():
-    gap = rules.METAL2_SPACE.value + block.WIRE_WIDTH
+    gap = rules.METALN_SPACE.value + block.WIRE_WIDTH
     wires = [Wire("DA", [(0, 30000), (0, 32000), Port("DA")]),
              Wire("DB", [(gap - 5, 30000), (gap - 5, 32000), Port("DB")])]
     with pytest.raises(ValueError, match="Metal4 of DB comes within 210 nm of DA"):
         block.plan(two_cells(wires=wires))
     wires[1] = Wire("DB", [(gap, 30000), (gap, 32000), Port("DB")])
     with pytest.raises(ValueError, match="ends at .* on nothing of its net"):
+        block.plan(two_cells(wires=wires))
+
+
+def test_wide_wires_keep_the_wide_space():
+    width = 400
+    gap = rules.METAL_WIDE_SPACE.value + width
+    wires = [Wire("DA", [(0, 30000), (0, 32000), Port("DA")], width),
+             Wire("DB", [(gap - 5, 30000), (gap - 5, 32000), Port("DB")], width)]
+    with pytest.raises(ValueError, match="Metal4 of DB comes within 240 nm of DA"):
         block.plan(two_cells(wires=wires))
 
 

@@ -2,7 +2,7 @@
 
 huitile compiles unit devices of the IHP SG13G2 process into matched layout arrays and writes the SPICE subcircuit of every array it tiles. One Python description of an array (its devices, a pattern string such as `ABBA/BAAB` and the nets) drives two back ends. The layout builder places the kit's SG13_dev PCells through KLayout and draws the gate bars, the routing channels and the tie ring. The netlister writes the same array as a subcircuit with one instance a unit. LVS therefore compares two independent renderings of one description.
 
-The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its input pair (`ifamp_pair`) and steering cascode array (`ifamp_cascode`) are built in this release, and so is a sweep of nmos and pmos pairs, mirrors and quads and of rppd arrays that signs off the primitives. The rest of the block is listed in signoff/pending.
+The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its five cells (input pair, steering cascode array, loads, bias mirror and the EN and ENB drivers) are built in this release, and so is a sweep of nmos and pmos pairs, mirrors and quads and of rppd arrays that signs off the primitives. The library also builds blocks from signed-off cells, and the drivers are the first such block. The block ifamp itself is listed in signoff/pending.
 
 ## Requirements
 
@@ -31,7 +31,6 @@ Two commands do the whole set-up on a fresh machine.
 | `make test` | the unit tests (pytest) and the ring check on the built cells |
 | `make rings` | the ring check alone |
 | `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of the configurations |
-| `make wiring-study` | simulates the second-cut core at every corner with the wiring that signoff extracts from both cells, and writes doc/wiring_study.md |
 | `make gmid` | regenerates the gm/ID tables in data/gmid |
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
@@ -57,7 +56,25 @@ Every row of a pattern gets one end dummy at each end, drawn with the finger wid
 
 The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
 
+Each port leaves by a pin, a stack of Via2, Metal3, Via3 and a Metal4 pad on its trunk, labelled on Metal4. The pins sit in a band of the rows that no Metal3 track crosses, so a wire of the level above can land on the pad from Metal4 or Metal5. Pins that leave by the top (the default) sit in the highest such band, pins named in the array's `pin_ends` as leaving by the bottom in the lowest. The pins of a matched pair of nets are mirror twins about the axis of the array (the first net on the left, its partner on the right, at one height), and a net with trunks on both sides (a control net such as EN or TAIL) leaves by twin pins on both. The tie ring also carries a Via1 to Metal4 stack at the middle of its lower and upper sides, where the level above ties it by metal.
+
 A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array. Where the two tracks share a channel their order alternates from row to row, and odd rows are mirrored about their own axis, so that the two rows of a common-centroid pattern see the same surroundings turned by 180 degrees. The two nets of a matched pair are kept 1 um apart in a channel, and a third trunk is placed between their trunks, because a capacitance between two nets that swing in antiphase loads each of them twice.
+
+## Blocks
+
+A block is described in blocks/ by a `Block` from huitile.block: its ports, the cells it places and the wires that join them, and whether a ptap guard ring tied to its bulk net (VSS) encloses it. Each `Place` names an instance, the description of the cell (an array or another block), the lower left corner of the cell's outline in nm, a mirror flag that turns the cell left to right inside that outline, and the block net of every port of the cell. A description imports nothing from KLayout. `huitile.block.plan` routes a placed array in Python, so a description can place its cells from their outlines and pins (`outline`, and `axis`, the axis of a plan found from a net's twin pins).
+
+A `Wire` runs through points in nm. Vertical runs are drawn on Metal4 and horizontal runs on Metal5, with a Via4 at every corner. Its first and last point may be a `Pin` (a port of a placed cell, with the side that picks one of twin pins), a `Port` (a port of the block, labelled on the wire's metal) or a `Tap` (a run straight to the lower or upper side of the guard ring, stacked down to its Metal1). A coordinate of any point may be a `Pin`, for that coordinate of the pin's centre. A wire that lands on a pin is stacked down to the pin's metal. A wire that ends on another wire of its net meets it by a Via4 where their metals differ.
+
+The layout builder draws each placed cell as a GDS instance of its own top cell, then the wires and the guard ring, and labels every block port in the top cell. The netlister writes the subcircuit of every cell under the block once, followed by the block as a subcircuit that instantiates them, one instance a placed cell, so that LVS compares the flattened layout against the same hierarchy. Both refuse, with a ValueError that names the instance, its cell and the port, and write nothing for:
+
+| fault | example of the message |
+|---|---|
+| a net on a port the cell does not have | `twin: left (good_small) has no port D` |
+| a port of a cell left on no net | `twin: port S of left (good_small) is on no net` |
+| two cells whose outlines overlap | `twin: left (good_small) overlaps right (good_small)` |
+| a position off the 5 nm grid | `twin: right (good_small) at x = 20002 nm is off the 5 nm grid` |
+| a wire that lands on a pin of another net, runs askew, ends on nothing of its net, or comes closer than Mn.b to a wire of another net | `twin: Metal4 of DB comes within 210 nm of DA near (0.5, 31) um` |
 
 ## Cells
 
@@ -65,8 +82,20 @@ A matched pair of nets (the two drains of a pair, for example) is placed as mirr
 |---|---|---|
 | ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, pattern `ABBA/BAAB` |
 | ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, patterns `ABCDDCBA/DCBAABCD` and `HGFEEFGH/EFGHHGFE` for four units a device (`ABCD/DCBA` and `HGFE/EFGH` for two) |
+| ifamp_load | OUTP OUTM VDD VSS | R1 (VDD to OUTP) and R2 (VDD to OUTM), one rppd unit each, pattern `AB` between dummy resistors |
+| ifamp_bias | IBIAS TAIL VSS | MB, the diode on IBIAS, at the centre of the 24 units of the tail MT, in five rows of the tail's unit |
+| ifamp_drivers_n, ifamp_drivers_p | EN ENB ENI ENBI ENO ENBO VSS (VCAS) | the pull-downs (on VSS) and the pull-ups (on VCAS, in an nwell ring) of both buffers |
+| ifamp_drivers | EN ENB ENO ENBO VCAS VSS | the block of the two driver arrays, the pmos array above the nmos array |
 
-Both cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, and four units a device of 2 fingers of 3 um at L 0.2 um for each cascode.
+The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C.
+
+The pins follow the floorplan of the block. XA and XB leave the pair by the top and the cascode array by the bottom, the inputs and TAIL leave the pair by the bottom, OUTP and OUTM leave the cascode array by the top and the loads by the bottom, and VCAS, EN and ENB leave the cascode array by the bottom on both sides. The bias mirror brings TAIL out at the top and IBIAS and VSS at the bottom, each on both sides.
+
+### Drivers
+
+EN and ENB enter as CMOS levels and are each buffered by two inverters on VCAS, the current-free branch of VDD that also biases the M3 gates. I1 (A) drives ENI, and I2 (B) drives ENO, the gates of M4A and M4B. I3 (C) and I4 (D) do the same for ENB, with ENBI and ENBO. scripts/drivers.py (`make drivers`) chooses the units and writes blocks/ifamp_drivers.json and its report, EN and ENB drivers of the IF amplifier.
+
+Both arrays hold one row in which the ENB buffer is the mirror image of the EN buffer about the axis. The last inverters stand as often left of the axis as right of it (`BDBD...DBDB`), so ENO and ENBO each leave by twin pins on both sides, and both sides of the amplifier see the same gate wiring. The pmos array sits above the nmos array, both placed on the axis of their pins. Each net joins its pins of the two arrays by a Metal4 wire on its side, and each port leaves on Metal5 on every side where its net has a pin, EN and ENB as mirror twins at one height.
 
 ## Primitives
 
@@ -120,7 +149,11 @@ scripts/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice with the kit's .
 
 ## Sizing
 
-scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cascodes, tail, bias diode, loads and IBIAS) in whole units and writes blocks/ifamp_sizes.json, which blocks/ifamp.py reads. It takes its targets from the specification's limits with margins for the block's own wiring (9 dB, 2.5 GHz, 2.4 mA at ff, 125 °C), and from the headroom and mismatch budgets (30 mV of vds − vdsat for every conducting device at every corner, 31.5 dB of isolation at 3.5 standard deviations). It screens a grid of candidates with hand estimates from the gm/ID tables, simulates the survivors in ngspice at every corner with the wiring that signoff extracts from ifamp_pair and ifamp_cascode (so `signoff run signoff/ifamp.toml --only pex` must have run), and runs 400 fixed mismatch seeds at every corner on two netlists of the chosen core (one instance a unit, and one a finger as signoff extracts). doc/ifamp_sizing.md and doc/ifamp_spread.md are its reports. A whole run takes several minutes on 8 cores and is not part of CI. The tests repeat the saturation margins at every corner, the hand estimates at two corners and one cold corner of the spread with 200 seeds.
+scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cascodes, tail, bias diode, loads and IBIAS) in whole units and writes blocks/ifamp_sizes.json, which blocks/ifamp.py reads. It takes its targets from the specification's limits with margins for the block's own wiring (9 dB, 2.5 GHz, 2.4 mA at ff, 125 °C), and from the headroom and mismatch budgets (30 mV of vds − vdsat for every conducting device at every corner, 31.5 dB of isolation at 3.5 standard deviations). It screens a grid of candidates with hand estimates from the gm/ID tables, simulates the survivors in ngspice at every corner with the wiring that signoff extracts from ifamp_pair and ifamp_cascode (so `signoff run signoff/ifamp.toml --only pex` must have run), and runs 400 fixed mismatch seeds at every corner on two netlists of the chosen core (one instance a unit, and one a finger as signoff extracts). doc/ifamp_sizing.md and doc/ifamp_spread.md are its reports. A whole run takes several minutes on 8 cores and is not part of CI. The wiring capacitance of each net is read from the extracted netlists by huitile.wiring. A capacitor between the two X nodes or between the two outputs is placed between them, because they swing in antiphase, and every other capacitor of a node is placed to ground.
+
+The specification's corners vary the transistors only. The sizing report therefore also holds a crossing table for the chosen sizes: the core with the same wiring at ss, ff, sf and fs at 125 °C, each with the low and the high rppd corner of cornerRES.lib (res_bcs and res_wcs), with the gain at 1 GHz, the -3 dB frequency, the enabled supply current and the least vds − vdsat with its device. A figure that misses the sizing's target is marked. The crossings do not take part in the choice unless `--crossings` is given, and `--crossings-of FILE` simulates the crossings of a sizes file alone and prints the table. `--signoff FOLDER` reads the extracted netlists from FOLDER/netlists in place of build/signoff/ifamp.
+
+The tests repeat the saturation margins at every corner, the hand estimates at two corners, one cold corner of the spread with 200 seeds, and the margin shift of one crossing (ff, 125 °C) from the load current and the change of the load resistance.
 
 ## Ring check
 
