@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean
+.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean drivers
 
 all: deps layouts netlists signoff
 
@@ -60,3 +60,6 @@ sizing: layouts netlists
 
 clean:
 	rm -rf build
+
+drivers:
+	$(PYTHON) scripts/drivers.py
