@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean drivers
+.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean drivers couplings
 
 all: deps layouts netlists signoff
 
@@ -63,3 +63,6 @@ clean:
 
 drivers:
 	$(PYTHON) scripts/drivers.py
+
+couplings:
+	$(PYTHON) scripts/couplings.py --strict
