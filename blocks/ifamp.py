@@ -2,7 +2,7 @@ import json
 import os
 
 from huitile import primitives
-from huitile.block import Block, Pin, Place, Port, Wire, axis, outline, plan
+from huitile.block import Block, Pin, Place, Port, Tap, Wire, axis, outline, plan
 from huitile.tiler import Array, Device
 from huitile.units import nmos, pmos, rppd
 
@@ -156,10 +156,10 @@ def driver_array(kind, path=DRIVERS):
     return array
 
 
-DRIVER_GAP = 4000
+DRIVER_GAP = 5000
 DRIVER_WIRE = 300
 # the height of each port's Metal5 in the gap, the inputs as mirror twins
-DRIVER_PORTS = {"EN": 0, "ENB": 0, "ENO": 1, "ENBO": 2}
+DRIVER_PORTS = {"EN": 0, "ENB": 0, "ENO": 1, "ENBO": 2, "VCAS": 3}
 
 
 def drivers(path=DRIVERS):
@@ -167,7 +167,8 @@ def drivers(path=DRIVERS):
 
     ENO and ENBO join their twin pins left and right of the axis, so both sides
     of the amplifier see the same gate wiring. Each port leaves on Metal5 at a
-    height of its own, on every side where its net has a pin.
+    height of its own in the gap, on every side where its net has a pin, and
+    VCAS on both sides from the trunks of the pmos array.
     """
     up, down = driver_array("pmos", path), driver_array("nmos", path)
     up_box, down_box = outline(plan(up)), outline(plan(down))
@@ -177,6 +178,7 @@ def drivers(path=DRIVERS):
                      {net: net for net in up.ports})
     edge = max(down_box[2] - down_box[0], up_box[2] - up_box[0]) // 2 + DRIVER_WIRE
     sides = {net: [pin.side for pin in plan(down).pins if pin.net == net] for net in down.ports}
+    sides["VCAS"] = ["left", "right"]
     wires = []
     for net in ("EN", "ENB", "ENI", "ENBI", "ENO", "ENBO"):
         for side in sides[net]:
@@ -186,14 +188,13 @@ def drivers(path=DRIVERS):
     step = DRIVER_GAP // (max(DRIVER_PORTS.values()) + 2)
     for net, level in DRIVER_PORTS.items():
         y = low + step * (level + 1)
+        array = "p" if net == "VCAS" else "n"
         for side in sides[net]:
             sign = -1 if side == "left" else 1
-            wires.append(Wire(net, [(Pin("n", net, side), y), (_snap(sign * edge), y), Port(net)],
-                              DRIVER_WIRE))
+            start = [Pin(array, net, side), (Pin(array, net, side), y)] if net == "VCAS" else \
+                [(Pin(array, net, side), y)]
+            wires.append(Wire(net, start + [(_snap(sign * edge), y), Port(net)], DRIVER_WIRE))
     wires.append(Wire("VSS", [Pin("n", "VSS", "axis", "bottom"), (0, -DRIVER_WIRE), Port("VSS")],
-                      DRIVER_WIRE))
-    top = low + DRIVER_GAP + up_box[3] - up_box[1]
-    wires.append(Wire("VCAS", [Pin("p", "VCAS", "axis", "top"), (0, top + DRIVER_WIRE), Port("VCAS")],
                       DRIVER_WIRE))
     return Block("ifamp_drivers", ["EN", "ENB", "ENO", "ENBO", "VCAS", "VSS"],
                  [down_place, up_place], wires)
@@ -203,6 +204,112 @@ def _snap(value):
     return int(round(value / 5)) * 5
 
 
+# gaps between the cells of the block, from the bottom up
+GAP_BIAS_DRIVERS = 3000
+GAP_DRIVERS_PAIR = 2000
+GAP_PAIR_CASCODE = 5000
+GAP_CASCODE_LOAD = 3000
+# vertical channels beside the pair, each a distance from the axis
+CHANNEL = {"EN": 17500, "ENO": 26500, "ENBO": 27500, "VCAS": 28500}
+PORT_DROP = 3000
+SIGNAL = 300
+# wires that carry the tail current, or half of it, and the feed of each load,
+# as wide as its pin
+HEAVY = 1200
+LOAD_FEED = 1110
+
+
+def centred(name, cell, y, nets):
+    """A cell placed with its axis on the block's axis, its outline's lower side at y."""
+    child = plan(cell)
+    return Place(name, cell, outline(child)[0] - axis(child), y, nets)
+
+
+def block(path=SIZES, drivers_path=DRIVERS):
+    """The IF amplifier: bias, drivers, pair, cascode array and loads stacked on one axis.
+
+    Every wire beside the axis has a mirror twin, XA against XB, INP against
+    INM, OUTP against OUTM and EN against ENB, and the gate nets ENO and ENBO
+    and the VCAS branch run on both sides. VCAS leaves the VDD pin as a branch
+    of its own to the M3 gates and the supply of the drivers.
+    """
+    cells = {"bias": bias(path), "drivers": drivers(drivers_path), "pair": pair(path),
+             "cascode": cascode(path), "load": load(path)}
+    heights = {name: outline(plan(cell))[3] - outline(plan(cell))[1] for name, cell in cells.items()}
+    bottom = {"bias": 0}
+    bottom["drivers"] = heights["bias"] + GAP_BIAS_DRIVERS
+    bottom["pair"] = bottom["drivers"] + heights["drivers"] + GAP_DRIVERS_PAIR
+    bottom["cascode"] = bottom["pair"] + heights["pair"] + GAP_PAIR_CASCODE
+    bottom["load"] = bottom["cascode"] + heights["cascode"] + GAP_CASCODE_LOAD
+    top = bottom["load"] + heights["load"]
+    nets = {
+        "bias": {"IBIAS": "IBIAS", "TAIL": "TAIL", "VSS": "VSS"},
+        "drivers": {"EN": "EN", "ENB": "ENB", "ENO": "ENO", "ENBO": "ENBO", "VCAS": "VDD", "VSS": "VSS"},
+        "pair": {"XA": "XA", "XB": "XB", "INP": "INP", "INM": "INM", "TAIL": "TAIL", "VSS": "VSS"},
+        "cascode": {"OUTP": "OUTP", "OUTM": "OUTM", "XA": "XA", "XB": "XB", "VCAS": "VDD", "EN": "ENO",
+                    "ENB": "ENBO", "VSS": "VSS"},
+        "load": {"OUTP": "OUTP", "OUTM": "OUTM", "VDD": "VDD", "VSS": "VSS"},
+    }
+    places = [centred(name, cell, bottom[name], nets[name]) for name, cell in cells.items()]
+
+    tail_y = heights["bias"] + GAP_BIAS_DRIVERS // 2
+    pair_top = bottom["pair"] + heights["pair"]
+    x_jog, eno_jog, enbo_jog, vcas_jog = (pair_top + 1000, pair_top + 2200, pair_top + 3000,
+                                          pair_top + 3800)
+    out_jog = bottom["cascode"] + heights["cascode"] + GAP_CASCODE_LOAD // 2
+    vdd_y = top + 1500
+    vcas_y = vdd_y + 1500
+    port_y = vcas_y + 1500
+
+    wires = [
+        # bias and drivers tied down the axis to the guard ring
+        Wire("VSS", [Pin("drivers", "VSS", "axis"), Tap("bottom")], 2 * SIGNAL),
+        Wire("IBIAS", [Pin("bias", "IBIAS", "right"), (Pin("bias", "IBIAS", "right"), -1500), (0, -1500)],
+             SIGNAL),
+    ]
+    for sign, side in ((-1, "left"), (1, "right")):
+        x_node, data_in, out, control = (("XA", "INP", "OUTP", "EN") if side == "left" else
+                                         ("XB", "INM", "OUTM", "ENB"))
+
+        def at(name):
+            return sign * CHANNEL[name]
+
+        wires += [
+            Wire("VSS", [Pin("bias", "VSS", side), Tap("bottom")], HEAVY),
+            Wire("TAIL", [Pin("bias", "TAIL", side), (Pin("bias", "TAIL", side), tail_y),
+                          (Pin("pair", "TAIL", side), tail_y), Pin("pair", "TAIL", side)], HEAVY),
+            Wire(data_in, [Pin("pair", data_in, side), (Pin("pair", data_in, side), -PORT_DROP),
+                           Port(data_in)], SIGNAL),
+            Wire(control, [Pin("drivers", control, side), (at("EN"), Pin("drivers", control, side)),
+                           (at("EN"), -PORT_DROP), Port(control)], SIGNAL),
+            Wire(x_node, [Pin("pair", x_node, side), (Pin("pair", x_node, side), x_jog),
+                          (Pin("cascode", x_node, side), x_jog), Pin("cascode", x_node, side)], HEAVY),
+            Wire(out, [Pin("cascode", out, side), (Pin("cascode", out, side), out_jog),
+                       (Pin("load", out, side), out_jog), Pin("load", out, side)], HEAVY),
+            Wire(out, [Pin("load", out, side), (Pin("load", out, side), port_y), Port(out)], SIGNAL),
+            Wire("VDD", [Pin("load", "VDD", side), (Pin("load", "VDD", side), vdd_y), (0, vdd_y)]
+                 + ([Port("VDD")] if side == "left" else []), LOAD_FEED),
+        ]
+        for gate, port, jog in (("ENO", "EN", eno_jog), ("ENBO", "ENB", enbo_jog)):
+            wires.append(Wire(gate, [Pin("drivers", gate, side), (at(gate), Pin("drivers", gate, side)),
+                                     (at(gate), jog), (Pin("cascode", port, side), jog),
+                                     Pin("cascode", port, side)], SIGNAL))
+
+        # the VCAS branch from the VDD pin, and the ring of each cell tied to the guard ring
+        wires += [
+            Wire("VDD", [(0, vdd_y), (0, vcas_y), (at("VCAS"), vcas_y),
+                         (at("VCAS"), Pin("drivers", "VCAS", side)), Pin("drivers", "VCAS", side)], SIGNAL),
+            Wire("VDD", [(at("VCAS"), vcas_jog), (Pin("cascode", "VCAS", side), vcas_jog),
+                         Pin("cascode", "VCAS", side)], SIGNAL),
+        ]
+        for name in ("pair", "cascode", "load"):
+            wires.append(Wire("VSS", [Pin(name, "VSS", "axis", "bottom"), Tap(side)], 2 * SIGNAL))
+    wires.append(Wire("IBIAS", [Pin("bias", "IBIAS", "left"), (Pin("bias", "IBIAS", "left"), -1500), (0, -1500),
+                                Port("IBIAS")], SIGNAL))
+    return Block("ifamp", ["INP", "INM", "OUTP", "OUTM", "EN", "ENB", "IBIAS", "VDD", "VSS"], places, wires,
+                 guard_ring=True)
+
+
 CELLS = {"ifamp_pair": pair, "ifamp_cascode": cascode, "ifamp_load": load, "ifamp_bias": bias,
          "ifamp_drivers_p": lambda: driver_array("pmos"), "ifamp_drivers_n": lambda: driver_array("nmos"),
-         "ifamp_drivers": drivers}
+         "ifamp_drivers": drivers, "ifamp": block}

@@ -49,7 +49,7 @@ class Port:
 
 @dataclass(frozen=True)
 class Tap:
-    """A wire end on the guard ring: the last segment runs straight to the ring's lower or upper side."""
+    """A wire end on the guard ring: the last run goes straight on to the ring's side (bottom, top, left, right)."""
 
     side: str
 
@@ -169,6 +169,7 @@ class _Builder:
         self.block = block
         self.plan = layout.Plan(block.name)
         self.placed = {}
+        self.child_pins = []
 
     def run(self):
         self.place_cells()
@@ -201,6 +202,7 @@ class _Builder:
                     side = pin.side
                 pins.append(layout.Pin(pin.net, pin.layer, (a + dx, b + dy, c + dx, d + dy), side, pin.end))
             self.placed[place.name] = (place, box, pins)
+            self.child_pins += [(place.nets[pin.net], pin.layer, pin.box, place) for pin in pins]
 
     def check_overlaps(self):
         items = list(self.placed.values())
@@ -296,7 +298,8 @@ class _Builder:
                     self.via(wire.net, "Metal4", "Metal5", (x - half, y - half, x + half, y + half))
             for index, end in ports.items():
                 if not segments:
-                    direction = "vertical"
+                    tap = next(end for end in ports.values() if isinstance(end, Tap))
+                    direction = "horizontal" if tap.side in ("left", "right") else "vertical"
                 else:
                     direction = segments[0][0] if index == 0 else segments[-1][0]
                 layer = LAYER[direction]
@@ -313,36 +316,54 @@ class _Builder:
                     self.plan.labels.append((f"{layer}.pin", end.net, x, y))
                     self.plan.pins.append(layout.Pin(end.net, layer, square, "", ""))
                 else:
-                    if direction != "vertical" or end.side not in ("bottom", "top"):
-                        raise ValueError(f"{self.block.name}: a tap of {wire.net} must end a vertical run "
-                                         f"toward the bottom or top of the guard ring")
+                    wanted = {"bottom": "vertical", "top": "vertical", "left": "horizontal",
+                              "right": "horizontal"}.get(end.side)
+                    if direction != wanted:
+                        raise ValueError(f"{self.block.name}: a tap of {wire.net} toward the {end.side} "
+                                         f"side must end a {wanted or 'straight'} run")
                     self.taps.append((wire, end, points[index], half))
 
     def join_ends(self):
         """A wire that ends on another wire of its net meets it there by a Via4 where their metals differ."""
         for wire, (x, y) in self.joins:
-            half = wire.width // 2
             own = [(layer, box) for net, layer, box in self.wire_boxes if net == wire.net
                    and box[0] <= x <= box[2] and box[1] <= y <= box[3]]
-            layers = {layer for layer, _ in own}
             if len(own) < 2:
                 raise ValueError(f"{self.block.name}: wire of {wire.net} ends at ({x / 1000:g}, "
                                  f"{y / 1000:g}) um on nothing of its net")
-            if layers == {"Metal4", "Metal5"}:
-                self.via(wire.net, "Metal4", "Metal5", (x - half, y - half, x + half, y + half))
+            lower = [box for layer, box in own if layer == "Metal4"]
+            upper = [box for layer, box in own if layer == "Metal5"]
+            if lower and upper:
+                # the cuts fill the crossing of the narrowest two
+                a = min(lower, key=lambda box: min(box[2] - box[0], box[3] - box[1]))
+                b = min(upper, key=lambda box: min(box[2] - box[0], box[3] - box[1]))
+                crossing = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+                self.via(wire.net, "Metal4", "Metal5", crossing)
 
     def add(self, net, layer, box):
         x1, y1, x2, y2 = box
         for other, other_layer, (a, b, c, d) in self.wire_boxes:
             if other == net or other_layer != layer:
                 continue
-            wide = max(min(x2 - x1, y2 - y1), min(c - a, d - b)) > WIDE_LINE
-            space = rules.METAL_WIDE_SPACE.value if wide else SPACE[layer]
+            space = self.space(layer, box, (a, b, c, d))
             if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
                 raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
                                  f"{other} near ({(x1 + x2) / 2000:g}, {(y1 + y2) / 2000:g}) um")
+        for other, other_layer, (a, b, c, d), place in self.child_pins:
+            if other == net or other_layer != layer:
+                continue
+            space = self.space(layer, box, (a, b, c, d))
+            if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
+                raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
+                                 f"the {other} pin of {place.name} ({place.cell.name})")
         self.wire_boxes.append((net, layer, box))
         self.plan.box(layer, *box)
+
+    @staticmethod
+    def space(layer, first, second):
+        """Mn.b between two boxes, or the wide space beside a line over 0.39 um."""
+        wide = max(min(box[2] - box[0], box[3] - box[1]) for box in (first, second)) > WIDE_LINE
+        return rules.METAL_WIDE_SPACE.value if wide else SPACE[layer]
 
     def via(self, net, lower, upper, box, needed=1):
         layout.via_array(self.plan, VIA_BETWEEN[lower, upper], *box, needed)
@@ -366,12 +387,19 @@ class _Builder:
         inner = tuple(rules.snap(value) for value in inner)
         outer = rings.draw(self.plan, rings.PTAP, self.block.bulk, inner, GUARD_WIDTH)
         for wire, tap, (x, y), half in self.taps:
-            band = (inner[1] - GUARD_WIDTH, inner[1]) if tap.side == "bottom" else (inner[3], inner[3] + GUARD_WIDTH)
-            box = (x - half, band[0], x + half, band[1])
-            self.add(wire.net, "Metal4", (x - half, min(y, band[0]), x + half, max(y, band[1])))
-            for lower, upper in (("Metal1", "Metal2"), ("Metal2", "Metal3"), ("Metal3", "Metal4")):
+            if tap.side in ("bottom", "top"):
+                band = (inner[1] - GUARD_WIDTH, inner[1]) if tap.side == "bottom" else (inner[3], inner[3] + GUARD_WIDTH)
+                box = (x - half, band[0], x + half, band[1])
+                layer = "Metal4"
+                self.add(wire.net, layer, (x - half, min(y, band[0]), x + half, max(y, band[1])))
+            else:
+                band = (inner[0] - GUARD_WIDTH, inner[0]) if tap.side == "left" else (inner[2], inner[2] + GUARD_WIDTH)
+                box = (band[0], y - half, band[1], y + half)
+                layer = "Metal5"
+                self.add(wire.net, layer, (min(x, band[0]), y - half, max(x, band[1]), y + half))
+            for lower, upper in zip(STACK[:STACK.index(layer)], STACK[1:STACK.index(layer) + 1]):
                 self.via(wire.net, lower, upper, box)
-                if upper != "Metal4":
+                if upper != layer:
                     self.plan.box(upper, *box)
         return outer
 
