@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench wiring-study gmid sizing clean drivers couplings
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers couplings
 
 all: deps layouts netlists signoff
 
@@ -46,10 +46,6 @@ test: deps layouts netlists
 
 bench: deps
 	$(call KLAYOUT_TMP,bench) $(KLAYOUT) -zz -r scripts/bench.py
-
-wiring-study: layouts netlists
-	signoff run signoff/ifamp.toml --only pex
-	$(PYTHON) scripts/wiring_study.py
 
 gmid:
 	$(PYTHON) scripts/gmid.py

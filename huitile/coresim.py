@@ -39,9 +39,10 @@ def stimulus(ibias_ua, wiring=None, vdd=1.2):
             f"c1 outp 0 {CLOAD}\nc2 outm 0 {CLOAD}\n{caps}")
 
 
-def figures_deck(sizes, process, temp, per_finger=False, wiring=None, vdd=1.2):
+def figures_deck(sizes, process, temp, per_finger=False, wiring=None, vdd=1.2, resistor="res_typ"):
     """Operating point in both states, gain, -3 dB frequency and noise of the core at one corner."""
-    lines = ["ifamp core at one corner", spice.header(process, temp, vdd).rstrip(), ".include core.cir",
+    lines = ["ifamp core at one corner", spice.header(process, temp, vdd, resistor).rstrip(),
+             ".include core.cir",
              stimulus(sizes["ibias_ua"], wiring, vdd).rstrip(), ".control", "op",
              "let enabled_ma = -i(vdd) * 1e3", 'echo "enabled_ma = $&enabled_ma"']
     names = []
@@ -65,11 +66,11 @@ def figures_deck(sizes, process, temp, per_finger=False, wiring=None, vdd=1.2):
     return "\n".join(lines) + "\n", ["enabled_ma", "disabled_ma", "gain_db", "f3db_hz", "noise_nv"] + names
 
 
-def corner_figures(sizes, process, temp, folder, per_finger=False, wiring=None):
+def corner_figures(sizes, process, temp, folder, per_finger=False, wiring=None, resistor="res_typ"):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "core.cir"), "w") as handle:
         handle.write(core.netlist(sizes, per_finger))
-    deck, names = figures_deck(sizes, process, temp, per_finger, wiring)
+    deck, names = figures_deck(sizes, process, temp, per_finger, wiring, resistor=resistor)
     return spice.run(deck, folder, names)
 
 

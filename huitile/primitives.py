@@ -27,6 +27,8 @@ def mirror(name, unit, pattern, nets, counts=None, unit_ua=0, rows=1):
     """
     if pattern is not None and not isinstance(pattern, str) and counts is None:
         pattern, counts = None, pattern
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise ValueError(f"{name}: mirror rows must be a positive whole number, got {rows!r}")
     if counts is not None:
         counts = tuple(counts)
         if len(counts) != 2 or any(isinstance(c, bool) or not isinstance(c, int) for c in counts):

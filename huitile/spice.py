@@ -1,11 +1,15 @@
 import os
 import re
-import shutil
 import subprocess
 
 CORNERS = [("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
            ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125)]
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESISTOR_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+# ngspice 45 starts two OpenMP threads for the OSDI models whatever
+# OMP_NUM_THREADS says. Only this line in .spiceinit holds it to one.
+SINGLE_THREAD = "set num_threads=1"
 
 
 def kit():
@@ -16,18 +20,25 @@ def kit():
     return folder
 
 
-def header(process, temp, vdd=1.2):
-    """Model, temperature and supply lines of one corner."""
+def header(process, temp, vdd=1.2, resistor="res_typ"):
+    """Model, temperature and supply lines of one transistor corner and one resistor corner."""
+    if process not in PROCESSES:
+        raise ValueError(f"no transistor corner {process!r}; the kit has {', '.join(PROCESSES)}")
+    if resistor not in RESISTOR_CORNERS:
+        raise ValueError(f"no resistor corner {resistor!r}; the kit has {', '.join(RESISTOR_CORNERS)}")
     models = os.path.join(kit(), "models")
     return (f".lib {models}/cornerMOSlv.lib mos_{process}\n"
-            f".lib {models}/cornerRES.lib res_typ\n"
+            f".lib {models}/cornerRES.lib {resistor}\n"
             f".temp {temp}\n.param vdd={vdd}\n")
 
 
 def run(deck, folder, names, file="run.sp"):
     """Runs a deck single-threaded in its folder and returns the named figures it printed."""
     os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(kit(), ".spiceinit"), folder)
+    with open(os.path.join(kit(), ".spiceinit")) as handle:
+        init = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init.rstrip("\n") + f"\n{SINGLE_THREAD}\n")
     with open(os.path.join(folder, file), "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

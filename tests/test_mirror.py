@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from blocks import sweep
@@ -32,6 +34,18 @@ def devices(text):
 def test_refused_mirrors(pattern, counts, words):
     with pytest.raises(ValueError, match=words.replace("(", r"\(")):
         primitives.mirror("bad", UNIT, pattern, NETS, counts=counts)
+
+
+@pytest.mark.parametrize("rows", [0, -1, True, 1.5, "2", None])
+@pytest.mark.parametrize("pattern, counts", [(None, (1, 3)), ("BAB", None)])
+def test_refused_rows(rows, pattern, counts):
+    with pytest.raises(ValueError, match=rf"^bad: mirror rows .* got {re.escape(repr(rows))}$"):
+        primitives.mirror("bad", UNIT, pattern, NETS, counts=counts, rows=rows)
+
+
+def test_rows_just_inside_the_limit():
+    assert primitives.mirror("m", UNIT, None, NETS, counts=(1, 3), rows=1).segments == ["BABB"]
+    assert primitives.mirror("m", UNIT, None, NETS, counts=(2, 2), rows=2).segments[0].count("/") == 1
 
 
 def test_ports_and_diode_in_the_netlist():

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from concurrent.futures import ProcessPoolExecutor
 
@@ -140,3 +141,113 @@ def test_cells_follow_the_sizes():
     cascode = ifamp.cascode()
     letters = "".join(cascode.segments).replace("/", "")
     assert all(letters.count(letter) == SIZES["cascode"]["units"] for letter in "ABCDEFGH")
+
+
+def test_crossing_at_ff_hot_against_hand_figure(figures, tmp_path):
+    # at ff, 125 degC the cascode drains sit one load drop below VDD, so a
+    # resistor corner moves their margin by the load current times the change
+    # of the load, and the high corner must give the higher gain
+    crossed = sizing.crossings(SIZES, str(tmp_path), WIRING, 2, [("ff", 125, "res_wcs"), ("ff", 125, "res_bcs")])
+    typical = figures["ff", 125]
+    load = {resistor: sizing.resistance(SIZES["load"], 125, str(tmp_path / resistor), resistor)
+            for resistor in ("res_typ", "res_wcs", "res_bcs")}
+    current = (typical["enabled_ma"] * 1e-3 - SIZES["ibias_ua"] * 1e-6) / 2
+    for resistor in ("res_wcs", "res_bcs"):
+        row = crossed[f"ff_hot {resistor}"]
+        hand = -current * (load[resistor] - load["res_typ"])
+        assert row["margin_enabled_m3a"] - typical["margin_enabled_m3a"] == pytest.approx(hand, rel=0.1)
+        assert row["enabled_ma"] == pytest.approx(typical["enabled_ma"], rel=1e-3)
+    high, low = crossed["ff_hot res_wcs"], crossed["ff_hot res_bcs"]
+    assert sizing.row_margin(high)[0] < sizing.row_margin(low)[0]
+    ratio_db = 20 * math.log10(load["res_wcs"] / load["res_bcs"])
+    assert 0.5 * ratio_db < high["gain_db"] - low["gain_db"] < ratio_db
+    assert high["f3db_hz"] < low["f3db_hz"]
+
+
+def _row(gain=10.0, f3db=3e9, current=2.3, **margins):
+    margins = margins or {"enabled_m3a": 0.05, "disabled_m1": 0.06}
+    return dict({"gain_db": gain, "f3db_hz": f3db, "enabled_ma": current},
+                **{f"margin_{name}": value for name, value in margins.items()})
+
+
+def _crossings(**changes):
+    rows = {sizing.point_name(point): _row() for point in sizing.CROSSINGS}
+    rows.update(changes)
+    return rows
+
+
+@pytest.mark.parametrize("row, cell", [
+    (_row(gain=8.99), "8.99 (missed)"), (_row(gain=9.0), "| 9.00 |"),
+    (_row(f3db=2.499e9), "2.50 (missed)"), (_row(f3db=2.5e9), "| 2.50 |"),
+    (_row(current=2.401), "2.401 (missed)"), (_row(current=2.4), "| 2.400 |"),
+    (_row(enabled_m3a=0.0299), "29.9 (missed)"), (_row(enabled_m3a=0.03), "| 30.0 |"),
+])
+def test_crossing_table_marks_each_target_just_past_its_limit(row, cell):
+    goal = sizing.targets("signoff/ifamp.limits.toml")
+    lines, misses = sizing.crossing_table(_crossings(**{"ff_hot res_wcs": row}), goal)
+    marked = [line for line in lines if "(missed)" in line]
+    if "missed" in cell:
+        assert len(marked) == 1 and cell in marked[0] and marked[0].startswith("| ff, 125 °C | high (res_wcs) |")
+        assert len(misses) == 1 and misses[0].endswith("at ff, 125 °C with res_wcs")
+    else:
+        assert not marked and not misses and any(cell in line for line in lines)
+
+
+def test_crossing_table_refuses_a_missing_crossing():
+    goal = sizing.targets("signoff/ifamp.limits.toml")
+    rows = _crossings()
+    del rows["ss_hot res_bcs"]
+    with pytest.raises(ValueError, match="no figures for the crossings ss_hot res_bcs"):
+        sizing.crossing_table(rows, goal)
+    with pytest.raises(ValueError, match="without saturation margins"):
+        sizing.row_margin({"gain_db": 9.5})
+
+
+def test_least_and_greatest_picked_in_both_orders():
+    assert sizing.row_margin(_row(enabled_m3a=0.02, disabled_m1=0.04)) == (20.0, "enabled_m3a")
+    assert sizing.row_margin(_row(enabled_m3a=0.04, disabled_m1=0.02)) == (20.0, "disabled_m1")
+    first = {"a": _row(gain=9.5, f3db=2.6e9, current=2.1, enabled_m3a=0.02),
+             "b": _row(gain=9.1, f3db=2.9e9, current=2.3, enabled_m3a=0.04)}
+    second = {"a": first["b"], "b": first["a"]}
+    assert sizing.extremes(first) == ("gain 9.10 dB (b), f3db 2.60 GHz (a), current 2.300 mA (b), "
+                                      "margin 20.0 mV (enabled_m3a, a)")
+    assert sizing.extremes(second) == ("gain 9.10 dB (a), f3db 2.60 GHz (b), current 2.300 mA (a), "
+                                       "margin 20.0 mV (enabled_m3a, b)")
+    found = [("x", "gain", 0.1), ("y", "gain", 0.2), ("y", "margin", 0.05)]
+    assert sizing.describe(found) == "gain at y, margin at y"
+    assert sizing.describe(found[::-1]) == "gain at y, margin at y"
+    assert sizing.distance(found) == sizing.distance(found[::-1]) == 0.2
+    assert sizing.distance([]) == 0
+
+
+def test_corners_keep_the_margin_guard_and_crossings_the_target():
+    goal = sizing.targets("signoff/ifamp.limits.toml")
+    assert sizing.check({"ff_hot": _row(enabled_m3a=0.0349)}, {}, goal)[0][:2] == ("ff_hot", "margin")
+    assert sizing.check({"ff_hot": _row(enabled_m3a=0.035)}, {}, goal) == []
+    assert sizing.check({}, {"ff_hot res_wcs": _row(enabled_m3a=0.0301)}, goal) == []
+    assert sizing.check({}, {"ff_hot res_wcs": _row(enabled_m3a=0.0299)}, goal)[0][:2] == ("ff_hot res_wcs", "margin")
+    # the current is judged at ff, 125 degC among the corners, and at every crossing
+    assert sizing.check({"ss_hot": _row(current=2.5)}, {}, goal) == []
+    assert sizing.check({}, {"ss_hot res_bcs": _row(current=2.5)}, goal)[0][:2] == ("ss_hot res_bcs", "current")
+    gain = sizing.check({"ss_hot": _row(gain=8.0)}, {}, goal)[0][2]
+    assert gain == pytest.approx(1 - 10 ** (-1 / 20))
+    assert sizing.meets({"ff_hot": _row(gain=8.0, enabled_m3a=0.01), "ss_hot": _row(f3db=2e9)}, goal) == [
+        "gain", "bandwidth", "margin"]
+
+
+def test_crossings_of_garbled_or_missing_input_fail(tmp_path):
+    args = ["--signoff", str(tmp_path), "--work", str(tmp_path / "work"), "--crossings-of"]
+    with pytest.raises(FileNotFoundError):
+        sizing.main(args + [ifamp.SIZES])
+    (tmp_path / "netlists").mkdir()
+    pair, cascode = (tmp_path / "netlists" / f"{cell}.spice" for cell in ("ifamp_pair", "ifamp_cascode"))
+    pair.write_text("C0 XA VSS 1f\nC1 XB__2 VSS 1f\n")
+    cascode.write_text("C0 XA VSS 1f\nC1 XB VSS 1f\nC2 OUTP VSS 1f\n")
+    with pytest.raises(ValueError, match="no wiring capacitance on OUTM"):
+        sizing.main(args + [ifamp.SIZES])
+    cascode.write_text("C0 XA VSS 1f\nC1 XB VSS 1f\nC2 OUTP VSS 1f\nC3 OUTM VSS 1e-15\n")
+    garbled = tmp_path / "sizes.json"
+    garbled.write_text("{ pair")
+    for path in (garbled, tmp_path / "missing.json"):
+        with pytest.raises(ValueError, match="no sizes to read"):
+            sizing.main(args + [str(path)])
