@@ -37,6 +37,10 @@ def revision():
 def measure(path, en, enb):
     """Capacitance in fF from each X node and input to each net of interest, and its total."""
     nets, between, _ = net_capacitance(path)
+    # SPICE names are blind to case, and Magic writes the inner nets of a block in lower case
+    nets = _folded(nets.items())
+    between = _folded((tuple(sorted(a.upper() for a in pair)), value) for pair, value in between.items())
+    en, enb = en.upper(), enb.upper()
     others = (*OUTPUTS, enb, en, "IBIAS")
     missing = [net for net in (*X_NODES, *INPUTS, *others) if net not in nets]
     if missing:
@@ -48,6 +52,14 @@ def measure(path, en, enb):
         table[net] = {other: between.get(tuple(sorted((net, other))), 0.0) for other in others}
         table[net]["total"] = nets[net]
     return table
+
+
+def _folded(items):
+    folded = {}
+    for key, value in items:
+        key = key.upper() if isinstance(key, str) else key
+        folded[key] = folded.get(key, 0.0) + value
+    return folded
 
 
 def judge(first, second, rule):

@@ -152,3 +152,13 @@ def test_report_and_strict(tmp_path):
     with pytest.raises(SystemExit, match="1 pairs miss: XA to IBIAS against XB to IBIAS"):
         couplings.main(["--netlist", far, "--out", str(out), "--strict"])
     assert "| XA to IBIAS against XB to IBIAS | 1.000 | 2.200 | -1.200 | 1 | misses |" in out.read_text()
+
+
+def test_inner_nets_in_lower_case_are_found(tmp_path):
+    text = open(f"{CASES}/couplings_small.spice").read()
+    for net in ("XA", "XB", "ENO", "ENBO"):
+        text = text.replace(f" {net}__", f" {net.lower()}__").replace(f" {net} ", f" {net.lower()} ")
+    path = tmp_path / "lower.spice"
+    path.write_text(text)
+    upper = couplings.measure(f"{CASES}/couplings_small.spice", "ENO", "ENBO")
+    assert couplings.measure(str(path), "eno", "ENBO") == upper
