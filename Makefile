@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers couplings
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings
 
 all: deps layouts netlists signoff
 
@@ -62,3 +62,6 @@ drivers:
 
 couplings:
 	$(PYTHON) scripts/couplings.py --strict
+
+branches:
+	$(PYTHON) scripts/branches.py build/signoff/ifamp/netlists/ifamp.spice

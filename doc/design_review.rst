@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read by three reviewers before the first layout, and later reviews added two cases. Each finding is listed below with its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it, and its test comes with that part.
+The plan was read by three reviewers before the first layout, and later reviews added seven cases. Each finding is listed below with its failing case, its severity, the fix taken into the design and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it, and its test comes with that part.
 
 Findings of the first review
 ----------------------------
@@ -29,7 +29,7 @@ Findings of the first review
      - The disabled M3 to M5 split follows the difference between the M3 gate and the ENB high level, and 2 ohm of VDD wiring drops the 4 mV that uses up the 40 dB row.
      - serious
      - VCAS, a current-free Kelvin branch of VDD, feeds the M3 gates and the inverters that buffer EN and ENB.
-     - Not built yet (huitile:bench:isolation, huitile:block:ifamp). The cascode array brings VCAS, EN and ENB out as separate ports.
+     - test_driver_supply_off_the_m3_gates runs the isolation testbench on the core with real drivers whose supply sits 4 mV below the M3 gates (41.3 dB at ss, 125 °C, where the same drivers on the M3 gate node give over 100 dB). The block ifamp draws VCAS as a branch of its own from the VDD pin, and `make branches` fails unless the extracted pieces of VDD that reach the rppd heads meet those that reach the M3 gates and the drivers only at the VDD pin. The isolation rows are judged on the extracted block in signoff.
    * - 4
      - A Metal2 strap from every source, drain and gate does not fit the 0.51 um finger pitch at L 0.13 um.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The bias mirror (1 x 4 um against 16 x 6 um) cannot be built from one unit, and shared contacts of different widths break Cnt.a.
      - minor
      - MT and MB are sized in whole units of one cell.
-     - The sweep point mirror_tail_1to24 (one diode unit in the centre of 24 output units, each 2 fingers of 4 um at L 0.5 um, pattern BBBBB/BBBBB/BBABB/BBBBB/BBBBB) passes DRC, LVS and PEX in `signoff run signoff/primitives.toml`. The block's own ifamp_bias is not drawn yet (huitile:block:ifamp).
+     - The sweep point mirror_tail_1to24 (one diode unit in the centre of 24 output units, each 2 fingers of 4 um at L 0.5 um, pattern BBBBB/BBBBB/BBABB/BBBBB/BBBBB) passes DRC, LVS and PEX in `signoff run signoff/primitives.toml`, and so does the block's own ifamp_bias, drawn from the units of blocks/ifamp_sizes.json, in `signoff run signoff/ifamp.toml`.
    * - 8
      - The tail is not saturated at ss, -40 °C and carries 12.6 % less than meant.
      - minor
@@ -64,7 +64,7 @@ Findings of the first review
      - Resistance extraction in Magic can fail on cells with no MOS.
      - minor
      - Such cells keep ``parasitics = "c"`` with the reason in the configuration.
-     - The rppd cells of the primitives sweep (rppd_pair_abba_w1, rppd_1to2_bab, rppd_ab_ba and rppd_bent_b1) keep ``parasitics = "c"`` with the reason written in signoff/primitives.toml, and pass PEX in `signoff run signoff/primitives.toml`. The block's own ifamp_load is not drawn yet (huitile:block:ifamp).
+     - The rppd cells of the primitives sweep (rppd_pair_abba_w1, rppd_1to2_bab, rppd_ab_ba and rppd_bent_b1) keep ``parasitics = "c"`` with the reason written in signoff/primitives.toml, and pass PEX in `signoff run signoff/primitives.toml`. The block's own ifamp_load keeps ``parasitics = "c"`` with the same reason in signoff/ifamp.toml and passes PEX in `signoff run signoff/ifamp.toml`.
    * - 11
      - The mismatch budget was quoted at tt, but the worst corner is cold, and a layout residual at the 40 dB row takes the worst of 40 runs below 30 dB.
      - serious
@@ -108,3 +108,29 @@ Findings of later reviews
      - serious
      - The sizing budgets the spread, 400 seeds at every corner on the units and the per-finger netlist, at least 31.5 dB at 3.5 standard deviations, with longer cascode and pair L paid for by shorter loads.
      - test_spread_repeats_the_second_cut reruns the second cut at sf, -40 °C with seeds 1 to 400 and must repeat the 29.1 dB at 3.5 standard deviations, the 42.4 dB median and the ten 40-seed worst values from 30.5 to 36.8 dB. The sized core gives at least 32.09 dB (Mismatch spread of the sized core), and test_one_cold_corner_repeats_the_spread_report reruns sf, -40 °C with 200 seeds within 1 dB of the report.
+   * - 17
+     - A coupling from one X node into the ENB net reaches both outputs, because a bounce on ENB moves the M5 gates of both sides together. 2 fF from XA to ENB left 45.8 dB with a 0.5 um driver, and the first cells brought EN, ENB and VCAS out beside XA.
+     - serious
+     - A fifth wiring rule, mirror-twin pins of the matched nets and twin pins or pins on the axis for the control nets, and drivers sized against the rule.
+     - test_cell_pins_of_matched_nets_are_mirror_twins and test_control_nets_leave_as_twins_or_on_the_axis on the rebuilt cells. test_planted_enb_coupling_with_the_plans_driver reads 45.86 dB with the 0.5 um driver and over 100 dB for the mirror twin, and test_planted_enb_coupling_with_the_chosen_drivers reads 58.0 dB with the drivers of EN and ENB drivers of the IF amplifier. `make couplings` tabulates the couplings of the extracted block against the rule (Couplings of the extracted IF amplifier) and fails when a twin pair misses it.
+   * - 18
+     - The toggle rows pass for any driver, because the tail fixes the output common mode in either state.
+     - minor
+     - The toggle testbench also prints the switching time of the M4 and M5 gates, and the drivers are sized from it and from finding 17.
+     - The drivers report (EN and ENB drivers of the IF amplifier) gives the edge and switching times of the schematic drivers, and of the extracted drivers cell, at ss, -40 °C and ss, 125 °C. The toggle testbench and its 200 kOhm case are not built yet (huitile:bench:toggle).
+   * - 19
+     - The budget table and the wiring allowance quoted the second cut, not the sized core.
+     - minor
+     - The table is restated from the sizing, with about 40 fF more on each output and 20 fF on each X node for 2.2 GHz at ss, 125 °C.
+     - Not built yet (huitile:bench:ac). The ac testbench on the extracted block at every corner covers it.
+   * - 20
+     - The rppd corners were left out. At ff, 125 °C with res_wcs the cascode margin is 15.5 mV, and at ss, 125 °C with res_bcs the gain is 8.75 dB before the block's own wiring.
+     - minor
+     - The crossings are run on the core with the sizing, and on the extracted block before the corners count as closed.
+     - The sizing report (Sizing of the IF amplifier core, section Crossings with the rppd corners) holds the crossing table of the core with the cells' wiring. Three resizes were tried with the crossings required and none met every target (recorded in signoff/pending under huitile:study:crossings), so the missed crossings are listed there with their figures. The run of the ac testbench on the extracted block at the crossings is not done yet.
+   * - 21
+     - The steering-area stretch row is missed (ifamp_cascode 640.15 um² against 600 um²).
+     - minor
+     - The row is printed by signoff as unmet, and the side trunks of the cascode array are the first place to compact.
+     - signoff prints spec.steering_area (640.15 um²). Area of the steering cascode array (scripts/steering_area.py) routes three variants: four rows (774.6 um²), matched nets 500 nm apart (603.1 um²) and 240 nm apart (585.5 um², which would meet the row). The drawn array keeps the 1 um space between matched nets.
+

@@ -123,3 +123,16 @@ def test_second_simulation_without_its_cell_fails(tmp_path):
     empty.write_text("* no cell\n")
     with pytest.raises(RuntimeError):
         second(tmp_path, empty)
+
+
+@pytest.mark.parametrize("drop, low, high", [("0", 100, 200), ("4m", 36, 44)])
+def test_driver_supply_off_the_m3_gates(tmp_path, drop, low, high):
+    # 4 mV between the M3 gates and the high level of ENB, as 2 ohm of load wiring in VDD
+    # would drop, spends the 40 dB row; VCAS keeps the two on one current-free node
+    path = block(tmp_path, f"drop_{drop}")
+    text = path.read_text().replace("xdrivers en enb eno enbo vdd vss ifamp_drivers",
+                                    f"vdrop vdd vcas {drop}\nxdrivers en enb eno enbo vcas vss ifamp_drivers")
+    assert "vdrop" in text
+    path.write_text(text)
+    figures = bench(tmp_path, [path], f"bench_{drop}")
+    assert low < min(figures.values()) < high, figures

@@ -34,6 +34,11 @@ Two commands do the whole set-up on a fresh machine.
 | `make gmid` | regenerates the gm/ID tables in data/gmid |
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
+| `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
+| `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
+| `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
+| `python3 scripts/steering_area.py` | routes variants of the steering cascode array and writes their areas to doc/steering_area.md |
+| `python3 scripts/picture.py GDS PNG` | draws a cell with the kit's layer colours, for a look at its layout |
 
 The configurations are signoff/ifamp.toml (the cells of the IF amplifier) and signoff/primitives.toml (the primitives sweep). The Makefile reads the cells from the `cells` list of each, and `CONFIGS=signoff/ifamp.toml` limits a target to one configuration. The planted faults build only their own configuration in this way.
 
@@ -96,6 +101,27 @@ The pins follow the floorplan of the block. XA and XB leave the pair by the top 
 EN and ENB enter as CMOS levels and are each buffered by two inverters on VCAS, the current-free branch of VDD that also biases the M3 gates. I1 (A) drives ENI, and I2 (B) drives ENO, the gates of M4A and M4B. I3 (C) and I4 (D) do the same for ENB, with ENBI and ENBO. scripts/drivers.py (`make drivers`) chooses the units and writes blocks/ifamp_drivers.json and its report, EN and ENB drivers of the IF amplifier.
 
 Both arrays hold one row in which the ENB buffer is the mirror image of the EN buffer about the axis. The last inverters stand as often left of the axis as right of it (`BDBD...DBDB`), so ENO and ENBO each leave by twin pins on both sides, and both sides of the amplifier see the same gate wiring. The pmos array sits above the nmos array, both placed on the axis of their pins. Each net joins its pins of the two arrays by a Metal4 wire on its side, and each port leaves on Metal5 on every side where its net has a pin, EN and ENB as mirror twins at one height.
+
+### The block ifamp
+
+The block ifamp has the ports INP INM OUTP OUTM EN ENB IBIAS VDD VSS. Its cells are stacked on one vertical axis, from the bottom up the bias mirror, the drivers, the input pair, the steering cascode array and the loads, under one ptap guard ring tied to VSS. The drivers sit between the bias mirror and the pair rather than beside the bias mirror, because the drivers are one block that straddles the axis and the gate nets are shortest there.
+
+| net | wiring |
+|---|---|
+| INP, INM | from the bottom of the block, on Metal4 beside the bias mirror and the drivers, to the lower pins of the pair |
+| EN, ENB | from the bottom of the block to the input pins of the drivers, as mirror twins |
+| IBIAS | from the bottom of the block on the axis to the IBIAS pins of the bias mirror on both sides |
+| TAIL | from the upper pins of the bias mirror to the lower pins of the pair on both sides, 1.2 um wide |
+| XA, XB | from the upper pins of the pair to the lower pins of the cascode array, mirror twins 1.2 um wide, jogged just above the pair |
+| ENO, ENBO | from the twin pins of the drivers out to channels 26.5 and 27.5 um from the axis, up beside the pair, and in to the EN and ENB pins of the cascode array on both sides |
+| OUTP, OUTM | from the upper pins of the cascode array to the lower pins of the loads, 1.2 um wide, then to the top of the block |
+| VDD | the VDD pin on the axis above the loads, with the feed of the loads on Metal5, and the VCAS branch of its own |
+| VCAS (VDD) | from the VDD pin up, out to channels 28.5 um from the axis, down to the VCAS pins of the cascode array and to the supply of the drivers on both sides |
+| VSS | the guard ring, with the sources of the bias mirror and the drivers tapped to its lower side, and the rings of the pair, the cascode array and the loads tied to its two sides on Metal5 |
+
+VCAS is no net of its own. The schematic shows the M3 gates and the supply and nwell of the drivers on VDD, and LVS sees one net, but the extraction with wire resistance keeps the pieces of the branch apart from those of the load feed. `make branches` reads signoff's extracted netlist and takes the resistors of VDD apart at the VDD pin node. It fails unless the rppd heads fall in pieces of their own, apart from every piece that reaches an M3 gate or a source of the drivers.
+
+The couplings between the twin nets of the extracted block are tabulated by `make couplings` in Couplings of the extracted IF amplifier, against the fifth wiring rule: the couplings of XA and XB (and of INP and INM) to each output, to the EN and ENB gate nets (ENO, ENBO) and to IBIAS, and the totals of XA and XB.
 
 ## Primitives
 
