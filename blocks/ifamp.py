@@ -74,6 +74,23 @@ def cascode(path=SIZES):
     return array
 
 
+def plain_cascode(path=SIZES):
+    """One unswitched cascode a side, as wide as the two that conduct in each state of ifamp_cascode."""
+    chosen = sizes(path)
+    device = unit(chosen["cascode"])
+    units = 2 * chosen["cascode"]["units"]
+    if units % 4:
+        raise ValueError(f"ifamp_plain_cascode: {units} units a side do not fill two rows of ABBA")
+    devices = {"A": Device("MA", device, "OUTM", "VCAS", "XA"), "B": Device("MB", device, "OUTP", "VCAS", "XB")}
+    side_ua = chosen["tail_ua_ff_hot"] / 2
+    array = Array("ifamp_plain_cascode", devices, ["ABBA" * (units // 4) + "/" + "BAAB" * (units // 4)], "VSS",
+                  ["OUTP", "OUTM", "XA", "XB", "VCAS", "VSS"],
+                  {"XA": side_ua, "XB": side_ua, "OUTP": side_ua, "OUTM": side_ua},
+                  [("XA", "XB"), ("OUTP", "OUTM")])
+    array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS")}
+    return array
+
+
 def load(path=SIZES):
     """R1 (VDD to OUTP) and R2 (VDD to OUTM) side by side between dummy resistors."""
     chosen = sizes(path)
@@ -233,9 +250,21 @@ def block(path=SIZES, drivers_path=DRIVERS):
     and the VCAS branch run on both sides. VCAS leaves the VDD pin as a branch
     of its own to the M3 gates and the supply of the drivers.
     """
+    return amplifier("ifamp", path, drivers_path)
+
+
+def plain(path=SIZES, drivers_path=DRIVERS):
+    """The same stage with the plain cascode array and no drivers, placed and wired as ifamp."""
+    return amplifier("ifamp_plain", path, drivers_path)
+
+
+def amplifier(name, path, drivers_path):
+    switched = name == "ifamp"
     cells = {"bias": bias(path), "drivers": drivers(drivers_path), "pair": pair(path),
-             "cascode": cascode(path), "load": load(path)}
-    heights = {name: outline(plan(cell))[3] - outline(plan(cell))[1] for name, cell in cells.items()}
+             "cascode": cascode(path) if switched else plain_cascode(path), "load": load(path)}
+    heights = {key: outline(plan(cell))[3] - outline(plan(cell))[1] for key, cell in cells.items()}
+    if not switched:
+        del cells["drivers"]
     bottom = {"bias": 0}
     bottom["drivers"] = heights["bias"] + GAP_BIAS_DRIVERS
     bottom["pair"] = bottom["drivers"] + heights["drivers"] + GAP_DRIVERS_PAIR
@@ -246,11 +275,11 @@ def block(path=SIZES, drivers_path=DRIVERS):
         "bias": {"IBIAS": "IBIAS", "TAIL": "TAIL", "VSS": "VSS"},
         "drivers": {"EN": "EN", "ENB": "ENB", "ENO": "ENO", "ENBO": "ENBO", "VCAS": "VDD", "VSS": "VSS"},
         "pair": {"XA": "XA", "XB": "XB", "INP": "INP", "INM": "INM", "TAIL": "TAIL", "VSS": "VSS"},
-        "cascode": {"OUTP": "OUTP", "OUTM": "OUTM", "XA": "XA", "XB": "XB", "VCAS": "VDD", "EN": "ENO",
-                    "ENB": "ENBO", "VSS": "VSS"},
+        "cascode": {"OUTP": "OUTP", "OUTM": "OUTM", "XA": "XA", "XB": "XB", "VCAS": "VDD", "VSS": "VSS"}
+        | ({"EN": "ENO", "ENB": "ENBO"} if switched else {}),
         "load": {"OUTP": "OUTP", "OUTM": "OUTM", "VDD": "VDD", "VSS": "VSS"},
     }
-    places = [centred(name, cell, bottom[name], nets[name]) for name, cell in cells.items()]
+    places = [centred(key, cell, bottom[key], nets[key]) for key, cell in cells.items()]
 
     tail_y = heights["bias"] + GAP_BIAS_DRIVERS // 2
     pair_top = bottom["pair"] + heights["pair"]
@@ -263,7 +292,8 @@ def block(path=SIZES, drivers_path=DRIVERS):
 
     wires = [
         # bias and drivers tied down the axis to the guard ring
-        Wire("VSS", [Pin("drivers", "VSS", "axis"), Tap("bottom")], 2 * SIGNAL),
+        Wire("VSS", [Pin("drivers", "VSS", "axis") if switched else Pin("bias", "VSS", "axis", "top"),
+                     Tap("bottom")], 2 * SIGNAL),
         Wire("IBIAS", [Pin("bias", "IBIAS", "right"), (Pin("bias", "IBIAS", "right"), -1500), (0, -1500)],
              SIGNAL),
     ]
@@ -280,8 +310,6 @@ def block(path=SIZES, drivers_path=DRIVERS):
                           (Pin("pair", "TAIL", side), tail_y), Pin("pair", "TAIL", side)], HEAVY),
             Wire(data_in, [Pin("pair", data_in, side), (Pin("pair", data_in, side), -PORT_DROP),
                            Port(data_in)], SIGNAL),
-            Wire(control, [Pin("drivers", control, side), (at("EN"), Pin("drivers", control, side)),
-                           (at("EN"), -PORT_DROP), Port(control)], SIGNAL),
             Wire(x_node, [Pin("pair", x_node, side), (Pin("pair", x_node, side), x_jog),
                           (Pin("cascode", x_node, side), x_jog), Pin("cascode", x_node, side)], HEAVY),
             Wire(out, [Pin("cascode", out, side), (Pin("cascode", out, side), out_jog),
@@ -290,26 +318,31 @@ def block(path=SIZES, drivers_path=DRIVERS):
             Wire("VDD", [Pin("load", "VDD", side), (Pin("load", "VDD", side), vdd_y), (0, vdd_y)]
                  + ([Port("VDD")] if side == "left" else []), LOAD_FEED),
         ]
-        for gate, port, jog in (("ENO", "EN", eno_jog), ("ENBO", "ENB", enbo_jog)):
+        if switched:
+            wires.append(Wire(control, [Pin("drivers", control, side), (at("EN"), Pin("drivers", control, side)),
+                                        (at("EN"), -PORT_DROP), Port(control)], SIGNAL))
+        for gate, port, jog in (("ENO", "EN", eno_jog), ("ENBO", "ENB", enbo_jog)) if switched else ():
             wires.append(Wire(gate, [Pin("drivers", gate, side), (at(gate), Pin("drivers", gate, side)),
                                      (at(gate), jog), (Pin("cascode", port, side), jog),
                                      Pin("cascode", port, side)], SIGNAL))
 
         # the VCAS branch from the VDD pin, and the ring of each cell tied to the guard ring
+        branch = [(0, vdd_y), (0, vcas_y), (at("VCAS"), vcas_y)]
+        branch += [(at("VCAS"), Pin("drivers", "VCAS", side)), Pin("drivers", "VCAS", side)] if switched else \
+            [(at("VCAS"), vcas_jog)]
         wires += [
-            Wire("VDD", [(0, vdd_y), (0, vcas_y), (at("VCAS"), vcas_y),
-                         (at("VCAS"), Pin("drivers", "VCAS", side)), Pin("drivers", "VCAS", side)], SIGNAL),
+            Wire("VDD", branch, SIGNAL),
             Wire("VDD", [(at("VCAS"), vcas_jog), (Pin("cascode", "VCAS", side), vcas_jog),
                          Pin("cascode", "VCAS", side)], SIGNAL),
         ]
-        for name in ("pair", "cascode", "load"):
-            wires.append(Wire("VSS", [Pin(name, "VSS", "axis", "bottom"), Tap(side)], 2 * SIGNAL))
+        for key in ("pair", "cascode", "load"):
+            wires.append(Wire("VSS", [Pin(key, "VSS", "axis", "bottom"), Tap(side)], 2 * SIGNAL))
     wires.append(Wire("IBIAS", [Pin("bias", "IBIAS", "left"), (Pin("bias", "IBIAS", "left"), -1500), (0, -1500),
                                 Port("IBIAS")], SIGNAL))
-    return Block("ifamp", ["INP", "INM", "OUTP", "OUTM", "EN", "ENB", "IBIAS", "VDD", "VSS"], places, wires,
-                 guard_ring=True)
+    ports = ["INP", "INM", "OUTP", "OUTM"] + (["EN", "ENB"] if switched else []) + ["IBIAS", "VDD", "VSS"]
+    return Block(name, ports, places, wires, guard_ring=True)
 
 
 CELLS = {"ifamp_pair": pair, "ifamp_cascode": cascode, "ifamp_load": load, "ifamp_bias": bias,
          "ifamp_drivers_p": lambda: driver_array("pmos"), "ifamp_drivers_n": lambda: driver_array("nmos"),
-         "ifamp_drivers": drivers, "ifamp": block}
+         "ifamp_drivers": drivers, "ifamp": block, "ifamp_plain_cascode": plain_cascode, "ifamp_plain": plain}

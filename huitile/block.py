@@ -366,7 +366,20 @@ class _Builder:
         return rules.METAL_WIDE_SPACE.value if wide else SPACE[layer]
 
     def via(self, net, lower, upper, box, needed=1):
-        layout.via_array(self.plan, VIA_BETWEEN[lower, upper], *box, needed)
+        """Cuts between two metals in a box, leaving out those that would crowd cuts already drawn.
+
+        Two corners of one wire closer than its width share their cuts this way.
+        """
+        layer = VIA_BETWEEN[lower, upper]
+        scratch = layout.Plan(self.plan.name)
+        layout.via_array(scratch, layer, *box, needed)
+        space = rules.VIA1_SPACE.value
+        drawn = [b[1:] for b in self.plan.boxes if b[0] == layer]
+        for _, x1, y1, x2, y2 in scratch.boxes:
+            if all(x2 + space <= a or c + space <= x1 or y2 + space <= b or d + space <= y1
+                   for a, b, c, d in drawn):
+                self.plan.box(layer, x1, y1, x2, y2)
+                drawn.append((x1, y1, x2, y2))
 
     def land(self, net, pin, layer, point):
         """Stacks vias from the pin's metal up to the wire's metal inside the pin box."""

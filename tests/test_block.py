@@ -186,3 +186,15 @@ def test_pin_of_a_wrong_end_is_refused():
 def test_layers_of_the_block_are_known():
     for name in ("Metal4", "Metal5", "Via3", "Via4", "Metal4.pin", "Metal5.pin"):
         assert name in layout.LAYERS
+
+
+def test_corners_closer_than_the_width_share_their_cuts():
+    wires = [Wire("DA", [(0, 30000), (0, 32000), (400, 32000), (400, 34000), Port("DA")], 1200)]
+    plan = block.plan(two_cells(wires=wires))
+    cuts = [b[1:] for b in plan.boxes if b[0] == "Via4"]
+    assert cuts
+    space = rules.VIA1_SPACE.value
+    for i, (a, b, c, d) in enumerate(cuts):
+        assert c - a == d - b == rules.VIA1_SIZE.value
+        for e, f, g, h in cuts[i + 1:]:
+            assert g + space <= a or c + space <= e or h + space <= b or d + space <= f
