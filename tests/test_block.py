@@ -189,7 +189,7 @@ def test_layers_of_the_block_are_known():
 
 
 def test_corners_closer_than_the_width_share_their_cuts():
-    wires = [Wire("DA", [(0, 30000), (0, 32000), (400, 32000), (400, 34000), Port("DA")], 1200)]
+    wires = [Wire("DA", [Port("DA"), (0, 30000), (0, 32000), (400, 32000), (400, 34000), Port("DA")], 1200)]
     plan = block.plan(two_cells(wires=wires))
     cuts = [b[1:] for b in plan.boxes if b[0] == "Via4"]
     assert cuts
