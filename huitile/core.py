@@ -35,10 +35,18 @@ def instances(sizes, per_finger=False):
     return rows
 
 
-def netlist(sizes, per_finger=False, name="ifamp"):
-    """The core of the amplifier as a subcircuit, cascode gates on VDD in place of VCAS."""
+def netlist(sizes, per_finger=False, name="ifamp", plain=False):
+    """The core of the amplifier as a subcircuit, cascode gates on VDD in place of VCAS.
+
+    plain leaves out M5 and M6 and puts the M4 gates on VDD, which gives the
+    stage with one unswitched cascode a side as wide as M3 and M4 together.
+    """
     lines = [f".subckt {name} {PORTS}"]
     for inst, d, g, s, w, l, fingers in instances(sizes, per_finger):
+        if plain and inst[1:3] in ("m5", "m6"):
+            continue
+        if plain and inst[1:3] == "m4":
+            g = "vdd"
         lines.append(f"{inst} {d} {g} {s} vss sg13_lv_nmos w={w} l={l} ng={fingers}")
     load = sizes["load"]
     for name_, (a, b) in LOADS:
