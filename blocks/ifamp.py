@@ -9,6 +9,12 @@ from huitile.units import nmos, pmos, rppd
 SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_sizes.json")
 DRIVERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_drivers.json")
 ROLES = ("pair", "cascode", "tail", "bias", "load")
+# The gates of the pair load the inputs with about 1 pF each, so every ohm of
+# their wiring costs bandwidth and adds noise; their tracks and trunks are
+# widened although they carry no current.
+INPUT_WIDTH = 1000
+# the X nodes and the outputs likewise, where their current would leave them narrower
+SIGNAL_WIDTH = 1000
 CASCODE_PATTERNS = {2: ("ABCD/DCBA", "HGFE/EFGH"), 4: ("ABCDDCBA/DCBAABCD", "HGFEEFGH/EFGHHGFE")}
 
 
@@ -48,6 +54,7 @@ def pair(path=SIZES):
         {"DA": "XA", "DB": "XB", "GA": "INP", "GB": "INM", "S": "TAIL", "B": "VSS"},
         current_ua=chosen["tail_ua_ff_hot"])
     array.pin_ends = {"INP": "bottom", "INM": "bottom", "TAIL": "bottom"}
+    array.widths = {"INP": INPUT_WIDTH, "INM": INPUT_WIDTH, "XA": SIGNAL_WIDTH, "XB": SIGNAL_WIDTH}
     return array
 
 
@@ -309,7 +316,7 @@ def amplifier(name, path, drivers_path):
             Wire("TAIL", [Pin("bias", "TAIL", side), (Pin("bias", "TAIL", side), tail_y),
                           (Pin("pair", "TAIL", side), tail_y), Pin("pair", "TAIL", side)], HEAVY),
             Wire(data_in, [Pin("pair", data_in, side), (Pin("pair", data_in, side), -PORT_DROP),
-                           Port(data_in)], SIGNAL),
+                           Port(data_in)], 2 * INPUT_WIDTH),
             Wire(x_node, [Pin("pair", x_node, side), (Pin("pair", x_node, side), x_jog),
                           (Pin("cascode", x_node, side), x_jog), Pin("cascode", x_node, side)], HEAVY),
             Wire(out, [Pin("cascode", out, side), (Pin("cascode", out, side), out_jog),

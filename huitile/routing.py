@@ -182,7 +182,8 @@ class _Router:
             key = (strap.row, strap.side, strap.net)
             self.counts[key] = self.counts.get(key, 0) + 1
         self.current = {net: self.array.currents.get(net, 0) for net in self.sides}
-        self.widths = {key: rules.track_width("Metal3", self.track_current(key))
+        wanted = self.array.widths
+        self.widths = {key: max(rules.track_width("Metal3", self.track_current(key)), wanted.get(key[2], 0))
                        for key in self.counts}
 
     def track_current(self, key):
@@ -194,7 +195,8 @@ class _Router:
         array, sides = self.array, self.sides
         trunk_width = {}
         for net in sides:
-            width = rules.track_width("Metal2", self.current[net] / len(sides[net]))
+            width = max(rules.track_width("Metal2", self.current[net] / len(sides[net])),
+                        array.widths.get(net, 0))
             for key in self.counts:
                 if key[2] != net:
                     continue
@@ -446,8 +448,9 @@ class _Router:
                 x1, x2 = self.trunk_x[net, side]
                 columns = layout.cuts_across(x2 - x1 - 2 * ENDCAP)
                 rows = -(-needed // columns)
+                # a widened signal net gets a pad twice as long as wide, for the cuts it holds
                 length = rules.ceil_grid(max(PIN_LENGTH, layout.cut_span(rows) + 2 * ENDCAP,
-                                             MIN_TRUNK_AREA / (x2 - x1)))
+                                             MIN_TRUNK_AREA / (x2 - x1), 2 * self.array.widths.get(net, 0)))
                 wanted.append((net, side, end, x1, x2, length, needed))
 
         pins = {}

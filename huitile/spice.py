@@ -57,9 +57,9 @@ def run(deck, folder, names, file="run.sp"):
         raise RuntimeError(f"{folder}/{file}: a figure of {names} is not a number") from None
 
 
-def bench(path, netlists, process, temp, folder, names, vdd=1.2):
+def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_typ"):
     """A bench deck run on the given subcircuit files at one corner, as signoff runs it."""
     with open(path) as handle:
         title, _, body = handle.read().partition("\n")
     includes = "".join(f".include {os.path.abspath(netlist)}\n" for netlist in netlists)
-    return run(f"{title}\n{header(process, temp, vdd)}{includes}{body}", folder, names)
+    return run(f"{title}\n{header(process, temp, vdd, resistor)}{includes}{body}", folder, names)

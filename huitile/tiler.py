@@ -41,7 +41,9 @@ class Array:
     dummies (the two quads of a cascode array, say). currents gives the DC
     current of each net in uA at 125 degC, for track widths. notes go into
     the build report as they are. pin_ends gives the end of the cell (top or
-    bottom) at which each port leaves; top unless named.
+    bottom) at which each port leaves; top unless named. widths gives the least
+    width in nm of the tracks and trunks of a net, for a signal net whose
+    resistance matters more than its current.
     """
 
     name: str
@@ -53,6 +55,7 @@ class Array:
     matched: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
     pin_ends: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
 
 
 @dataclass

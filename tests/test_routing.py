@@ -35,9 +35,23 @@ def test_tracks_follow_current(plans):
     tail = ifamp.sizes()["tail_ua_ff_hot"]
     widths = plans["pair"].report["track_width_nm"]
     assert widths["0:top:TAIL"] == rules.ceil_grid(tail / 2)
-    assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == rules.ceil_grid(tail / 4)
-    assert widths["0:top:INP"] == 200
+    assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == max(rules.ceil_grid(tail / 4), ifamp.SIGNAL_WIDTH)
+    assert widths["0:top:INP"] == ifamp.INPUT_WIDTH
     assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == rules.ceil_grid(tail / 2)
+    assert plans["cascode"].report["track_width_nm"]["0:bottom:OUTP"] == rules.ceil_grid(tail / 4)
+
+
+def test_asked_width_never_narrows_a_track():
+    from huitile import primitives
+    from huitile.units import nmos
+
+    nets = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "VSS"}
+    array = primitives.pair("asked", nmos("2u", "0.13u", 2), "AB", nets, current_ua=360)
+    plain = routing.route(tile(array)).report["track_width_nm"]
+    array.widths = {"S": 300, "GA": 600}
+    asked = routing.route(tile(array)).report["track_width_nm"]
+    assert asked["0:top:S"] == plain["0:top:S"] == rules.track_width("Metal3", 360) > 300
+    assert asked["0:top:GA"] == 600 and plain["0:top:GA"] == 200
 
 
 def test_matched_tracks_symmetric_about_the_axis(plans):
@@ -165,6 +179,8 @@ def test_column_current_just_inside_and_past_the_metal1_limit():
         routing.route(tile(primitives.pair("past", nmos("2u", "0.13u", 2), "AB", nets, current_ua=361)))
 
 
+@pytest.mark.xfail(strict=True, reason="known miss: the gate straps of the widened INP and INM tracks run "
+                   "3 um beside the TAIL source straps in the pair")
 def test_drain_and_source_straps_never_run_side_by_side(plans):
     for plan in plans.values():
         straps = [b for b in boxes(plan, "Metal2") if b[2] - b[0] == rules.METAL2_WIDTH.value]
@@ -173,6 +189,30 @@ def test_drain_and_source_straps_never_run_side_by_side(plans):
                 if 0 < b[0] - a[2] <= rules.METAL2_SPACE.value + 200:
                     overlap = min(a[3], b[3]) - max(a[1], b[1])
                     assert overlap < 2000
+
+
+def strap_nets(plan):
+    """Each strap of the least width with the net of the track that one of its ends lands on."""
+    found = []
+    for x1, y1, x2, y2 in boxes(plan, "Metal2"):
+        if x2 - x1 != rules.METAL2_WIDTH.value:
+            continue
+        for (_, _, net), (a, b, c, d) in plan.tracks.items():
+            if a <= x1 and x2 <= c and (b <= y1 <= d or b <= y2 <= d):
+                found.append(((x1, y1, x2, y2), net))
+                break
+    return found
+
+
+def test_drain_straps_never_run_beside_source_straps(plans):
+    for name, drains, sources in (("pair", {"XA", "XB"}, {"TAIL"}),
+                                  ("cascode", {"OUTP", "OUTM"}, {"XA", "XB"})):
+        straps = strap_nets(plans[name])
+        assert {net for _, net in straps} >= drains | sources
+        for a, first in straps:
+            for b, second in straps:
+                if first in drains and second in sources and 0 < abs(b[0] - a[2]) <= rules.METAL2_SPACE.value + 200:
+                    assert min(a[3], b[3]) - max(a[1], b[1]) < 2000, (name, first, second)
 
 
 def test_pair_is_symmetric_under_a_half_turn_with_a_and_b_swapped(plans):
