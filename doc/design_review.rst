@@ -19,7 +19,7 @@ Findings of the first review
      - The -3 dB point was taken against the 1 GHz gain, so a block with a true 1.5 GHz pole could pass the 2 GHz row.
      - serious
      - The ac testbench takes the -3 dB point from the 100 MHz gain.
-     - Not built yet (huitile:bench:ac). Its test is a known RC pole that fails against the 1 GHz reference.
+     - test_ac_reads_the_edge_against_100_mhz runs the ac testbench on an ideal block with poles at 1.5 and 20 GHz: it prints 1.495 GHz, which fails the 2 GHz row, where the same deck taken against the 1 GHz gain prints 2.045 GHz. On the extracted block the row binds (Crossings of the extracted IF amplifier, and the spec table of signoff).
    * - 2
      - Pair, mirror and quad arrays signed off alone had no substrate tie, so LU.b flagged every device and the bulk port had no metal for its label.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - With EN and ENB both low the block is at full gain, both high leaves 9.5 dB, and skewed edges pass full gain for the skew.
      - serious
      - The safe state is ENB high, and the datasheet states the sequence.
-     - Not built yet (huitile:bench:toggle).
+     - The toggle testbench prints the gain at 1 GHz with EN and ENB both low and both high, and the turn-off time with ENB 100 ps early and late. test_skew_moves_the_turnoff holds the late case 0.1 ns behind the aligned one and the early case ahead of it. The datasheet itself is not written yet (huitile:view:datasheet).
    * - 6
      - Widening M4 is not seen when disabled, and widening one finger breaks shared contacts.
      - minor
@@ -117,17 +117,17 @@ Findings of later reviews
      - The toggle rows pass for any driver, because the tail fixes the output common mode in either state.
      - minor
      - The toggle testbench also prints the switching time of the M4 and M5 gates, and the drivers are sized from it and from finding 17.
-     - The drivers report (EN and ENB drivers of the IF amplifier) gives the edge and switching times of the schematic drivers, and of the extracted drivers cell, at ss, -40 °C and ss, 125 °C. The toggle testbench and its 200 kOhm case are not built yet (huitile:bench:toggle).
+     - The drivers report (EN and ENB drivers of the IF amplifier) gives the edge and switching times of the schematic drivers, and of the extracted drivers cell, at ss, -40 °C and ss, 125 °C. test_slow_gates_switch_late_while_the_common_mode_settles puts 200 kOhm between the drivers and the cascode gates and reads a switching time of 73.9 ns while the common-mode error stays under 1 mV (ss, -40 °C). 200 kOhm at the EN and ENB ports reads only 2.62 ns, because the first inverters restore the edge.
    * - 19
      - The budget table and the wiring allowance quoted the second cut, not the sized core.
      - minor
      - The table is restated from the sizing, with about 40 fF more on each output and 20 fF on each X node for 2.2 GHz at ss, 125 °C.
-     - Not built yet (huitile:bench:ac). The ac testbench on the extracted block at every corner covers it.
+     - The ac testbench runs on the extracted block at every corner in signoff. The first extraction of the block read 1.52 GHz at ff, 125 °C, because the wiring of the inputs had 48 ohm against 1 pF of gate; the inputs and X nodes of the pair were widened (README, The block ifamp), which gave 2.09 GHz.
    * - 20
      - The rppd corners were left out. At ff, 125 °C with res_wcs the cascode margin is 15.5 mV, and at ss, 125 °C with res_bcs the gain is 8.75 dB before the block's own wiring.
      - minor
      - The crossings are run on the core with the sizing, and on the extracted block before the corners count as closed.
-     - The sizing report (Sizing of the IF amplifier core, section Crossings with the rppd corners) holds the crossing table of the core with the cells' wiring. Three resizes were tried with the crossings required and none met every target (recorded in signoff/pending under huitile:study:crossings), so the missed crossings are listed there with their figures. The run of the ac testbench on the extracted block at the crossings is not done yet.
+     - The sizing report (Sizing of the IF amplifier core, section Crossings with the rppd corners) holds the crossing table of the core with the cells' wiring. Three resizes were tried with the crossings required and none met every target (recorded in signoff/pending under huitile:study:crossings), so the missed crossings are listed there with their figures. scripts/crossings.py runs the ac and current testbenches on the extracted block at the crossings (Crossings of the extracted IF amplifier). Two miss a row and are listed in signoff/pending with their figures.
    * - 21
      - The steering-area stretch row is missed (ifamp_cascode 640.15 um² against 600 um²).
      - minor

@@ -1,11 +1,11 @@
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from huitile.wiring import net_capacitance  # noqa: E402
+from scripts.sizing import revision  # noqa: E402
 
 NETLIST = "build/signoff/ifamp/netlists/ifamp.spice"
 REPORT = "doc/ifamp_couplings.md"
@@ -21,17 +21,6 @@ BIAS_FF = 1.0
 TOTAL_FF = 2.0
 OUTPUT_RULE = "output"
 MIRROR_PAIRS = ((("XA", "OUTP"), ("XB", "OUTM")), (("XA", "OUTM"), ("XB", "OUTP")))
-
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 def measure(path, en, enb):

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
@@ -14,6 +13,7 @@ sys.path.insert(0, os.getcwd())
 from blocks import ifamp  # noqa: E402
 from huitile import core, coresim, spice  # noqa: E402
 from huitile.units import nmos, pmos, um_string  # noqa: E402
+from scripts.sizing import revision  # noqa: E402
 
 DRIVERS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "blocks",
                        "ifamp_drivers.json")
@@ -61,17 +61,6 @@ KNEE_DB = 1.0
 SWITCHING_LIMIT_NS = 2.5
 JOBS = min(4, os.cpu_count() or 1)
 GENERATED_BY = "scripts/drivers.py (make drivers); do not edit"
-
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 def _unit(kind, size, path, ignore_layout):

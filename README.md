@@ -123,6 +123,27 @@ VCAS is no net of its own. The schematic shows the M3 gates and the supply and n
 
 The couplings between the twin nets of the extracted block are tabulated by `make couplings` in Couplings of the extracted IF amplifier, against the fifth wiring rule: the couplings of XA and XB (and of INP and INM) to each output, to the EN and ENB gate nets (ENO, ENBO) and to IBIAS, and the totals of XA and XB.
 
+### ifamp_plain
+
+ifamp_plain is the same stage with one unswitched cascode a side (ifamp_plain_cascode, MA from XA to OUTM and MB from XB to OUTP, each eight units of the cascode's unit with its gate on VCAS, pattern `ABBAABBA/BAABBAAB`). It has no drivers and no EN and ENB ports, and its cells and wires are placed as in ifamp, so that the gain loss of the steering compares like with like.
+
+### Benches of the IF amplifier
+
+The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.75 V, and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block.
+
+| bench | analysis | figures |
+|---|---|---|
+| ac | .ac from 100 MHz to 20 GHz, enabled | gain_db at 1 GHz, f3db_ghz where the gain falls 3 dB below its 100 MHz value |
+| isolation | .ac from 0.5 to 2 GHz, 16 points, in both states | outp_db, outm_db, the least of enabled minus disabled gain at each output |
+| noise | .noise at 1 GHz, enabled | vn_nv, the input-referred differential density |
+| current | .op in both states | enabled_ma, disabled_ma, the supply current with the bias branch |
+| toggle | .tran with EN and ENB switched by 100 ps edges, ENB also 100 ps early and late, and .ac in all four states | enable_error_mv, disable_error_mv, the switching times of the M4 and M5 gates, the turn-off times, and the gain with EN and ENB enabled, disabled, both low and both high (benches/toggle.py reads the waves) |
+| plain | .ac at 1 GHz on ifamp and ifamp_plain | gain_loss_db |
+
+isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. It is no row of the specification and is not listed in signoff/ifamp.toml, because one run on the extracted block takes about three minutes. Its tests hold it against the .ac isolation at 1 GHz within 0.003 dB on planted couplings.
+
+scripts/crossings.py runs the ac and current benches on the extracted block at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C with 1.08 V, and each process corner at 125 °C against res_bcs and res_wcs) and writes Crossings of the extracted IF amplifier. It is not part of CI.
+
 ## Primitives
 
 | primitive | call | ports |
