@@ -14,6 +14,7 @@ HALF_STRAP = rules.METAL2_WIDTH.value // 2
 MIN_STRAP = rules.ceil_grid(1e6 * rules.METAL2_AREA.value / rules.METAL2_WIDTH.value)
 MIN_TRUNK_AREA = round(1e6 * rules.METAL2_AREA.value)
 PIN_LENGTH = 400
+END_REACH = 1000
 RING_LANDING = 800
 STRAP_VIAS = 2
 HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
@@ -148,7 +149,7 @@ class _Router:
         return self.plan
 
     def find_straps(self):
-        """Sources and gates go up, drains down, bulk columns are tied by Metal1."""
+        """Sources and gates go up, drains down, bulk columns at the row ends are tied by Metal1."""
         array, tiling = self.array, self.tiling
         devices = array.devices.values()
         sources = {d.source for d in devices}
@@ -156,8 +157,12 @@ class _Router:
         self.straps, self.bulk_columns = straps, bulk_columns = [], []
         for r, row in enumerate(_column_nets(tiling, array.bulk)):
             for x, (net, owner) in sorted(row.items()):
-                if net == array.bulk and owner is None:
+                if net == array.bulk and owner is None and (x <= self.row_left + END_REACH
+                                                            or x >= self.row_right - END_REACH):
                     bulk_columns.append((r, x))
+                elif net == array.bulk and owner is None:
+                    # a dummy column inside the row reaches the ring through the bulk track
+                    straps.append(Strap(r, x, net, "top", "dummy"))
                 elif net in drain_nets:
                     straps.append(Strap(r, x, net, "bottom", "drain"))
                 else:
@@ -335,6 +340,9 @@ class _Router:
                 top = max(via_y + 2 * HALF_VIA + ENDCAP, bottom - ENDCAP + MIN_STRAP)
                 put(r, "Metal2", x - HALF_STRAP, bottom - ENDCAP, x + HALF_STRAP, top)
                 continue
+            if strap.kind == "dummy":
+                # the column and the gate bar of the dummy meet on Metal1
+                put(r, "Metal1", x - HALF_STRIP, 0, x + HALF_STRIP, height + BAR_METAL[1])
             count = min(fit, max(STRAP_VIAS, rules.via_count(column_current[strap.net])))
             if strap.side == "top":
                 vias = [high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
@@ -385,14 +393,10 @@ class _Router:
         ring_width = inner[0] - outer[0]
         for r, x in self.bulk_columns:
             top = self.height + BAR_METAL[1]
-            in_row = [c for rr, c in self.bulk_columns if rr == r]
-            if x == min(in_row) and x <= self.row_left + 1000:
+            if x <= self.row_left + END_REACH:
                 self.put(r, "Metal1", inner[0] - ring_width // 2, 0, x + HALF_STRIP, top)
-            elif x == max(in_row) and x >= self.row_right - 1000:
-                self.put(r, "Metal1", x - HALF_STRIP, 0, inner[2] + ring_width // 2, top)
             else:
-                plan.box("Metal1", x - HALF_STRIP, inner[1] - ring_width // 2,
-                         x + HALF_STRIP, inner[3] + ring_width // 2)
+                self.put(r, "Metal1", x - HALF_STRIP, 0, inner[2] + ring_width // 2, top)
         for (net, side), (tx1, tx2) in self.trunk_x.items():
             if net == bulk:
                 plan.box("Metal2", tx1, self.spans[net][1], tx2, inner[3] + ring_width)

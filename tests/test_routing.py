@@ -253,3 +253,22 @@ def test_matched_trunks_have_a_third_trunk_between(plans):
             between = [net for (net, s), box in plan.trunks.items()
                        if s == side and low[1] <= box[0] and box[1] <= high[0]]
             assert between, (a, b, side)
+
+
+def test_inner_dummies_of_rows_of_unequal_width_reach_the_ring_by_straps():
+    from huitile.tiler import Array, Device
+    from huitile.units import nmos
+
+    two, three = nmos("2u", "0.13u", 2), nmos("3u", "0.13u", 3)
+    devices = {"A": Device("A", two, "DA", "GA", "S"), "C": Device("C", three, "DA", "GA", "S"),
+               "B": Device("B", two, "DB", "GB", "S")}
+    ports = ["DA", "DB", "GA", "GB", "S", "VSS"]
+    plan = routing.route(tile(Array("unequal", devices, ["AC/AA", "BB/BB"], "VSS", ports)))
+    # no Metal1 runs across the rows: every Metal1 box lies within one row and its channels
+    rows = sorted({(key[0]) for key in plan.tracks})
+    assert len(rows) == 2
+    spans = [(min(b[1] for k, b in plan.tracks.items() if k[0] == r), max(b[3] for k, b in plan.tracks.items() if k[0] == r))
+             for r in rows]
+    for x1, y1, x2, y2 in boxes(plan, "Metal1"):
+        assert not (y1 < spans[0][1] and y2 > spans[1][0]), (x1, y1, x2, y2)
+    assert ("VSS", "left") in plan.trunks or ("VSS", "right") in plan.trunks
