@@ -37,6 +37,8 @@ Two commands do the whole set-up on a fresh machine.
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
 | `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
+| `make mismatch` | runs the isolation bench on 500 fixed-seed mismatch samples of the extracted block at every corner and writes doc/ifamp_mismatch.md (not part of CI) |
+| `python3 scripts/crossings.py` | runs the ac and current benches on the extracted block at the crossings of the specification's ranges and writes doc/ifamp_crossings.md (not part of CI) |
 | `python3 scripts/steering_area.py` | routes variants of the steering cascode array and writes their areas to doc/steering_area.md |
 | `python3 scripts/picture.py GDS PNG` | draws a cell with the kit's layer colours, for a look at its layout |
 
