@@ -342,20 +342,16 @@ class _Builder:
 
     def add(self, net, layer, box):
         x1, y1, x2, y2 = box
-        for other, other_layer, (a, b, c, d) in self.wire_boxes:
+        others = [(other, other_layer, shape, f"{other} near ({(x1 + x2) / 2000:g}, {(y1 + y2) / 2000:g}) um")
+                  for other, other_layer, shape in self.wire_boxes]
+        others += [(other, other_layer, shape, f"the {other} pin of {place.name} ({place.cell.name})")
+                   for other, other_layer, shape, place in self.child_pins]
+        for other, other_layer, (a, b, c, d), what in others:
             if other == net or other_layer != layer:
                 continue
             space = self.space(layer, box, (a, b, c, d))
             if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
-                raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
-                                 f"{other} near ({(x1 + x2) / 2000:g}, {(y1 + y2) / 2000:g}) um")
-        for other, other_layer, (a, b, c, d), place in self.child_pins:
-            if other == net or other_layer != layer:
-                continue
-            space = self.space(layer, box, (a, b, c, d))
-            if x1 < c + space and a < x2 + space and y1 < d + space and b < y2 + space:
-                raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of "
-                                 f"the {other} pin of {place.name} ({place.cell.name})")
+                raise ValueError(f"{self.block.name}: {layer} of {net} comes within {space} nm of {what}")
         self.wire_boxes.append((net, layer, box))
         self.plan.box(layer, *box)
 
