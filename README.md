@@ -142,7 +142,7 @@ The benches are plain ngspice decks in signoff's form. Each instantiates the blo
 | toggle | .tran with EN and ENB switched by 100 ps edges, ENB also 100 ps early and late, and .ac in all four states | enable_error_mv, disable_error_mv, the switching times of the M4 and M5 gates, the turn-off times, and the gain with EN and ENB enabled, disabled, both low and both high (benches/toggle.py reads the waves) |
 | plain | .ac at 1 GHz on ifamp and ifamp_plain | gain_loss_db |
 
-isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. It is no row of the specification and is not listed in signoff/ifamp.toml, because one run on the extracted block takes about three minutes. Its tests hold it against the .ac isolation at 1 GHz within 0.003 dB on planted couplings.
+isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. It is no row of the specification and is not listed in signoff/ifamp.toml, because one run on the extracted block takes about three minutes. Its tests hold it against the .ac isolation at 1 GHz within 0.003 dB on planted couplings. On signoff's extraction of the block at commit d1af47f it read 52.87 dB at OUTP and 53.53 dB at OUTM at tt, where the isolation bench cut to one point at 1 GHz gives 52.87 and 53.53 dB.
 
 scripts/crossings.py runs the ac and current benches on the extracted block at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C with 1.08 V, and each process corner at 125 °C against res_bcs and res_wcs) and writes Crossings of the extracted IF amplifier. It is not part of CI.
 
