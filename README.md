@@ -217,11 +217,13 @@ Each ring is judged on the items below. Every item gives one report line with th
 | well | the NWell encloses an nwell ring by 0.24 um (NW.e) on every side |
 | metal1 | its Metal1 forms one closed loop over the ring Activ |
 | contacts | contacts stand on all four sides, with no point of the tie Activ farther than 6 um from one (LU.d1 and LU.d) |
-| label | its Metal1 carries the label of its net (`--net` for ptap rings, `--well-net` for nwell rings) |
+| label | its Metal1 carries the label of its net (`--net` for ptap rings, `--well-net` for nwell rings; either may name several nets separated by commas, as `make rings` gives `--well-net VDD,VCAS` for the drivers' nwell ring on VCAS) |
 | pin | a path of metals and vias leads from its Metal1 to a pin of that net |
 
 A ring that holds another ring of either kind in its hole is a guard ring, such as the ptap ring that a block draws around its cells and ties to VSS. A guard ring must enclose every device of the file (pmos gates included) and every other ring, except a ring that encloses the guard ring in turn. The nwell ring of a pmos cell can therefore lie in the hole of a ptap guard ring beside nmos cells and carry the label of its net.
 
 A device that no ring of its kind encloses fails on a line without a ring number, which gives its position. A piece of tie Activ without a hole fails in the same way, because the library draws tie Activ only in rings and such a piece is a ring left open. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
+
+Note that the pin item of a cell's ring inside a block finds the label that the cell carries on its own ring, so it does not show whether the block ties that ring to its VSS by metal. The block ifamp does (each ring's Metal1 traces to the guard ring's VSS pin), but the check does not require it.
 
 The ring kinds, their layers and their rules are written once in huitile/rings.py, which the router draws from and huitile/ringcheck.py checks against. The latch-up distances (LU.a and LU.b) are not judged by the ring check. They are judged by the kit's DRC in signoff and by the routing tests.
