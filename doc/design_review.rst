@@ -69,7 +69,7 @@ Findings of the first review
      - The mismatch budget was quoted at tt, but the worst corner is cold, and a layout residual at the 40 dB row takes the worst of 40 runs below 30 dB.
      - serious
      - One shared budget, the layout residual held at 46 dB or better and the mismatch rows judged at all nine corners.
-     - The sizing holds the core at 31.5 dB or more at 3.5 standard deviations over 400 seeds at every corner on both netlists (Mismatch spread of the sized core). The signoff rows on the extracted block are not built yet (ifamp:spec, huitile:bench:isolation).
+     - The sizing holds the core at 31.5 dB or more at 3.5 standard deviations over 400 seeds at every corner on both netlists (Mismatch spread of the sized core). signoff judges isolation_mismatch_outp and isolation_mismatch_outm on the extracted block at all nine corners, where the block's own residual without mismatch (51.0 dB at the worst corner) adds to the mismatch. Over 500 samples at every corner (Isolation of the extracted block under mismatch) the least isolation at 3.5 standard deviations is 31.49 dB, at ss, -40 °C.
    * - 12
      - The cascodes sat in triode at ff, 125 °C, so the gain margin came from triode devices.
      - serious
@@ -79,12 +79,12 @@ Findings of the first review
      - Widening devices buys no isolation, because the kit varies L of each instance by the same amount.
      - serious
      - The isolation budget is taken from the netlist that signoff simulates, with the instance count of each device recorded.
-     - The sizing records the units and fingers of each device in blocks/ifamp_sizes.json and runs the spread on one instance a unit and on one instance a finger (Mismatch spread of the sized core). The signoff rows on the extracted block are not built yet (ifamp:spec).
+     - The sizing records the units and fingers of each device in blocks/ifamp_sizes.json and runs the spread on one instance a unit and on one instance a finger (Mismatch spread of the sized core). signoff runs its mismatch rows on its own extraction of the block, one instance a finger.
    * - 14
      - A saturated tail still carries 1.904 mA at ss, -40 °C, and raising the ratio to the nominal current would draw about 2.69 mA at ff, 125 °C.
      - minor
      - The supply budget is taken from the ff, 125 °C value.
-     - The sizing holds the core at 2.4 mA or less at ff, 125 °C (2.307 mA simulated, Sizing of the IF amplifier core), and the track widths use the tail current of that corner from blocks/ifamp_sizes.json. The current rows on the extracted block are not built yet (ifamp:spec).
+     - The sizing holds the core at 2.4 mA or less at ff, 125 °C (2.307 mA simulated, Sizing of the IF amplifier core), and the track widths use the tail current of that corner from blocks/ifamp_sizes.json. signoff judges current_enabled and current_disabled on the extracted block at every corner.
 
 Findings of later reviews
 ------------------------
