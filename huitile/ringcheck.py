@@ -6,15 +6,9 @@ import klayout.db as db
 
 from huitile import layout, rings
 
-# layers the tiler never draws
+# layers the tiler and the block builder never draw
 OTHER_LAYERS = {
     "Metal1.text": (8, 25),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Metal4.pin": (50, 2),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "Metal5.pin": (67, 2),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
