@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins
 
 all: deps layouts netlists signoff
 
@@ -65,6 +65,9 @@ couplings:
 
 branches:
 	$(PYTHON) scripts/branches.py build/signoff/ifamp/netlists/ifamp.spice
+
+margins:
+	$(PYTHON) scripts/margins.py
 
 mismatch: layouts netlists
 	$(PYTHON) scripts/mismatch.py
