@@ -15,6 +15,13 @@ ROLES = ("pair", "cascode", "tail", "bias", "load")
 INPUT_WIDTH = 1000
 # the X nodes and the outputs likewise, where their current would leave them narrower
 SIGNAL_WIDTH = 1000
+# The load path sets the headroom of the cascodes, because every millivolt it
+# drops comes off their vds, so its tracks, trunks and pins are widened past
+# what its current needs.
+LOAD_PATH_WIDTH = 2000
+OUTPUT_WIDTH = 1110
+# the output wires between the cascode array and the loads, for the cuts of their corners
+OUTPUT_WIRE = LOAD_PATH_WIDTH
 CASCODE_PATTERNS = {2: ("ABCD/DCBA", "HGFE/EFGH"), 4: ("ABCDDCBA/DCBAABCD", "HGFEEFGH/EFGHHGFE")}
 
 
@@ -78,6 +85,7 @@ def cascode(path=SIZES):
         ports=["OUTP", "OUTM", "XA", "XB", "VCAS", "EN", "ENB", "VSS"],
         matched=[("XA", "XB"), ("OUTP", "OUTM")])
     array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS", "EN", "ENB", "VSS")}
+    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH}
     return array
 
 
@@ -95,6 +103,7 @@ def plain_cascode(path=SIZES):
                   {"XA": side_ua, "XB": side_ua, "OUTP": side_ua, "OUTM": side_ua},
                   [("XA", "XB"), ("OUTP", "OUTM")])
     array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS")}
+    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH}
     return array
 
 
@@ -109,6 +118,7 @@ def load(path=SIZES):
         {"A": ("VDD", "OUTP"), "B": ("VDD", "OUTM")}, "VSS", ["OUTP", "OUTM", "VDD", "VSS"],
         current_ua={"A": side_ua, "B": side_ua}, matched=[("OUTP", "OUTM")])
     array.pin_ends = {"OUTP": "bottom", "OUTM": "bottom"}
+    array.widths = {net: LOAD_PATH_WIDTH for net in ("OUTP", "OUTM", "VDD")}
     return array
 
 
@@ -240,7 +250,7 @@ SIGNAL = 300
 # wires that carry the tail current, or half of it, and the feed of each load,
 # as wide as its pin
 HEAVY = 1200
-LOAD_FEED = 1110
+LOAD_FEED = LOAD_PATH_WIDTH
 
 
 def centred(name, cell, y, nets):
@@ -320,7 +330,7 @@ def amplifier(name, path, drivers_path):
             Wire(x_node, [Pin("pair", x_node, side), (Pin("pair", x_node, side), x_jog),
                           (Pin("cascode", x_node, side), x_jog), Pin("cascode", x_node, side)], HEAVY),
             Wire(out, [Pin("cascode", out, side), (Pin("cascode", out, side), out_jog),
-                       (Pin("load", out, side), out_jog), Pin("load", out, side)], HEAVY),
+                       (Pin("load", out, side), out_jog), Pin("load", out, side)], OUTPUT_WIRE),
             Wire(out, [Pin("load", out, side), (Pin("load", out, side), port_y), Port(out)], SIGNAL),
             Wire("VDD", [Pin("load", "VDD", side), (Pin("load", "VDD", side), vdd_y), (0, vdd_y)]
                  + ([Port("VDD")] if side == "left" else []), LOAD_FEED),

@@ -17,6 +17,8 @@ PIN_LENGTH = 400
 END_REACH = 1000
 RING_LANDING = 800
 STRAP_VIAS = 2
+# rows of Via1 cuts on the head of a resistor on a widened net
+HEAD_ROWS = 3
 HALF_STRIP = (rules.VIA1_SIZE.value + 2 * rules.VIA1_METAL1_ENCLOSURE.value) // 2
 HALF_VIA = rules.VIA1_SIZE.value // 2
 ENDCAP = rules.VIA_METAL_ENDCAP.value
@@ -239,7 +241,9 @@ class _Router:
                         a, b = spans.get(s.net, (s.x, s.x))
                         spans[s.net] = (min(a, s.x), max(b, s.x))
                 for net, (a, b) in spans.items():
-                    a, b = a - HALF_VIA - ENDCAP, b + HALF_VIA + ENDCAP
+                    reach = max(self.strap_reach(s) for s in self.straps if s.row == r and s.side == side
+                                and s.net == net)
+                    a, b = a - reach, b + reach
                     for trunk_side in self.sides[net]:
                         t1, t2 = self.trunk_x[net, trunk_side]
                         a, b = min(a, t1 - ENDCAP), max(b, t2 + ENDCAP)
@@ -248,6 +252,10 @@ class _Router:
                 row_channels[side] = [(slot, {net: self.widths[r, side, net] for net, _, _ in slot})
                                       for slot in slots]
             self.channels.append(row_channels)
+
+    def strap_reach(self, strap):
+        """How far the strap reaches either side of its x, which its track must cover."""
+        return HALF_VIA + ENDCAP
 
     def channel_height(self, tracks):
         gaps = [_space(self.array, [n for n, _, _ in a], [n for n, _, _ in b])
@@ -332,8 +340,14 @@ class _Router:
         for strap in self.straps:
             r, x = strap.row, strap.x
             tx1, ty1, tx2, ty2 = self.local_track[r, strap.side, strap.net]
-            via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
-            put(r, "Via2", x - HALF_VIA, via_y, x + HALF_VIA, via_y + 2 * HALF_VIA)
+
+            # as many Via2 cuts along the strap as the track holds
+            cuts = max(1, (ty2 - ty1 - 2 * ENDCAP + rules.VIA1_SPACE.value) // via_pitch)
+            low_via = rules.snap((ty1 + ty2) / 2 - layout.cut_span(cuts) / 2)
+            for k in range(cuts):
+                put(r, "Via2", x - HALF_VIA, low_via + k * via_pitch, x + HALF_VIA,
+                    low_via + k * via_pitch + 2 * HALF_VIA)
+            via_y = low_via + (cuts - 1) * via_pitch
             if strap.kind == "gate":
                 bottom = height + BAR_VIA[0]
                 put(r, "Via1", x - HALF_VIA, bottom, x + HALF_VIA, bottom + 2 * HALF_VIA)
@@ -343,7 +357,9 @@ class _Router:
             if strap.kind == "dummy":
                 # the column and the gate bar of the dummy meet on Metal1
                 put(r, "Metal1", x - HALF_STRIP, 0, x + HALF_STRIP, height + BAR_METAL[1])
-            count = min(fit, max(STRAP_VIAS, rules.via_count(column_current[strap.net])))
+            # a widened net takes every cut its strip holds, for the resistance of its columns
+            wanted = fit if strap.net in self.array.widths else STRAP_VIAS
+            count = min(fit, max(wanted, rules.via_count(column_current[strap.net])))
             if strap.side == "top":
                 vias = [high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
             else:
@@ -356,7 +372,7 @@ class _Router:
                 put(r, "Metal2", x - HALF_STRAP, vias[0] - ENDCAP, x + HALF_STRAP,
                     via_y + 2 * HALF_VIA + ENDCAP)
             else:
-                put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP,
+                put(r, "Metal2", x - HALF_STRAP, low_via - ENDCAP, x + HALF_STRAP,
                     vias[-1] + 2 * HALF_VIA + ENDCAP)
 
     def draw_trunks(self):
@@ -535,6 +551,29 @@ class _ResistorRouter(_Router):
     def draw_head(self, placed):
         pass
 
+    def head_cuts(self, strap):
+        """Columns and rows of Via1 cuts on a head, the cuts its current needs, and its Metal1 width."""
+        pitch = rules.VIA1_SIZE.value + rules.VIA1_SPACE.value
+        width = next(p.unit.w_nm for p in self.tiling.rows[strap.row] if p.x <= strap.x < p.x + p.unit.width)
+        metal = width - 2 * rules.RPPD_HEAD_METAL_INSET
+        fit = (metal - 2 * rules.VIA1_METAL1_ENDCAP.value + rules.VIA1_SPACE.value) // pitch
+        carried = rules.via_count(self.current[strap.net] / self.share[strap.net])
+        needed = max(carried, HEAD_ROWS * fit) if strap.net in self.array.widths else carried
+        columns = min(needed, fit)
+        return columns, -(-needed // columns), carried, metal
+
+    def strap_reach(self, strap):
+        return layout.cut_span(self.head_cuts(strap)[0]) // 2 + 2 * ENDCAP
+
+    def size_nets(self):
+        """Track widths that also hold the Via2 cuts of every strap's current across its width."""
+        super().size_nets()
+        for strap in self.straps:
+            columns, _, carried, _ = self.head_cuts(strap)
+            rows = -(-carried // columns)
+            key = strap.row, strap.side, strap.net
+            self.widths[key] = max(self.widths[key], rules.ceil_grid(layout.cut_span(rows) + 2 * ENDCAP))
+
     def draw_straps(self):
         # A head that needs more Via1 cuts than one row across it holds gets
         # rows added beyond it, on Metal1 drawn out from the PCell's head.
@@ -543,14 +582,9 @@ class _ResistorRouter(_Router):
         low, high = rules.RPPD_HEAD_METAL
         endcap = rules.VIA1_METAL1_ENDCAP.value
         first = (low + high - size) // 2
-        share = {net: self.current[net] / self.share[net] for net in self.share}
         for strap in self.straps:
             r, x, side = strap.row, strap.x, strap.side
-            width = next(p.unit.w_nm for p in self.tiling.rows[r] if p.x <= x < p.x + p.unit.width)
-            metal = width - 2 * rules.RPPD_HEAD_METAL_INSET
-            needed = rules.via_count(share[strap.net])
-            columns = min(needed, (metal - 2 * endcap + rules.VIA1_SPACE.value) // pitch)
-            rows = -(-needed // columns)
+            columns, rows, carried, metal = self.head_cuts(strap)
             span = layout.cut_span(columns)
             left = rules.snap(x - span / 2)
             last = first + layout.cut_span(rows)
@@ -563,15 +597,15 @@ class _ResistorRouter(_Router):
             put(r, "Metal2", *self.beyond(side, (left - ENDCAP, first - ENDCAP, left + span + ENDCAP,
                                                  last + ENDCAP)))
 
-            # strap from the head to its track
-            _, ty1, _, ty2 = self.local_track[r, side, strap.net]
-            via_y = rules.snap((ty1 + ty2) / 2 - HALF_VIA)
-            put(r, "Via2", x - HALF_VIA, via_y, x + HALF_VIA, via_y + size)
+            # strap from the head to its track, as wide as the pad on the head, with
+            # its crossing filled by Via2 cuts, because it carries the load current
+            tx1, ty1, tx2, ty2 = self.local_track[r, side, strap.net]
+            x1, x2 = left - ENDCAP, left + span + ENDCAP
+            layout.via_array(self.plan, "Via2", *self.absolute(r, max(x1, tx1), ty1, min(x2, tx2), ty2), carried)
             if side == "top":
-                put(r, "Metal2", x - HALF_STRAP, self.height + first - ENDCAP, x + HALF_STRAP,
-                    via_y + size + ENDCAP)
+                put(r, "Metal2", x1, self.height + first - ENDCAP, x2, ty2)
             else:
-                put(r, "Metal2", x - HALF_STRAP, via_y - ENDCAP, x + HALF_STRAP, ENDCAP - first)
+                put(r, "Metal2", x1, ty1, x2, ENDCAP - first)
 
     def beyond(self, side, box):
         """A box given in distances beyond the end of the body, in row coordinates."""

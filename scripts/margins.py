@@ -14,6 +14,7 @@ NETLIST = "build/signoff/ifamp/netlists/ifamp.spice"
 ROLES = ("tail", "pair", "cascode")
 # the corner at which the load path carries most current and the cascodes have least VGS
 DROP_CORNER = "ff_hot"
+KEY = "huitile:margins:"
 
 
 def _one(args):
@@ -31,18 +32,35 @@ def measure(netlist, corners, folder, jobs):
 
 
 def misses(results):
-    """Every corner and role whose least margin is under the rule, and the drop over its budget."""
+    """(pending key, what was missed) of every role under the rule at a corner, and of the load path."""
     found = []
     for corner, (rows, drops) in results.items():
         for role in ROLES:
             value, state, device = margins.least(rows, role)
             if value < margins.RULE_MV:
-                found.append(f"{device.label} ({device.name}) {value:.1f} mV {state} at {corner}")
+                found.append((f"{KEY}{corner}", f"{device.label} ({device.name}) {value:.1f} mV {state} at {corner}"))
         if corner == DROP_CORNER:
             worst = max(drops.values(), key=lambda drop: drop["total"])
             if worst["total"] > margins.LOAD_DROP_MV:
-                found.append(f"load path drop {worst['total']:.1f} mV at {corner}")
+                found.append((f"{KEY}load_path", f"load path drop {worst['total']:.1f} mV at {corner}"))
     return found
+
+
+def pending_keys(path):
+    """The keys of signoff's pending list that name a margin or the load path."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: no pending list ({error.strerror})") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")
+            and line.split()[0].startswith(KEY)}
+
+
+def verdict(found, listed):
+    """Misses that no pending row holds, and pending rows under which nothing is missed."""
+    keys = {key for key, _ in found}
+    return [text for key, text in found if key not in listed], sorted(listed - keys)
 
 
 def report(results, netlist, corners):
@@ -92,7 +110,7 @@ def report(results, netlist, corners):
                          f"{drop['drains']:.2f} | {drop['total']:.2f} |")
     found = misses(results)
     lines += ["", "Every margin and the load path meet their budgets." if not found else
-              "Missed: " + "; ".join(found) + "."]
+              "Missed: " + "; ".join(text for _, text in found) + "."]
     return "\n".join(lines) + "\n", found
 
 
@@ -102,9 +120,11 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
     parser.add_argument("--work", default="build/margins")
     parser.add_argument("--out", default="doc/ifamp_margins.md")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
+        listed = pending_keys(args.pending)
         corners = margins.corners(args.limits)
         results = measure(args.netlist, corners, args.work, args.jobs)
         text, found = report(results, args.netlist, corners)
@@ -114,7 +134,15 @@ def main(argv=None):
     with open(args.out, "w") as handle:
         handle.write(text)
     print(text)
-    return 1 if found else 0
+    unlisted, stale = verdict(found, listed)
+    for key, what in found:
+        if key in listed:
+            print(f"margins.py: known miss, listed in {args.pending} as {key}: {what}")
+    for what in unlisted:
+        print(f"margins.py: missed and not listed in {args.pending}: {what}", file=sys.stderr)
+    for key in stale:
+        print(f"margins.py: {key} is listed in {args.pending}, but nothing under it is missed", file=sys.stderr)
+    return 1 if unlisted or stale else 0
 
 
 if __name__ == "__main__":

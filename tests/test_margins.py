@@ -112,6 +112,10 @@ def test_least_in_both_orders(values):
         margins.least(rows_of(*values), "pair")
 
 
+def texts(found):
+    return [text for _, text in found]
+
+
 @pytest.mark.parametrize("kwargs, missed", [
     ({"cascode": 29.99}, ["M3A (x0) 30.0 mV enabled at ff_hot"]),
     ({"cascode": 30.0}, []),
@@ -122,7 +126,7 @@ def test_least_in_both_orders(values):
     ({"total": 10.01, "corner": "ss_hot"}, []),
 ])
 def test_misses_just_past_each_limit(kwargs, missed):
-    assert script.misses(results(**kwargs)) == missed
+    assert texts(script.misses(results(**kwargs))) == missed
 
 
 @pytest.mark.parametrize("order", [("outp", "outm"), ("outm", "outp")])
@@ -130,7 +134,7 @@ def test_the_worse_side_sets_the_drop_in_both_orders(order):
     totals = dict(zip(order, (10.5, 2.0)))
     rows, _ = results()["ff_hot"]
     drops = {("enabled", output): drop(total) for output, total in totals.items()}
-    assert script.misses({"ff_hot": (rows, drops)}) == ["load path drop 10.5 mV at ff_hot"]
+    assert texts(script.misses({"ff_hot": (rows, drops)})) == ["load path drop 10.5 mV at ff_hot"]
 
 
 def test_margins_and_drops_against_a_second_run_and_a_hand_calculation(tmp_path):
@@ -169,3 +173,19 @@ def test_corners_come_from_the_limits_file(tmp_path):
 def test_every_run_is_single_threaded():
     text = margins.deck(SMALL, margins.devices(SMALL), margins.resistors(SMALL), "tt", 27)
     assert re.search(r"^set num_threads=1$", text, re.M)
+
+
+def test_a_listed_miss_is_known_and_a_listed_key_without_a_miss_fails(tmp_path):
+    found = script.misses(results(cascode=25.0, total=18.0))
+    assert [key for key, _ in found] == ["huitile:margins:ff_hot", "huitile:margins:load_path"]
+    assert script.verdict(found, {"huitile:margins:ff_hot", "huitile:margins:load_path"}) == ([], [])
+    assert script.verdict(found, {"huitile:margins:ff_hot"}) == (["load path drop 18.0 mV at ff_hot"], [])
+    assert script.verdict([], {"huitile:margins:ff_hot"}) == ([], ["huitile:margins:ff_hot"])
+
+
+def test_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# a comment\nhuitile:margins:ff_hot  reason\nhuitile:view:lef  other\n\n")
+    assert script.pending_keys(str(path)) == {"huitile:margins:ff_hot"}
+    with pytest.raises(ValueError, match="no pending list"):
+        script.pending_keys(str(tmp_path / "none"))

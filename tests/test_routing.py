@@ -38,7 +38,8 @@ def test_tracks_follow_current(plans):
     assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == max(rules.ceil_grid(tail / 4), ifamp.SIGNAL_WIDTH)
     assert widths["0:top:INP"] == ifamp.INPUT_WIDTH
     assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == rules.ceil_grid(tail / 2)
-    assert plans["cascode"].report["track_width_nm"]["0:bottom:OUTP"] == rules.ceil_grid(tail / 4)
+    assert plans["cascode"].report["track_width_nm"]["0:bottom:OUTP"] == max(rules.ceil_grid(tail / 4),
+                                                                            ifamp.OUTPUT_WIDTH)
 
 
 def test_asked_width_never_narrows_a_track():
@@ -272,3 +273,53 @@ def test_inner_dummies_of_rows_of_unequal_width_reach_the_ring_by_straps():
     for x1, y1, x2, y2 in boxes(plan, "Metal1"):
         assert not (y1 < spans[0][1] and y2 > spans[1][0]), (x1, y1, x2, y2)
     assert ("VSS", "left") in plan.trunks or ("VSS", "right") in plan.trunks
+
+
+def inside(box, outer):
+    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+
+
+def cuts_in(plan, layer, outer):
+    return [cut for cut in boxes(plan, layer) if inside(cut, outer)]
+
+
+@pytest.mark.parametrize("net, cuts", [("OUTP", 3), ("XA", 1)])
+def test_drain_straps_take_the_via2_cuts_their_track_holds(plans, net, cuts):
+    # a 1500 nm output track holds three cuts at the 410 nm pitch, a 555 nm X-node track one
+    plan = plans["cascode"]
+    side = "bottom" if net == "OUTP" else "top"
+    track = plan.tracks[0, side, net]
+    found = cuts_in(plan, "Via2", track)
+    columns = {(cut[0], cut[2]) for cut in found}
+    assert columns and all(len([c for c in found if (c[0], c[2]) == column]) == cuts for column in columns)
+
+
+def test_a_widened_net_fills_its_strips_with_via1(plans):
+    plan = plans["cascode"]
+    track = plan.tracks[0, "bottom", "OUTP"]
+    columns = {cut[0] for cut in cuts_in(plan, "Via2", track)}
+    per_strap = [len([cut for cut in boxes(plan, "Via1") if cut[0] == x and cut[1] > track[3]]) for x in columns]
+    assert min(count for count in per_strap if count) > routing.STRAP_VIAS
+
+
+def test_resistor_straps_carry_their_current_through_via2_arrays():
+    plan = routing.route(tile(ifamp.load()))
+    share = ifamp.sizes()["tail_ua_ff_hot"] / 2
+    for net in ("OUTP", "OUTM"):
+        track = plan.tracks[0, "top", net]
+        assert len(cuts_in(plan, "Via2", track)) >= rules.via_count(share)
+    vdd = plan.tracks[0, "bottom", "VDD"]
+    assert len(cuts_in(plan, "Via2", vdd)) >= 2 * rules.via_count(share)
+
+
+def test_resistor_track_widens_to_hold_the_cuts_of_its_current():
+    from huitile import primitives
+    from huitile.units import rppd
+
+    array = primitives.resistors("narrow", rppd("1u", "1.8u"), "AB", {"A": ("P", "M"), "B": ("P", "N")}, "VSS",
+                                 ["P", "M", "N", "VSS"], current_ua={"A": 500, "B": 500})
+    plan = routing.route(tile(array))
+    for key, track in plan.tracks.items():
+        if key[2] == "VSS":
+            continue
+        assert len(cuts_in(plan, "Via2", track)) >= rules.via_count(500), key

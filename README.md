@@ -2,7 +2,7 @@
 
 huitile compiles unit devices of the IHP SG13G2 process into matched layout arrays and writes the SPICE subcircuit of every array it tiles. One Python description of an array (its devices, a pattern string such as `ABBA/BAAB` and the nets) drives two back ends. The layout builder places the kit's SG13_dev PCells through KLayout and draws the gate bars, the routing channels and the tie ring. The netlister writes the same array as a subcircuit with one instance a unit. LVS therefore compares two independent renderings of one description.
 
-The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its five cells (input pair, steering cascode array, loads, bias mirror and the EN and ENB drivers) are built in this release, and so is a sweep of nmos and pmos pairs, mirrors and quads and of rppd arrays that signs off the primitives. The library also builds blocks from signed-off cells, and the drivers are the first such block. The block ifamp itself is listed in signoff/pending.
+The first design is the differential cascode IF amplifier of a pulsed-radar receiver, whose split cascodes steer the signal current so that the gain cancels when the block is disabled. Its five cells (input pair, steering cascode array, loads, bias mirror and the EN and ENB drivers) are built in this release, and so is a sweep of nmos and pmos pairs, mirrors and quads and of rppd arrays that signs off the primitives. The library also builds blocks from signed-off cells. The drivers are the first such block, and the block ifamp, the whole amplifier under one guard ring, is built from all five cells and signed off with them.
 
 ## Requirements
 
@@ -36,6 +36,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
+| `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not list |
 | `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
 | `make mismatch` | runs the isolation bench on 500 fixed-seed mismatch samples of the extracted block at every corner and writes doc/ifamp_mismatch.md (not part of CI) |
 | `python3 scripts/crossings.py` | runs the ac and current benches on the extracted block at the crossings of the specification's ranges and writes doc/ifamp_crossings.md (not part of CI) |
@@ -61,7 +62,7 @@ The router adds two bounds of its own. A routed unit needs two fingers or more, 
 
 Every row of a pattern gets one end dummy at each end, drawn with the finger width and length of its neighbour, its gate and outer terminal on the bulk net. Neighbouring units share a contact column only where the terminals that meet are on one net and both units have the same finger width and length. The tiler mirrors a unit where that lets it share. Elsewhere the diffusion is broken at the Act.b spacing.
 
-The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
+The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. Each strap lands on its track with as many Via2 cuts as the track holds across its width, and a strap of a net widened in the array's `widths` takes every Via1 cut that its Metal1 strip holds. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
 
 Each port leaves by a pin, a stack of Via2, Metal3, Via3 and a Metal4 pad on its trunk, labelled on Metal4. The pins sit in a band of the rows that no Metal3 track crosses, so a wire of the level above can land on the pad from Metal4 or Metal5. Pins that leave by the top (the default) sit in the highest such band, pins named in the array's `pin_ends` as leaving by the bottom in the lowest. The pins of a matched pair of nets are mirror twins about the axis of the array (the first net on the left, its partner on the right, at one height), and a net with trunks on both sides (a control net such as EN or TAIL) leaves by twin pins on both. The tie ring also carries a Via1 to Metal4 stack at the middle of its lower and upper sides, where the level above ties it by metal.
 
@@ -94,7 +95,7 @@ The layout builder draws each placed cell as a GDS instance of its own top cell,
 | ifamp_drivers_n, ifamp_drivers_p | EN ENB ENI ENBI ENO ENBO VSS (VCAS) | the pull-downs (on VSS) and the pull-ups (on VCAS, in an nwell ring) of both buffers |
 | ifamp_drivers | EN ENB ENO ENBO VCAS VSS | the block of the two driver arrays, the pmos array above the nmos array |
 
-The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C.
+The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C. Every millivolt that the load path drops is taken from the vds of the cascodes, so that path is widened beyond what its current needs. VDD, OUTP and OUTM of ifamp_load have tracks, trunks and pins 2 um wide, and OUTP and OUTM of ifamp_cascode and ifamp_plain_cascode 1.11 um.
 
 The pins follow the floorplan of the block. XA and XB leave the pair by the top and the cascode array by the bottom, the inputs and TAIL leave the pair by the bottom, OUTP and OUTM leave the cascode array by the top and the loads by the bottom, and VCAS, EN and ENB leave the cascode array by the bottom on both sides. The bias mirror brings TAIL out at the top and IBIAS and VSS at the bottom, each on both sides.
 
@@ -116,14 +117,28 @@ The block ifamp has the ports INP INM OUTP OUTM EN ENB IBIAS VDD VSS. Its cells 
 | TAIL | from the upper pins of the bias mirror to the lower pins of the pair on both sides, 1.2 um wide |
 | XA, XB | from the upper pins of the pair to the lower pins of the cascode array, mirror twins 1.2 um wide, jogged just above the pair |
 | ENO, ENBO | from the twin pins of the drivers out to channels 26.5 and 27.5 um from the axis, up beside the pair, and in to the EN and ENB pins of the cascode array on both sides |
-| OUTP, OUTM | from the upper pins of the cascode array to the lower pins of the loads, 1.2 um wide, then to the top of the block |
-| VDD | the VDD pin on the axis above the loads, with the feed of the loads on Metal5, and the VCAS branch of its own |
+| OUTP, OUTM | from the upper pins of the cascode array to the lower pins of the loads, 2 um wide, then to the top of the block |
+| VDD | the VDD pin on the axis above the loads, with the feed of the loads on Metal5 2 um wide, and the VCAS branch of its own |
 | VCAS (VDD) | from the VDD pin up, out to channels 28.5 um from the axis, down to the VCAS pins of the cascode array and to the supply of the drivers on both sides |
 | VSS | the guard ring, with the sources of the bias mirror and the drivers tapped to its lower side, and the rings of the pair, the cascode array and the loads tied to its two sides on Metal5 |
 
 VCAS is no net of its own. The schematic shows the M3 gates and the supply and nwell of the drivers on VDD, and LVS sees one net, but the extraction with wire resistance keeps the pieces of the branch apart from those of the load feed. `make branches` reads signoff's extracted netlist and takes the resistors of VDD apart at the VDD pin node. It fails unless the rppd heads fall in pieces of their own, apart from every piece that reaches an M3 gate or a source of the drivers.
 
 The couplings between the twin nets of the extracted block are tabulated by `make couplings` in Couplings of the extracted IF amplifier, against the fifth wiring rule: the couplings of XA and XB (and of INP and INM) to each output, to the EN and ENB gate nets (ENO, ENBO) and to IBIAS, and the totals of XA and XB.
+
+### Headroom
+
+Every conducting device of the signal path must keep 30 mV of vds − vdss at every corner. `make margins` (scripts/margins.py) reads signoff's extracted netlist of ifamp, runs the current testbench's stimulus to an operating point in both states at the nine corners, and takes vds from the voltages of the drain and source nodes of every finger of the tail, the pair and the conducting cascodes (M3 and M4 enabled, M3 and M5 disabled). It checks that it found the finger count that blocks/ifamp_sizes.json gives and that every such finger conducts. It also splits the drop of each side's load path in three: the VDD feed from the VDD port to the rppd head, the wiring from the other head to the output port, and the wiring from the output port to the farthest conducting cascode drain. Its report is Saturation margins of the extracted IF amplifier. A miss fails it unless signoff/pending lists it under huitile:margins:CORNER or huitile:margins:load_path, and a row there under which nothing is missed fails it too.
+
+The table gives the least margins at the specification's corners, of the core with the cells' wiring (Sizing of the IF amplifier core) and of the extracted block (`signoff run signoff/ifamp.toml` and `make margins` on the layout of this release).
+
+| device | core, worst corner | extracted block, worst corner |
+|---|---|---|
+| tail | 83 mV (ss, 125 °C) | 58.8 mV (ss_hot) |
+| pair | 54 mV (ff, 125 °C) | 36.6 mV (ff_hot) |
+| cascode | 37.8 mV (ff, 125 °C) | 24.6 mV (ff_hot, M3A), under the rule |
+
+The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 and M4 finger at −8.2 mV there. Its rppd straps reached their tracks through one Via2 cut each. The path as now drawn drops 19.1 mV at ff_hot (6.99 mV in the feed, 5.94 mV from the heads to the output, 6.19 mV to the farthest drain), against a budget of 10 mV. Both the budget and the cascode's margin at ff_hot are listed in signoff/pending with the attempts made. About 3.4 ohm of each head (its poly contacts and the Via1 cuts on it) lies outside the reach of the wiring.
 
 ### ifamp_plain
 
@@ -157,7 +172,7 @@ scripts/crossings.py runs the ac and current benches on the extracted block at t
 
 In a mirror, device A is the diode (drain and gate on DA) and device B the output (drain on DB, gate on DA). The unit counts follow the pattern, so `BAB` is 1:2 and `BBABABB` is 2:5. Unit counts (m, n) can be given in place of a pattern, and the pattern with the least centroid distance over the given number of rows is then taken (`BABB` for 1:3 in one row) and written with its distance into the build report. A pattern and counts given together must agree. The diode connection is drawn inside the cell, because the gate straps of A and its drains reach the same DA trunk. Track widths follow unit_ua, the current of one unit.
 
-A resistor array takes rppd units, and terminals gives each device letter its two nets (plus, minus). The units of one device are joined in parallel. Each row gets a dummy resistor at each end with both terminals on the bulk net. Units are placed 0.82 um apart (Sal.b beside the SalBlock of each), and never share anything. The head of each unit drops by a Metal2 strap to the channel beyond its end of the body, and a head that needs more Via1 cuts than its width holds gets more rows on Metal1 drawn out beyond it. The tiler draws rppd units with no bend or with one bend, whose two heads both lie at the lower end. The units of one array must share the length of their body.
+A resistor array takes rppd units, and terminals gives each device letter its two nets (plus, minus). The units of one device are joined in parallel. Each row gets a dummy resistor at each end with both terminals on the bulk net. Units are placed 0.82 um apart (Sal.b beside the SalBlock of each), and never share anything. The head of each unit drops by a Metal2 strap, as wide as the pad on the head, to the channel beyond its end of the body, and the crossing of strap and track is filled with Via2 cuts. A track is made wide enough to hold the cuts that the current of each of its straps needs. A head that needs more Via1 cuts than its width holds gets more rows on Metal1 drawn out beyond it, and a head on a widened net gets at least three rows. The tiler draws rppd units with no bend or with one bend, whose two heads both lie at the lower end. The units of one array must share the length of their body.
 
 A pmos array is drawn like an nmos array and is enclosed by an nwell ring in place of the ptap ring. NWell covers the ring and the array and encloses the ring by NW.e. The dummies have their gates and outer terminals on the well net. An array holds either nmos, pmos or rppd units alone.
 
