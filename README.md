@@ -138,7 +138,7 @@ The table gives the least margins at the specification's corners, of the core wi
 | pair | 54 mV (ff, 125 °C) | 36.6 mV (ff_hot) |
 | cascode | 37.8 mV (ff, 125 °C) | 24.6 mV (ff_hot, M3A), under the rule |
 
-The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 and M4 finger at −8.2 mV there. Its rppd straps reached their tracks through one Via2 cut each. The path as now drawn drops 19.1 mV at ff_hot (6.99 mV in the feed, 5.94 mV from the heads to the output, 6.19 mV to the farthest drain), against a budget of 10 mV. Both the budget and the cascode's margin at ff_hot are listed in signoff/pending with the attempts made. About 3.4 ohm of each head (its poly contacts and the Via1 cuts on it) lies outside the reach of the wiring.
+The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 and M4 finger at −8.2 mV there. Its rppd straps reached their tracks through one Via2 cut each. The path as now drawn drops 19.1 mV at ff_hot (6.99 mV in the feed, 5.94 mV from the heads to the output, 6.19 mV to the farthest drain), against a budget of 10 mV. Both the budget and the cascode's margin at ff_hot are listed in signoff/pending with the attempts made. By a hand estimate from the coefficients of the kit's extraction, about 3.4 ohm of each head (its poly contacts and the Via1 cuts on it) lies outside the reach of the wiring.
 
 ### ifamp_plain
 
