@@ -171,8 +171,10 @@ def main(argv=None):
         raise SystemExit(f"couplings.py: {error}") from None
 
     judged = rows(table, args.en_net, args.enb_net)
+    # the revision is read before the report is opened, which would mark the tree as changed
+    text = report(table, judged, args.netlist, args.en_net, args.enb_net, revision())
     with open(args.out, "w") as handle:
-        handle.write(report(table, judged, args.netlist, args.en_net, args.enb_net, revision()))
+        handle.write(text)
     misses = [row["pair"] for row in judged if row["miss"]]
     print(f"couplings.py: wrote {args.out}, {len(misses)} of {len(judged)} pairs miss")
     if args.strict and misses:
