@@ -32,5 +32,13 @@ let outp_db = vecmin({$enabled}.enabled_p - db(v(outp)))
 let outm_db = vecmin({$enabled}.enabled_m - db(v(outm)))
 echo "outp_db = $&outp_db"
 echo "outm_db = $&outm_db"
+
+* the tone of isolation_tran, the sixth point of the sweep
+let disabled_p = db(v(outp))
+let disabled_m = db(v(outm))
+let outp_1ghz_db = {$enabled}.enabled_p[5] - disabled_p[5]
+let outm_1ghz_db = {$enabled}.enabled_m[5] - disabled_m[5]
+echo "outp_1ghz_db = $&outp_1ghz_db"
+echo "outm_1ghz_db = $&outm_1ghz_db"
 .endc
 .end

@@ -9,6 +9,7 @@ from scripts import drivers
 SIZES = ifamp.sizes()
 DECK = "benches/isolation.sp"
 FIGURES = ["outp_db", "outm_db"]
+AT_1GHZ = ["outp_1ghz_db", "outm_1ghz_db"]
 PROCESS, TEMP = "ss", 125
 CHOSEN = drivers.subcircuit(drivers.load())
 WEAK = drivers.subcircuit(drivers.WEAK, ignore_layout=True)
@@ -45,12 +46,23 @@ def test_deck_form():
     assert text.count("ac lin 16 0.5e9 2e9") == 2
 
 
+def test_sixth_point_is_1_ghz():
+    with open(DECK) as handle:
+        text = handle.read()
+    sweeps = re.findall(r"^ac lin (\d+) (\S+) (\S+)$", text, re.M)
+    assert len(set(sweeps)) == 1
+    points, start, stop = int(sweeps[0][0]), float(sweeps[0][1]), float(sweeps[0][2])
+    assert start + 5 * (stop - start) / (points - 1) == pytest.approx(1e9, rel=1e-12)
+    for output, side in (("outp", "p"), ("outm", "m")):
+        assert f"let {output}_1ghz_db = {{$enabled}}.enabled_{side}[5] - disabled_{side}[5]" in text
+
+
 def test_symmetric_core_reads_over_100_db(tmp_path):
     figures = bench(tmp_path, [block(tmp_path, "clean")])
     assert min(figures.values()) > 100
     with open(tmp_path / "bench" / "run.sp.out") as handle:
         printed = spice.FIGURE.findall(handle.read())
-    assert sorted(name for name, _ in printed) == sorted(FIGURES)
+    assert sorted(name for name, _ in printed) == sorted(FIGURES + AT_1GHZ)
 
 
 def test_planted_enb_coupling_with_the_plans_driver(tmp_path):
@@ -83,6 +95,24 @@ def test_xa_to_outp_against_a_second_simulation(tmp_path):
         assert least[output][1] == pytest.approx(2e9)
         assert difference[output][0] > least[output][0] + 6
     assert figures["outp_db"] < 70 and figures["outm_db"] > figures["outp_db"] + 2
+
+
+def test_1_ghz_figures_against_a_one_point_sweep(tmp_path):
+    netlist = block(tmp_path, "xa_outp", (("x1", "outp", 1.0),))
+    figures = spice.bench(DECK, [netlist], PROCESS, TEMP, tmp_path / "bench", FIGURES + AT_1GHZ)
+
+    # the deck without its 1 GHz lines, swept at 1 GHz alone
+    with open(DECK) as handle:
+        lines = handle.read().splitlines()
+    kept = [line for line in lines if "1ghz" not in line and not line.startswith("let disabled_")]
+    deck = tmp_path / "one_point.sp"
+    deck.write_text("\n".join(kept).replace("ac lin 16 0.5e9 2e9", "ac lin 1 1e9 1e9") + "\n")
+    one = spice.bench(deck, [netlist], PROCESS, TEMP, tmp_path / "one", FIGURES)
+
+    for output in ("outp", "outm"):
+        assert figures[f"{output}_1ghz_db"] == pytest.approx(one[f"{output}_db"], abs=0.001)
+        assert figures[f"{output}_1ghz_db"] > figures[f"{output}_db"] + 2
+    assert 67 < figures["outp_1ghz_db"] < 70.5
 
 
 def test_least_at_the_low_edge_against_a_second_simulation(tmp_path):

@@ -256,13 +256,8 @@ def transient(tmp_path, netlist, name="tran"):
 
 
 def at_one_gigahertz(tmp_path, netlist, name="ac"):
-    # the isolation bench's two sweeps cut to the one point 1 GHz
-    with open(AC_DECK) as handle:
-        text = handle.read()
-    assert text.count("ac lin 16 0.5e9 2e9") == 2
-    deck = tmp_path / "isolation_1ghz.sp"
-    deck.write_text(text.replace("ac lin 16 0.5e9 2e9", "ac lin 1 1e9 1e9"))
-    return spice.bench(deck, [netlist], PROCESS, TEMP, tmp_path / name, ["outp_db", "outm_db"])
+    found = spice.bench(AC_DECK, [netlist], PROCESS, TEMP, tmp_path / name, ["outp_1ghz_db", "outm_1ghz_db"])
+    return {f"{output}_db": found[f"{output}_1ghz_db"] for output in ("outp", "outm")}
 
 
 @pytest.mark.parametrize("name, couplings, driver, ranges", [
