@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins tone
 
 all: deps layouts netlists signoff
 
@@ -68,6 +68,9 @@ branches:
 
 margins:
 	$(PYTHON) scripts/margins.py
+
+tone:
+	$(PYTHON) scripts/tone_check.py
 
 mismatch: layouts netlists
 	$(PYTHON) scripts/mismatch.py

@@ -177,15 +177,18 @@ def test_every_run_is_single_threaded():
 
 def test_a_listed_miss_is_known_and_a_listed_key_without_a_miss_fails(tmp_path):
     found = script.misses(results(cascode=25.0, total=18.0))
-    assert [key for key, _ in found] == ["huitile:margins:ff_hot", "huitile:margins:load_path"]
-    assert script.verdict(found, {"huitile:margins:ff_hot", "huitile:margins:load_path"}) == ([], [])
-    assert script.verdict(found, {"huitile:margins:ff_hot"}) == (["load path drop 18.0 mV at ff_hot"], [])
-    assert script.verdict([], {"huitile:margins:ff_hot"}) == ([], ["huitile:margins:ff_hot"])
+    assert [key for key, _ in found] == ["margins:ff_hot", "margins:load_path"]
+    assert script.verdict(found, {"margins:ff_hot", "margins:load_path"}) == ([], [])
+    assert script.verdict(found, {"margins:ff_hot"}) == (["load path drop 18.0 mV at ff_hot"], [])
+    assert script.verdict([], {"margins:ff_hot"}) == ([], ["margins:ff_hot"])
 
 
 def test_pending_keys(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# a comment\nhuitile:margins:ff_hot  reason\nhuitile:view:lef  other\n\n")
-    assert script.pending_keys(str(path)) == {"huitile:margins:ff_hot"}
+    path.write_text("# a comment\nhuitile:study:crossings  two misses, margins:ff_hot and margins:load_path\n"
+                    "huitile:view:lef  margins:tt named under another row\n\n")
+    assert script.pending_keys(str(path)) == {"margins:ff_hot", "margins:load_path"}
+    path.write_text("huitile:study:crossings  nothing of the margins\n")
+    assert script.pending_keys(str(path)) == set()
     with pytest.raises(ValueError, match="no pending list"):
         script.pending_keys(str(tmp_path / "none"))

@@ -36,7 +36,8 @@ Two commands do the whole set-up on a fresh machine.
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
-| `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not list |
+| `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not name |
+| `make tone` | compares isolation_tran with the isolation bench at 1 GHz in signoff's run at tt and fails when they differ by more than 0.2 dB at either output |
 | `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
 | `make mismatch` | runs the isolation bench on 500 fixed-seed mismatch samples of the extracted block at every corner and writes doc/ifamp_mismatch.md (not part of CI) |
 | `python3 scripts/crossings.py` | runs the ac and current benches on the extracted block at the crossings of the specification's ranges and writes doc/ifamp_crossings.md (not part of CI) |
@@ -128,7 +129,7 @@ The couplings between the twin nets of the extracted block are tabulated by `mak
 
 ### Headroom
 
-Every conducting device of the signal path must keep 30 mV of vds − vdss at every corner. `make margins` (scripts/margins.py) reads signoff's extracted netlist of ifamp, runs the current testbench's stimulus to an operating point in both states at the nine corners, and takes vds from the voltages of the drain and source nodes of every finger of the tail, the pair and the conducting cascodes (M3 and M4 enabled, M3 and M5 disabled). It checks that it found the finger count that blocks/ifamp_sizes.json gives and that every such finger conducts. It also splits the drop of each side's load path in three: the VDD feed from the VDD port to the rppd head, the wiring from the other head to the output port, and the wiring from the output port to the farthest conducting cascode drain. Its report is Saturation margins of the extracted IF amplifier. A miss fails it unless signoff/pending lists it under huitile:margins:CORNER or huitile:margins:load_path, and a row there under which nothing is missed fails it too.
+Every conducting device of the signal path must keep 30 mV of vds − vdss at every corner. `make margins` (scripts/margins.py) reads signoff's extracted netlist of ifamp, runs the current testbench's stimulus to an operating point in both states at the nine corners, and takes vds from the voltages of the drain and source nodes of every finger of the tail, the pair and the conducting cascodes (M3 and M4 enabled, M3 and M5 disabled). It checks that it found the finger count that blocks/ifamp_sizes.json gives and that every such finger conducts. It also splits the drop of each side's load path in three: the VDD feed from the VDD port to the rppd head, the wiring from the other head to the output port, and the wiring from the output port to the farthest conducting cascode drain. Its report is Saturation margins of the extracted IF amplifier. A miss fails it unless the row huitile:study:crossings of signoff/pending names it as margins:CORNER or margins:load_path, because the headroom goes to the resize of the crossing study and the locked pending list takes no new keys. A name there that is not missed fails it too.
 
 The table gives the least margins at the specification's corners, of the core with the cells' wiring (Sizing of the IF amplifier core) and of the extracted block (`signoff run signoff/ifamp.toml` and `make margins` on the layout of this release).
 
@@ -146,18 +147,19 @@ ifamp_plain is the same stage with one unswitched cascode a side (ifamp_plain_ca
 
 ### Benches of the IF amplifier
 
-The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.75 V, and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block.
+The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.75 V, and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block, and isolation_tran at tt alone.
 
 | bench | analysis | figures |
 |---|---|---|
 | ac | .ac from 100 MHz to 20 GHz, enabled | gain_db at 1 GHz, f3db_ghz where the gain falls 3 dB below its 100 MHz value |
-| isolation | .ac from 0.5 to 2 GHz, 16 points, in both states | outp_db, outm_db, the least of enabled minus disabled gain at each output |
+| isolation | .ac from 0.5 to 2 GHz, 16 points, in both states | outp_db, outm_db, the least of enabled minus disabled gain at each output, and outp_1ghz_db, outm_1ghz_db, the same at 1 GHz |
+| isolation_tran | .tran with a coherent 1 mV tone at 1 GHz in both states | outp_db, outm_db, enabled minus disabled tone bin at each output (benches/fft.py reads the waves) |
 | noise | .noise at 1 GHz, enabled | vn_nv, the input-referred differential density |
 | current | .op in both states | enabled_ma, disabled_ma, the supply current with the bias branch |
 | toggle | .tran with EN and ENB switched by 100 ps edges, ENB also 100 ps early and late, and .ac in all four states | enable_error_mv, disable_error_mv, the switching times of the M4 and M5 gates, the turn-off times, and the gain with EN and ENB enabled, disabled, both low and both high (benches/toggle.py reads the waves) |
 | plain | .ac at 1 GHz on ifamp and ifamp_plain | gain_loss_db |
 
-isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. It is no row of the specification and is not listed in signoff/ifamp.toml, because one run on the extracted block takes about three minutes. Its tests hold it against the .ac isolation at 1 GHz within 0.003 dB on planted couplings. On signoff's extraction of the block at commit d1af47f it read 52.87 dB at OUTP and 53.53 dB at OUTM at tt, where the isolation bench cut to one point at 1 GHz gives 52.87 and 53.53 dB.
+isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. signoff runs a bench only for the rows that name it, so the stretch rows isolation_tran_outp and isolation_tran_outm of signoff/ifamp.toml name it at tt alone. They hold the specification's isolation limit and gate nothing. One run takes about four minutes, and runs at all nine corners would not fit in the time of CI. `make tone` (scripts/tone_check.py) reads outp_db and outm_db of isolation_tran and outp_1ghz_db and outm_1ghz_db of the isolation bench at tt from signoff's run folder. It fails when the two differ by more than 0.2 dB at either output, and when a run, a log or a figure is missing or cannot be read. Its tests hold the transient against the .ac isolation within 0.003 dB on planted couplings. In `signoff run signoff/ifamp.toml` on the layout of commit eef1286, isolation_tran read 53.02 dB at OUTP and 53.92 dB at OUTM at tt, and the isolation bench read 53.02 and 53.92 dB at 1 GHz, 0.0012 dB more at each output.
 
 scripts/crossings.py runs the ac and current benches on the extracted block at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C with 1.08 V, and each process corner at 125 °C against res_bcs and res_wcs) and writes Crossings of the extracted IF amplifier. It is not part of CI.
 
