@@ -11,6 +11,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard huitile/*.py blocks/*.py)
 
+# a recipe that fails leaves no target that a later step could judge
+.DELETE_ON_ERROR:
+
 .PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins tone
 
 all: deps layouts netlists signoff

@@ -157,3 +157,33 @@ Findings of the review of the extraction, views and crossings
      - minor
      - isolation_tran is a [[bench]] of signoff/ifamp.toml, named by two stretch rows at tt alone, and the isolation bench prints its figures at 1 GHz.
      - `make tone` in CI compares the two at tt and fails beyond 0.2 dB at either output, and its tests (tests/test_tone_check.py) cover a case just past 0.2 dB each way at each output, missing and garbled figures and logs. In the signoff run on the layout of commit eef1286 the two agree within 0.0012 dB.
+
+Findings of the review of the block layer
+-----------------------------------------
+
+A review built held-out blocks and bad descriptions against the block layer. Its cases are numbered A1 to A9, and the four below changed the design. The others (a block port or cell port left unwired, a tap under the least metal area, a width off the grid, a layout left behind by a refused build, a duplicate instance named in no message) are refused or mended as the README section Blocks describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The netlister wrote a netlist for descriptions that the layout builder refuses: overlapping places, a wire onto a pin of another net or 100 nm from one, a wire with no length or askew, a nested block port that no Port brings out, a pin on the side that a mirror flag moved, a Port that is no block port, a pin on an instance that is not placed.
+     - serious
+     - The netlister plans a block before it writes, so one set of checks refuses for both back ends, and each build script removes the output of an earlier build first.
+     - test_both_back_ends_refuse_and_write_nothing runs scripts/build_netlist.py and scripts/build_layout.py (in KLayout) on each case of tests/cases/block_cases.py over a file of an earlier build, and test_one_check_refuses_for_both_back_ends calls both in Python.
+   * - A2
+     - Two different arrays placed under one cell name were accepted. The second was drawn with the geometry of the first and netlisted as the subcircuit of the first.
+     - serious
+     - The builder compares what each cell of a name draws, anywhere below the block, and refuses a difference with a message that names both places. The netlister plans first and refuses the same, and it also refuses two subcircuits of one name whose text differs.
+     - the case one_name_two_cells in both tests above.
+   * - A5
+     - A horizontal Metal5 run on a wider Metal4 pin, or a tap from a pin, filled the whole pin with Via4 cuts while the Metal5 stopped at the pin's centre, which fails M5.c1. ifamp passed only because its taps come in symmetric pairs.
+     - serious
+     - The cuts into the wire's metal are placed in the part of the pin that the run covers.
+     - test_every_via4_lies_under_the_metal5_above_it on a one-point tap across a wider pin (the case tapped_sideways) and on ifamp.

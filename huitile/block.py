@@ -86,9 +86,12 @@ def ports_of(cell):
 
 def check(block):
     """Refuses a block whose nets, ports or positions are wrong, naming the cell and the port."""
-    names = [place.name for place in block.places]
-    if len(set(names)) != len(names):
-        raise ValueError(f"{block.name}: an instance name is used twice")
+    seen = {}
+    for place in block.places:
+        if place.name in seen:
+            raise ValueError(f"{block.name}: instance name {place.name} is used twice, by "
+                             f"{seen[place.name].cell.name} and {place.cell.name}")
+        seen[place.name] = place
     nets = set()
     for place in block.places:
         ports = ports_of(place.cell)
@@ -119,17 +122,25 @@ def plan(cell):
 
 
 def netlist(cell):
-    """The subcircuits of a cell and of every cell under it, each once, the cell last."""
+    """The subcircuits of a cell and of every cell under it, each once, the cell last.
+
+    The cell is planned first, so the netlister refuses every description that
+    the layout builder refuses.
+    """
+    plan(cell)
     found = {}
     _subcircuits(cell, found)
     return "".join(found.values())
 
 
 def _subcircuits(cell, found):
-    if cell.name in found:
-        return
     if not isinstance(cell, Block):
-        found[cell.name] = subckt(tiler.tile(cell))
+        text = subckt(tiler.tile(cell))
+        if found.get(cell.name, text) != text:
+            raise ValueError(f"{cell.name}: two different cells are netlisted under this name")
+        found[cell.name] = text
+        return
+    if cell.name in found:
         return
     check(cell)
     for place in cell.places:
@@ -140,6 +151,13 @@ def _subcircuits(cell, found):
         lines.append(f"X{place.name} {' '.join(nets)} {place.cell.name}")
     lines.append(f".ends {cell.name}")
     found[cell.name] = "\n".join(lines) + "\n"
+
+
+def _drawn(child):
+    """What a plan draws, to tell two cells of one name apart."""
+    return (tuple(child.boxes), tuple(repr(item) for item in child.pcells), tuple(child.loops),
+            tuple(child.labels), tuple((grandchild.name, mirror, dx, dy) for grandchild, mirror, dx, dy, _
+                                       in child.children))
 
 
 def outline(child):
@@ -169,21 +187,68 @@ class _Builder:
         self.block = block
         self.plan = layout.Plan(block.name)
         self.placed = {}
+        self.children = {}
         self.child_pins = []
+        self.reached = set()
+        self.deferred = []
 
     def run(self):
         self.place_cells()
+        self.check_names()
         self.check_overlaps()
         self.draw_wires()
         self.join_ends()
         outer = self.draw_guard_ring()
+        self.check_complete()
         self.name_port_sides(outer)
         self.plan.report = self.report(outer)
         return self.plan
 
+    def check_names(self):
+        """Refuses two different cells under one name anywhere below the block."""
+        seen = {}
+
+        def walk(child, where):
+            drawn = _drawn(child)
+            if child.name == self.block.name:
+                raise ValueError(f"{self.block.name}: {where} bears the name of the block")
+            if child.name in seen and seen[child.name][0] != drawn:
+                raise ValueError(f"{self.block.name}: {seen[child.name][1]} and {where} are two different "
+                                 f"cells under the name {child.name}")
+            seen.setdefault(child.name, (drawn, where))
+            for grandchild, *_ in child.children:
+                walk(grandchild, f"{grandchild.name} inside {where}")
+
+        for place, _, _ in self.placed.values():
+            walk(self.children[place.name], f"{place.name} ({place.cell.name})")
+
+    def check_complete(self):
+        """Refuses a block port that no Port labels, and a shared cell port that no wire reaches."""
+        labelled = {label[1] for label in self.plan.labels}
+        if self.block.guard_ring:
+            labelled.add(self.block.bulk)
+        for port in self.block.ports:
+            if port not in labelled:
+                raise ValueError(f"{self.block.name}: port {port} of the block is labelled by no wire that "
+                                 f"ends on Port({port!r})")
+        users = {}
+        for place in self.block.places:
+            for port, net in place.nets.items():
+                users.setdefault(net, []).append((place, port))
+        for net, ends in users.items():
+            if len(ends) < 2 and net not in self.block.ports:
+                continue
+            for place, port in ends:
+                if (place.name, port) not in self.reached:
+                    raise ValueError(f"{self.block.name}: port {port} of {place.name} ({place.cell.name}) is on "
+                                     f"{net}, but no wire ends on its pin")
+
     def place_cells(self):
         for place in self.block.places:
-            child = plan(place.cell)
+            try:
+                child = plan(place.cell)
+            except ValueError as error:
+                raise ValueError(f"{self.block.name}: {place.name} ({place.cell.name}): {error}") from None
             x1, y1, x2, y2 = outline(child)
             if place.mirror:
                 dx = place.x + x2
@@ -192,6 +257,7 @@ class _Builder:
             dy = place.y - y1
             box = (place.x, place.y, place.x + x2 - x1, place.y + y2 - y1)
             self.plan.children.append((child, place.mirror, dx, dy, box))
+            self.children[place.name] = child
             pins = []
             for pin in child.pins:
                 a, b, c, d = pin.box
@@ -223,6 +289,10 @@ class _Builder:
                              f"({place.cell.name}), which is on {place.nets[end.port]}")
         found = [pin for pin in pins if pin.net == end.port
                  and (not end.side or pin.side == end.side) and (not end.end or pin.end == end.end)]
+        if not found:
+            sides = sorted({f"{pin.side} {pin.end}".strip() for pin in pins if pin.net == end.port})
+            raise ValueError(f"{self.block.name}: port {end.port} of {place.name} ({place.cell.name}) has no pin "
+                             f"on side {end.side or 'any'} {end.end}".rstrip() + f", only on {', '.join(sides)}")
         if len(found) != 1:
             raise ValueError(f"{self.block.name}: port {end.port} of {place.name} ({place.cell.name}) has "
                              f"{len(found)} pins on side {end.side or 'any'}, one needed")
@@ -272,6 +342,10 @@ class _Builder:
             if wire.width < WIRE_WIDTH:
                 raise ValueError(f"{self.block.name}: wire of {wire.net} is {wire.width} nm wide, "
                                  f"under {WIRE_WIDTH} nm")
+            if not isinstance(wire.width, int) or wire.width % (2 * rules.GRID.value):
+                raise ValueError(f"{self.block.name}: wire of {wire.net} is {wire.width} nm wide, which puts "
+                                 f"its edges off the {rules.GRID.value} nm grid (a multiple of "
+                                 f"{2 * rules.GRID.value} nm is needed)")
             points, ends = self.resolve(wire)
             ports = dict(ends)
             for index in (0, len(points) - 1):
@@ -289,6 +363,7 @@ class _Builder:
             if not segments and not any(isinstance(end, Tap) for end in ports.values()):
                 raise ValueError(f"{self.block.name}: wire of {wire.net} has no length")
             half = wire.width // 2
+            first_box = len(self.wire_boxes)
             for direction, (x1, y1), (x2, y2) in segments:
                 box = (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
                 self.add(wire.net, LAYER[direction], box)
@@ -306,7 +381,12 @@ class _Builder:
                 x, y = points[index]
                 square = (x - half, y - half, x + half, y + half)
                 if isinstance(end, layout.Pin):
-                    self.land(wire.net, end, layer, (x, y))
+                    self.reached.add((wire.points[index].place, wire.points[index].port))
+                    if segments:
+                        run = self.wire_boxes[first_box + (0 if index == 0 else len(segments) - 1)][2]
+                        self.land(wire.net, end, layer, run)
+                    else:
+                        self.deferred.append((wire, end, layer))
                 elif isinstance(end, Port):
                     if end.net != wire.net:
                         raise ValueError(f"{self.block.name}: port {end.net} on a wire of {wire.net}")
@@ -377,13 +457,23 @@ class _Builder:
                 self.plan.box(layer, x1, y1, x2, y2)
                 drawn.append((x1, y1, x2, y2))
 
-    def land(self, net, pin, layer, point):
-        """Stacks vias from the pin's metal up to the wire's metal inside the pin box."""
+    def land(self, net, pin, layer, run):
+        """Stacks vias from the pin's metal up to the wire's metal inside the pin box.
+
+        The cuts into the wire's metal stay where the run of the wire covers the
+        pin, because a pin wider than the wire would otherwise hold cuts that
+        the wire's metal does not enclose.
+        """
         x1, y1, x2, y2 = pin.box
         low, high = STACK.index(pin.layer), STACK.index(layer)
         for lower, upper in zip(STACK[low:high], STACK[low + 1:high + 1]):
-            self.via(net, lower, upper, pin.box)
-            if upper != layer:
+            if upper == layer:
+                box = (max(x1, run[0]), max(y1, run[1]), min(x2, run[2]), min(y2, run[3]))
+                if box[2] <= box[0] or box[3] <= box[1]:
+                    raise ValueError(f"{self.block.name}: a wire of {net} ends beside its pin {pin.net}")
+                self.via(net, lower, upper, box)
+            else:
+                self.via(net, lower, upper, pin.box)
                 self.plan.box(upper, x1, y1, x2, y2)
 
     def draw_guard_ring(self):
@@ -395,21 +485,31 @@ class _Builder:
         inner = (x1 - GUARD_CLEARANCE, y1 - GUARD_CLEARANCE, x2 + GUARD_CLEARANCE, y2 + GUARD_CLEARANCE)
         inner = tuple(rules.snap(value) for value in inner)
         outer = rings.draw(self.plan, rings.PTAP, self.block.bulk, inner, GUARD_WIDTH)
+        # the metals between the ring and the tap are drawn long enough along
+        # the ring for their least area
+        reach = rules.ceil_grid(1e6 * rules.METALN_AREA.value / GUARD_WIDTH) // 2
+        runs = {}
         for wire, tap, (x, y), half in self.taps:
             if tap.side in ("bottom", "top"):
                 band = (inner[1] - GUARD_WIDTH, inner[1]) if tap.side == "bottom" else (inner[3], inner[3] + GUARD_WIDTH)
                 box = (x - half, band[0], x + half, band[1])
+                stack = (x - max(half, reach), band[0], x + max(half, reach), band[1])
                 layer = "Metal4"
-                self.add(wire.net, layer, (x - half, min(y, band[0]), x + half, max(y, band[1])))
+                run = (x - half, min(y, band[0]), x + half, max(y, band[1]))
             else:
                 band = (inner[0] - GUARD_WIDTH, inner[0]) if tap.side == "left" else (inner[2], inner[2] + GUARD_WIDTH)
                 box = (band[0], y - half, band[1], y + half)
+                stack = (band[0], y - max(half, reach), band[1], y + max(half, reach))
                 layer = "Metal5"
-                self.add(wire.net, layer, (min(x, band[0]), y - half, max(x, band[1]), y + half))
+                run = (min(x, band[0]), y - half, max(x, band[1]), y + half)
+            self.add(wire.net, layer, run)
+            runs[id(wire)] = run
             for lower, upper in zip(STACK[:STACK.index(layer)], STACK[1:STACK.index(layer) + 1]):
                 self.via(wire.net, lower, upper, box)
                 if upper != layer:
-                    self.plan.box(upper, *box)
+                    self.plan.box(upper, *stack)
+        for wire, end, layer in self.deferred:
+            self.land(wire.net, end, layer, runs[id(wire)])
         return outer
 
     def name_port_sides(self, outer):

@@ -13,6 +13,13 @@ if not name:
     sys.exit(2)
 out = globals().get("out") or f"build/gds/{name}.gds"
 modules = globals().get("module")
+report = os.path.join("build", "report", f"{name}.json")
+
+# a refused build must leave no layout of an earlier one behind
+for old in (out, report):
+    if os.path.exists(old):
+        os.remove(old)
+
 try:
     plan = block.plan(cells.describe(name, modules.split(",") if modules else None))
 except ValueError as error:
@@ -21,7 +28,6 @@ except ValueError as error:
     sys.stderr.write(f"build_layout.py: {message}\n")
     sys.exit(1)
 draw(plan, out)
-report = os.path.join("build", "report", f"{name}.json")
 os.makedirs(os.path.dirname(report), exist_ok=True)
 with open(report, "w") as handle:
     json.dump(plan.report, handle, indent=1, sort_keys=True)

@@ -12,6 +12,8 @@ parser.add_argument("--out")
 parser.add_argument("--module", action="append", help="description module (default blocks.ifamp)")
 args = parser.parse_args()
 out = args.out or f"build/netlist/{args.cell}.spice"
+if os.path.exists(out):
+    os.remove(out)
 try:
     text = block.netlist(cells.describe(args.cell, args.module))
 except ValueError as error:

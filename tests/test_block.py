@@ -5,7 +5,7 @@ import pytest
 from blocks import ifamp
 from huitile import block, layout, rules
 from huitile.block import Block, Pin, Place, Port, Tap, Wire
-from tests.cases import small_cells
+from tests.cases import block_cases, small_cells
 
 
 def two_cells(nets=None, second=(20000, 0), wires=None, guard=False, ports=None):
@@ -32,7 +32,7 @@ def test_overlapping_cells_are_refused():
     inside = width[2] - width[0] - 5
     with pytest.raises(ValueError, match=r"left \(good_small\) overlaps right \(good_small\)"):
         block.plan(two_cells(second=(inside, 0)))
-    block.plan(two_cells(second=(inside + 5, 0)))
+    block.plan(small_cells.twin(second=inside + 5))
 
 
 @pytest.mark.parametrize("x", [20002, 20000.5])
@@ -96,8 +96,8 @@ def test_askew_wire_is_refused():
 
 
 def test_corner_gets_a_via4_and_a_pin_on_metal5_lands_by_one():
-    wires = [Wire("DA", [Pin("left", "DA"), (Pin("left", "DA"), 30000), (40000, 30000), Port("DA")])]
-    plan = block.plan(two_cells(wires=wires))
+    plan = block.plan(block_cases.with_wires(small_cells.twin(), Wire(
+        "DA", [Pin("left", "DA"), (Pin("left", "DA"), 30000), (40000, 30000), Port("DA")])))
     assert len([b for b in plan.boxes if b[0] == "Via4"]) >= 1
     assert ("Metal5.pin", "DA") in [label[:2] for label in plan.labels]
 
@@ -120,7 +120,7 @@ def test_mirrored_cell_swaps_its_twin_pins():
 
 def test_guard_ring_encloses_everything_and_taps_reach_it():
     wires = [Wire("VSS", [Pin("left", "VSS", "axis", "bottom"), Tap("bottom")])]
-    plan = block.plan(two_cells(wires=wires, guard=True))
+    plan = block.plan(block_cases.tapped())
     outer, inner = [(o, i) for layer, o, i in plan.loops if layer == "Activ"][0]
     for _, _, _, _, box in plan.children:
         assert inner[0] < box[0] and inner[1] < box[1] and box[2] < inner[2] and box[3] < inner[3]
@@ -190,7 +190,7 @@ def test_layers_of_the_block_are_known():
 
 def test_corners_closer_than_the_width_share_their_cuts():
     wires = [Wire("DA", [Port("DA"), (0, 30000), (0, 32000), (400, 32000), (400, 34000), Port("DA")], 1200)]
-    plan = block.plan(two_cells(wires=wires))
+    plan = block.plan(block_cases.with_wires(small_cells.twin(), *wires))
     cuts = [b[1:] for b in plan.boxes if b[0] == "Via4"]
     assert cuts
     space = rules.VIA1_SPACE.value
@@ -198,3 +198,85 @@ def test_corners_closer_than_the_width_share_their_cuts():
         assert c - a == d - b == rules.VIA1_SIZE.value
         for e, f, g, h in cuts[i + 1:]:
             assert g + space <= a or c + space <= e or h + space <= b or d + space <= f
+
+
+REFUSED = {
+    "overlapping": r"overlapping: left \(good_small\) overlaps right \(good_small\)",
+    "onto_another_net": r"a wire of DA ends on port DB of left \(good_small\), which is on DB",
+    "too_close": r"Metal5 of DA comes within 210 nm of DB",
+    "zero_length": r"wire of DA has no length",
+    "diagonal": r"wire of DA runs askew",
+    "nested_port_unlabelled": r"core \(inner_unlabelled\): inner_unlabelled: port S of the block is labelled by no wire",
+    "mirrored_side": r"port DA of left \(good_small\) has no pin on side left, only on right",
+    "port_not_of_the_block": r"S is no port of the block",
+    "unplaced_instance": r"a wire of DA ends on ghost, which is not placed",
+    "one_name_two_cells": r"left \(good_small\) and right \(good_small\) are two different cells under the name "
+                          r"good_small",
+    "block_port_unlabelled": r"port DB of the block is labelled by no wire that ends on Port",
+    "cell_port_unwired": r"port GB of right \(good_small\) is on G, but no wire ends on its pin",
+    "width_off_the_grid": r"wire of DA is 301 nm wide, which puts its edges off the 5 nm grid",
+    "width_odd_step": r"wire of DA is 305 nm wide",
+    "instance_twice": r"instance name left is used twice",
+}
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_both_back_ends_refuse_and_write_nothing(tmp_path, name):
+    import os
+    import subprocess
+    import sys
+
+    netlist, layout_out = tmp_path / f"{name}.spice", tmp_path / f"{name}.gds"
+    for old in (netlist, layout_out):
+        old.write_text("an earlier build\n")
+    result = subprocess.run([sys.executable, "scripts/build_netlist.py", name, "--out", str(netlist),
+                             "--module", "tests.cases.block_cases"], capture_output=True, text=True)
+    assert result.returncode and re.search(REFUSED[name], result.stderr), result.stderr
+    assert not netlist.exists()
+
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"),
+               TMPDIR=str(tmp_path))
+    result = subprocess.run(["klayout", "-zz", "-r", "scripts/build_layout.py", "-rd", f"cell={name}", "-rd",
+                             f"out={layout_out}", "-rd", "module=tests.cases.block_cases"],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode and re.search(REFUSED[name], result.stderr), result.stderr
+    assert not layout_out.exists() and not os.path.exists(f"build/report/{name}.json")
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_one_check_refuses_for_both_back_ends(name):
+    for back_end in (block.plan, block.netlist):
+        with pytest.raises(ValueError, match=REFUSED[name]):
+            back_end(block_cases.CELLS[name]())
+
+
+def test_the_accepted_cases_are_planned_and_netlisted():
+    for name in ("tapped", "tapped_sideways"):
+        block.plan(block_cases.CELLS[name]())
+        assert ".subckt " + name in block.netlist(block_cases.CELLS[name]())
+
+
+def test_tap_stacks_meet_the_least_area():
+    plan = block.plan(block_cases.tapped())
+    least = 1e6 * rules.METALN_AREA.value
+    for layer in ("Metal2", "Metal3"):
+        areas = [(x2 - x1) * (y2 - y1) for name, x1, y1, x2, y2 in plan.boxes if name == layer]
+        assert areas and min(areas) >= least, layer
+
+
+@pytest.mark.parametrize("make", [block_cases.tapped_sideways, ifamp.block])
+def test_every_via4_lies_under_the_metal5_above_it(make):
+    plan = block.plan(make())
+    upper = [box[1:] for box in plan.boxes if box[0] == "Metal5"]
+    for cut in (box[1:] for box in plan.boxes if box[0] == "Via4"):
+        assert any(a <= cut[0] and b <= cut[1] and cut[2] <= c and cut[3] <= d for a, b, c, d in upper), cut
+
+
+def test_a_metal5_tap_across_a_wider_pin_keeps_its_cuts_under_the_run():
+    plan = block.plan(block_cases.tapped_sideways())
+    cuts = [box[1:] for box in plan.boxes if box[0] == "Via4"]
+    assert cuts
+
+
+def test_a_cell_port_alone_on_its_net_needs_no_wire():
+    block.plan(small_cells.twin(nets=dict(small_cells.TWIN_NETS)))

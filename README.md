@@ -75,15 +75,30 @@ A block is described in blocks/ by a `Block` from huitile.block: its ports, the 
 
 A `Wire` runs through points in nm. Vertical runs are drawn on Metal4 and horizontal runs on Metal5, with a Via4 at every corner. Its first and last point may be a `Pin` (a port of a placed cell, with the side that picks one of twin pins), a `Port` (a port of the block, labelled on the wire's metal) or a `Tap` (a run straight to the lower or upper side of the guard ring, stacked down to its Metal1). A coordinate of any point may be a `Pin`, for that coordinate of the pin's centre. A wire that lands on a pin is stacked down to the pin's metal. A wire that ends on another wire of its net meets it by a Via4 where their metals differ.
 
-The layout builder draws each placed cell as a GDS instance of its own top cell, then the wires and the guard ring, and labels every block port in the top cell. The netlister writes the subcircuit of every cell under the block once, followed by the block as a subcircuit that instantiates them, one instance a placed cell, so that LVS compares the flattened layout against the same hierarchy. Both refuse, with a ValueError that names the instance, its cell and the port, and write nothing for:
+The layout builder draws each placed cell as a GDS instance of its own top cell, then the wires and the guard ring, and labels every block port in the top cell. The netlister writes the subcircuit of every cell under the block once, followed by the block as a subcircuit that instantiates them, one instance a placed cell, so that LVS compares the flattened layout against the same hierarchy. The netlister plans the block before it writes, so both back ends run the same checks of the description. Both refuse, with a ValueError that names the instance, its cell and the port where there is one, and write nothing for:
 
 | fault | example of the message |
 |---|---|
 | a net on a port the cell does not have | `twin: left (good_small) has no port D` |
 | a port of a cell left on no net | `twin: port S of left (good_small) is on no net` |
-| two cells whose outlines overlap | `twin: left (good_small) overlaps right (good_small)` |
+| an instance name used twice | `instance_twice: instance name left is used twice, by good_small and good_small` |
+| two cells whose outlines overlap | `overlapping: left (good_small) overlaps right (good_small)` |
 | a position off the 5 nm grid | `twin: right (good_small) at x = 20002 nm is off the 5 nm grid` |
-| a wire that lands on a pin of another net, runs askew, ends on nothing of its net, or comes closer than Mn.b to a wire of another net | `twin: Metal4 of DB comes within 210 nm of DA near (0.5, 31) um` |
+| two different cells under one name, anywhere below the block | `one_name_two_cells: left (good_small) and right (good_small) are two different cells under the name good_small` |
+| a wire that lands on a pin of another net | `onto_another_net: a wire of DA ends on port DB of left (good_small), which is on DB` |
+| a wire on a pin of an instance that is not placed | `unplaced_instance: a wire of DA ends on ghost, which is not placed` |
+| a pin on a side that the cell does not have, such as the side that a mirror flag moved | `mirrored_side: port DA of left (good_small) has no pin on side left, only on right` |
+| a wire that runs askew, has no length or ends on nothing of its net | `diagonal: wire of DA runs askew from (3000, 13000) to (4000, 21000)` |
+| a wire closer than Mn.b, or the wide space, to a wire or pin of another net | `too_close: Metal5 of DA comes within 210 nm of DB near (5.5, 14.9) um` |
+| a wire width that is not a multiple of 10 nm, which would put its edges off the grid | `width_off_the_grid: wire of DA is 301 nm wide, which puts its edges off the 5 nm grid (a multiple of 10 nm is needed)` |
+| a Port on a net that is no port of the block | `port_not_of_the_block: S is no port of the block` |
+| a block port that no wire labels by ending on a Port (the bulk net of a guard ring is labelled by the ring) | `block_port_unlabelled: port DB of the block is labelled by no wire that ends on Port('DB')` |
+| a port of a cell on a block port or on a net shared with another cell, which no wire reaches | `cell_port_unwired: port GB of right (good_small) is on G, but no wire ends on its pin` |
+| any refusal of a placed block, behind its instance | `nested_port_unlabelled: core (inner_unlabelled): inner_unlabelled: port S of the block is labelled by no wire that ends on Port('S')` |
+
+The descriptions of these cases are in tests/cases/block_cases.py, and the tests run both build scripts on each. A refused build removes the layout, the build report or the netlist of an earlier build, and the Makefile deletes a target whose recipe fails.
+
+A wire that lands on a pin of a lower metal stacks vias down to the pin's metal. The cuts into the wire's own metal are placed only where the run of the wire covers the pin, so a horizontal Metal5 run across a wider Metal4 pin, or a tap from a pin, keeps every Via4 under its Metal5. The metals between a tap and the Metal1 of the guard ring are drawn long enough along the ring for the least area of Mn.d, so the default 300 nm tap is clean in DRC.
 
 ## Cells
 
