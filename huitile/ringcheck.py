@@ -120,6 +120,7 @@ class Flat:
     def __init__(self, cells, top):
         self.layout = cells
         self.top = top
+        self.drawn = {}
 
     def region(self, name):
         index = self.layout.find_layer(*layer_of(name))
@@ -127,11 +128,48 @@ class Flat:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index)).merged()
 
-    def texts(self, name):
+    def texts(self, name, own=False):
         index = self.layout.find_layer(*layer_of(name))
         if index is None:
             return db.Texts()
-        return db.Texts(self.top.begin_shapes_rec(index))
+        shapes = self.top.begin_shapes_rec(index)
+        if own:
+            shapes.max_depth = 0
+        return db.Texts(shapes)
+
+    def below(self, cell, name):
+        """A layer of a cell and everything placed in it, in the cell's own coordinates."""
+        key = cell.cell_index(), name
+        if key not in self.drawn:
+            index = self.layout.find_layer(*layer_of(name))
+            self.drawn[key] = (db.Region() if index is None
+                               else db.Region(cell.begin_shapes_rec(index)).merged())
+        return self.drawn[key]
+
+    def owner(self, ring):
+        """The placed cell that draws a ring, with its transformation into the top cell.
+
+        A ring belongs to the deepest instance whose Activ, with all placed
+        under it, covers the whole ring, so a ring pieced together from shapes
+        of several cells belongs to the cell that places them all.
+        """
+        cell, trans = self.top, db.ICplxTrans()
+        piece = db.Region(ring)
+        while True:
+            for inst in cell.each_inst():
+                child = inst.cell
+                for placement in inst.cell_inst.each_cplx_trans():
+                    here = trans * placement
+                    if not ring.bbox().inside(child.bbox().transformed(here)):
+                        continue
+                    if (piece - self.below(child, "Activ").transformed(here)).is_empty():
+                        break
+                else:
+                    continue
+                cell, trans = child, here
+                break
+            else:
+                return cell, trans
 
 
 def tie_activ(flat, kind):
@@ -174,13 +212,15 @@ def trace(flat, start):
     return net
 
 
-def find_pins(flat, net, name):
+def find_pins(flat, net, names):
+    """Pins of the top cell on the traced net: texts it draws itself on a pin layer over the net's metal."""
     pins = []
     for metal, shapes in zip(METALS, net):
         if shapes.is_empty():
             continue
-        for text in flat.texts(f"{metal}.pin").with_text(name, False).interacting(shapes).each():
-            pins.append((metal, text))
+        texts = flat.texts(f"{metal}.pin", own=True).interacting(shapes)
+        for name in names:
+            pins += [(metal, text) for text in texts.with_text(name, False).each()]
     return pins
 
 
@@ -298,28 +338,49 @@ def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
         else:
             items.append((True, "label", f"label {net} on {where}"))
 
-    # pin on the traced net
+    # pin of the top cell on the traced net
     if net is None:
         items.append((False, "pin", f"no net name to look for, ring centred at {at(box, dbu)}"))
     else:
+        # The label of a placed cell's ring is drawn by that cell, so only the
+        # top cell's own pins show that the level above ties the ring by metal.
+        # Any net named for the kind counts, as VCAS, a branch of VDD, is tied
+        # to the VDD port of the block.
+        names = [net] + [name for name in expected if name != net]
         traced = trace(flat, ring_metal)
         reached = [metal for metal, shapes in zip(METALS, traced) if not shapes.is_empty()]
-        pins = find_pins(flat, traced, net)
+        pins = find_pins(flat, traced, names)
         if pins:
             metal, text = pins[0]
-            items.append((True, "pin", f"{net} pin on {metal} at ({um(text.x, dbu)}, "
-                          f"{um(text.y, dbu)}) um, net spans {', '.join(reached)}"))
+            items.append((True, "pin", f"{text.string} pin of the top cell on {metal} at "
+                          f"({um(text.x, dbu)}, {um(text.y, dbu)}) um, net spans {', '.join(reached)}"))
         else:
-            items.append((False, "pin", f"no {net} pin on the traced net (spans "
-                          f"{', '.join(reached)}), ring centred at {at(box, dbu)}"))
+            items.append((False, "pin", f"no {' or '.join(names)} pin on the traced net in the top "
+                          f"cell (spans {', '.join(reached)}), ring centred at {at(box, dbu)}"))
     return net, items
 
 
-def judge_guard(number, found, holes, within, everything, dbu):
-    others = [other for other in found if other != number]
+def drawn_by(flat, number, found, everything):
+    """The cell that draws a guard ring, and the rings and devices drawn in it or placed under it."""
+    cell, trans = flat.owner(found[number][1])
+    if cell.cell_index() == flat.top.cell_index():
+        return cell.name, list(found), everything
+    activ = flat.below(cell, "Activ").transformed(trans)
+    rings_of_cell = [other for other, (_, ring) in found.items()
+                     if (db.Region(ring) - activ).is_empty()]
+    gates = flat.below(cell, "GatPoly").transformed(trans)
+    bodies = flat.below(cell, "PolyRes").transformed(trans)
+    devices = {name: region.inside(bodies if name == "poly resistors" else gates)
+               for name, region in everything.items()}
+    return cell.name, rings_of_cell, devices
+
+
+def judge_guard(number, found, holes, within, drawn, dbu):
+    cell, rings_of_cell, devices = drawn
+    others = [other for other in rings_of_cell if other != number]
     outside = [other for other in others
                if not within[other, number] and not within[number, other]]
-    stray = {name: region.not_inside(holes[number]) for name, region in everything.items()}
+    stray = {name: region.not_inside(holes[number]) for name, region in devices.items()}
     parts = []
     if outside:
         named = ", ".join(f"ring {other} ({found[other][0].name}) centred at "
@@ -327,12 +388,12 @@ def judge_guard(number, found, holes, within, everything, dbu):
         parts.append(f"{len(outside)} of {len(others)} rings outside ({named})")
     if count(stray):
         spot = lowest(region for region in stray.values() if not region.is_empty())
-        parts.append(f"{count(stray)} of {count(everything)} devices outside "
+        parts.append(f"{count(stray)} of {count(devices)} devices outside "
                      f"({tally_present(stray)}), first at {at(spot, dbu)}")
     if parts:
-        return False, "guard", f"guard ring leaves {' and '.join(parts)}"
+        return False, "guard", f"guard ring of {cell} leaves {' and '.join(parts)}"
     inner = sum(within[other, number] for other in others)
-    return True, "guard", f"guard ring around {inner} rings and every device ({tally(everything)})"
+    return True, "guard", f"guard ring of {cell} around {inner} rings and every device ({tally(devices)})"
 
 
 def judge_strays(kind, devices, loops, ties, dbu):
@@ -398,7 +459,8 @@ def check_file(path, expected):
             net, items = judge_ring(flat, kind, found[number][1], inside, metal1, contacts,
                                     expected.get(kind.name))
             if any(within[other, number] for other in found):
-                items.insert(1, judge_guard(number, found, holes, within, everything, dbu))
+                drawn = drawn_by(flat, number, found, everything)
+                items.insert(1, judge_guard(number, found, holes, within, drawn, dbu))
             for verdict, item, seen in items:
                 lines.append((verdict, top.name, number, kind.name, net or "?", item, seen))
 

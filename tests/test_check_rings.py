@@ -396,6 +396,25 @@ def test_other_well_net_name_fails(tmp_path):
 BOTH = (-2000, -2000, 44000, 16000)
 
 
+def via1(cell, x, y):
+    cell.add(VIA1, db.Box(x - 95, y - 95, x + 95, y + 95))
+
+
+def tie(cell, x, y, name="VSS"):
+    """A pin of cell on a Metal2 pad, tied by a Via1 to the ring Metal1 below (x, y)."""
+    cell.add(METAL2, db.Box(x - 300, y - 300, x + 300, y + 300))
+    via1(cell, x, y)
+    cell.add(METAL2_PIN, db.Box(x - 300, y - 300, x + 300, y + 300))
+    cell.add(METAL2_PIN, db.Text(name, x, y))
+
+
+def strap(cell, x, y1, y2):
+    """A Metal2 strap tying two ring sides, with a Via1 on each."""
+    cell.add(METAL2, db.Box(x - 300, min(y1, y2) - 300, x + 300, max(y1, y2) + 300))
+    via1(cell, x, y1)
+    via1(cell, x, y2)
+
+
 def block(guard=BOTH, pmos_cell=False, **options):
     cell = Cell()
     array = cell.child("NMOS")
@@ -403,13 +422,16 @@ def block(guard=BOTH, pmos_cell=False, **options):
         device(array, x, 2000)
     ring(array)
     cell.place(array, 0, 0)
+    tie(cell, 4000, -200)
     if pmos_cell:
         other = cell.child("PMOS")
         pmos(other, INNER)
         ring(other, kind="nwell", name="VDD")
         cell.place(other, BESIDE[0], 0)
+        tie(cell, BESIDE[0] + 4000, -200, "VDD")
     else:
         cell.place(array, BESIDE[2], 0, mirrored=True)
+        tie(cell, BESIDE[2] - 4000, -200)
     if guard:
         ring(cell, guard, **options)
     return cell
@@ -533,3 +555,218 @@ def test_empty_name_in_a_list_fails(tmp_path, names):
     result = subprocess.run([sys.executable, str(SCRIPT), "--net", "VSS", "--well-net", names, str(path)],
                             capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout.splitlines()[-1] == "RINGS FAIL"
+
+
+SLOTS = (0, 30000)
+OUTER = (-4000, -4000, 52000, 18000)
+GUARD = (-2000, -2000, 18000, 16000)
+
+
+def nested(guarded_left=True, outer=True, guarded_first=True, strays=(), top_strays=()):
+    cell = Cell()
+    guarded = cell.child("GUARDED")
+    array = guarded.child("NMOS")
+    for x in (2000, 7000, 12000):
+        device(array, x, 2000)
+    ring(array)
+    guarded.place(array, 0, 0)
+    ring(guarded, GUARD)
+    strap(guarded, 4000, -200, -2200)
+    for x, y in strays:
+        device(guarded, x, y)
+    beside = cell.child("PMOS")
+    pmos(beside, INNER)
+    ring(beside, kind="nwell", name="VDD")
+    left, right = SLOTS if guarded_left else SLOTS[::-1]
+    placements = [(guarded, left), (beside, right)]
+    for child, x in placements if guarded_first else placements[::-1]:
+        cell.place(child, x, 0)
+    tie(cell, left + 12000, -2200)
+    tie(cell, right + 4000, -200, "VDD")
+    for x, y in top_strays:
+        device(cell, x, y)
+    if outer:
+        ring(cell, OUTER)
+    return cell
+
+
+@pytest.mark.parametrize("guarded_first", [True, False])
+@pytest.mark.parametrize("guarded_left", [True, False])
+@pytest.mark.parametrize("outer", [True, False])
+def test_guarded_block_beside_a_cell_passes(tmp_path, outer, guarded_left, guarded_first):
+    cell = nested(guarded_left, outer, guarded_first)
+    passed, lines = run(cell.write(tmp_path / "nested.gds"), "VSS", "VDD")
+    assert passed, lines
+    guard = item_lines(lines, "guard")
+    assert len(guard) == 1 + outer
+    inner = [line for line in guard if "guard ring of GUARDED " in line]
+    assert len(inner) == 1
+    assert "around 1 rings and every device (3 nmos gates, 0 poly resistors, 0 pmos gates)" in inner[0]
+    if outer:
+        whole = [line for line in guard if "guard ring of TOP " in line]
+        assert "around 3 rings and every device (3 nmos gates, 0 poly resistors, 3 pmos gates)" in whole[0]
+
+
+@pytest.mark.parametrize("guarded_left", [True, False])
+@pytest.mark.parametrize("strays", [[(20000, 5000)], [(20000, 5000), (-3400, 9000)],
+                                    [(-3400, 9000), (20000, 5000)]])
+def test_guard_ring_leaving_out_a_device_of_its_cell_fails(tmp_path, guarded_left, strays):
+    cell = nested(guarded_left, strays=strays)
+    passed, lines = run(cell.write(tmp_path / "stray.gds"), "VSS", "VDD")
+    assert not passed
+    assert len(failures(lines)) == 1
+    line = failed(lines, "guard")[0]
+    assert "guard ring of GUARDED leaves " in line
+    assert f"{len(strays)} of {3 + len(strays)} devices outside ({len(strays)} nmos gates)" in line
+    assert "rings outside" not in line
+    first = min(strays, key=lambda point: (point[0], point[1]))
+    x = first[0] + (0 if guarded_left else SLOTS[1])
+    assert f"first at ({(x + 500) / 1000:.3f}, {(first[1] + 500) / 1000:.3f}) um" in line
+
+
+def test_guard_ring_leaving_out_a_ring_of_its_cell_fails(tmp_path):
+    cell = nested(outer=False)
+    guarded = next(child for child in cell.layout.each_cell() if child.name == "GUARDED")
+    array = next(child for child in cell.layout.each_cell() if child.name == "NMOS")
+    guarded.insert(db.CellInstArray(array.cell_index(), db.Trans(0, 20000)))
+    tie(cell, 4000, 19800)
+    passed, lines = run(cell.write(tmp_path / "ring.gds"), "VSS", "VDD")
+    assert not passed
+    assert len(failures(lines)) == 1
+    line = failed(lines, "guard")[0]
+    assert "guard ring of GUARDED leaves 1 of 2 rings outside" in line
+    assert "3 of 6 devices outside (3 nmos gates)" in line
+
+
+@pytest.mark.parametrize("outer", [True, False])
+def test_device_of_the_top_cell_outside_every_ring_fails(tmp_path, outer):
+    cell = nested(outer=outer, top_strays=[(54000, 5000)])
+    passed, lines = run(cell.write(tmp_path / "top.gds"), "VSS", "VDD")
+    assert not passed
+    assert len(failures(lines)) == 1 + outer
+    assert ("ring - (ptap) net ? activ: no closed tie ring around 1 nmos gates, first at "
+            "(54.500, 5.500) um, outside every ptap ring" in failed(lines, "activ")[0])
+    if outer:
+        assert "guard ring of TOP leaves 1 of 7 devices outside (1 nmos gates)" in failed(lines, "guard")[0]
+    inner = [line for line in item_lines(lines, "guard") if "guard ring of GUARDED " in line]
+    assert len(inner) == 1 and inner[0].startswith("pass")
+
+
+@pytest.mark.parametrize("outer", [True, False])
+def test_device_of_the_top_cell_beside_the_guarded_block(tmp_path, outer):
+    cell = nested(outer=outer, top_strays=[(20000, 5000)])
+    passed, lines = run(cell.write(tmp_path / "top.gds"), "VSS", "VDD")
+    assert passed == outer, failures(lines)
+    if not outer:
+        assert len(failures(lines)) == 1
+        assert "no closed tie ring around 1 nmos gates, first at (20.500, 5.500) um" in failed(lines, "activ")[0]
+
+
+def placed_ring(tie=None):
+    cell = Cell()
+    array = cell.child("NMOS")
+    for x in (2000, 7000, 12000):
+        device(array, x, 2000)
+    ring(array)
+    cell.place(array, 0, 0)
+    if tie:
+        cell.add(METAL2, db.Box(9000, -1600, 9600, -50))
+        if tie == "via":
+            cell.add(VIA1, db.Box(9205, -300, 9395, -110))
+        cell.add(METAL2_PIN, db.Box(9000, -1600, 9600, -1000))
+        cell.add(METAL2_PIN, db.Text("VSS", 9300, -1300))
+    return cell
+
+
+@pytest.mark.parametrize("tie, expected", [(None, False), ("strap", False), ("via", True)])
+def test_ring_of_a_placed_cell_needs_a_pin_of_the_top_cell(tmp_path, tie, expected):
+    passed, lines = run(placed_ring(tie).write(tmp_path / "placed.gds"), "VSS")
+    assert passed == expected, lines
+    assert [line for line in lines if line.startswith("pass") and " label: " in line]
+    if expected:
+        assert "VSS pin of the top cell on Metal2 at (9.300, -1.300) um" in item_lines(lines, "pin")[0]
+    else:
+        assert failures(lines) == failed(lines, "pin")
+        assert "no VSS pin on the traced net" in failed(lines, "pin")[0]
+
+
+def test_label_drawn_by_the_top_cell_over_a_placed_ring_is_its_pin(tmp_path):
+    cell = placed_ring()
+    cell.add(METAL1_PIN, db.Text("VSS", 3000, -200))
+    passed, lines = run(cell.write(tmp_path / "placed.gds"), "VSS")
+    assert passed, lines
+
+
+@pytest.mark.parametrize("names, expected", [("VDD,VCAS", True), ("VCAS,VDD", True), ("VCAS", False)])
+def test_ring_of_a_placed_cell_tied_to_a_pin_of_another_well_net(tmp_path, names, expected):
+    cell = Cell()
+    array = cell.child("PMOS")
+    pmos(array, INNER)
+    ring(array, kind="nwell", name="VCAS")
+    cell.place(array, 0, 0)
+    tie(cell, 4000, -200, "VDD")
+    passed, lines = run(cell.write(tmp_path / "branch.gds"), "VSS", names)
+    assert passed == expected, lines
+    if expected:
+        assert "VDD pin of the top cell on Metal2 at (4.000, -0.200) um" in item_lines(lines, "pin")[0]
+    else:
+        assert "no VCAS pin on the traced net" in failed(lines, "pin")[0]
+
+
+IFAMP = ROOT / "build" / "gds" / "ifamp.gds"
+
+
+def ifamp_without_cuts(tmp_path, cut):
+    if not IFAMP.is_file():
+        pytest.fail(f"{IFAMP} is missing; make layouts builds it")
+    from blocks import ifamp
+    from huitile import block as blocks
+
+    cells = db.Layout()
+    cells.read(str(IFAMP))
+    top = cells.top_cells()[0]
+    placed = [inst for inst in top.each_inst() if inst.cell.name == "ifamp_pair"]
+    assert len(placed) == 1
+    plan = blocks.plan(ifamp.pair())
+    landing = next(pin.box for pin in plan.pins if pin.net == "VSS" and pin.end == "bottom")
+    pin = db.Box(*landing).transformed(placed[0].trans)
+    ring_box = db.Box(*next(outer for layer, outer, _ in plan.loops if layer == "Activ"))
+    centre = ring_box.transformed(placed[0].trans).center()
+
+    # the Via4 cuts under the pair's two VSS wires, on the height of its lower ring pin
+    band = db.Box(top.bbox().left, pin.center().y - 300, top.bbox().right, pin.center().y + 300)
+    via4 = cells.find_layer(66, 0)
+    cuts = [shape for shape in top.shapes(via4).each() if band.contains(shape.bbox().p1)
+            and band.contains(shape.bbox().p2)]
+    groups = {"landing": [s for s in cuts if pin.contains(s.bbox().center())],
+              "left": [s for s in cuts if s.bbox().right < pin.left],
+              "right": [s for s in cuts if s.bbox().left > pin.right]}
+    assert all(groups.values()), {name: len(shapes) for name, shapes in groups.items()}
+    for name in {"both": ("left", "right")}.get(cut, (cut,) if cut else ()):
+        for shape in groups[name]:
+            top.shapes(via4).erase(shape)
+    path = tmp_path / "ifamp.gds"
+    cells.write(str(path))
+    return path, f"ring centred at ({centre.x / 1000:.3f}, {centre.y / 1000:.3f}) um"
+
+
+@pytest.mark.parametrize("cut, expected", [(None, True), ("left", True), ("right", True),
+                                           ("both", False), ("landing", False)])
+def test_pair_ring_of_ifamp_tied_by_via4_to_the_guard_ring(tmp_path, cut, expected):
+    path, where = ifamp_without_cuts(tmp_path, cut)
+    passed, lines = run(path, "VSS", "VDD,VCAS")
+    assert passed == expected, failures(lines)
+    if not expected:
+        assert failures(lines) == failed(lines, "pin")
+        assert len(failures(lines)) == 1
+        assert "no VSS pin on the traced net" in failures(lines)[0]
+        assert where in failures(lines)[0]
+
+
+@pytest.mark.parametrize("name", ["ifamp_pair", "ifamp_drivers", "nested_pair_load"])
+def test_built_cells_pass(name):
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make layouts builds it")
+    passed, lines = run(path, "VSS", "VDD,VCAS")
+    assert passed, failures(lines)
