@@ -150,8 +150,8 @@ class Flat:
         """The placed cell that draws a ring, with its transformation into the top cell.
 
         A ring belongs to the deepest instance whose Activ, with all placed
-        under it, covers the whole ring, so a ring pieced together from shapes
-        of several cells belongs to the cell that places them all.
+        under it, covers the whole ring. A ring pieced together from shapes of
+        several cells belongs to the cell that places them all.
         """
         cell, trans = self.top, db.ICplxTrans()
         piece = db.Region(ring)
@@ -342,10 +342,10 @@ def judge_ring(flat, kind, ring, devices, metal1, contacts, expected):
     if net is None:
         items.append((False, "pin", f"no net name to look for, ring centred at {at(box, dbu)}"))
     else:
-        # The label of a placed cell's ring is drawn by that cell, so only the
-        # top cell's own pins show that the level above ties the ring by metal.
-        # Any net named for the kind counts, as VCAS, a branch of VDD, is tied
-        # to the VDD port of the block.
+        # A placed cell labels its own ring, and only the pins that the top
+        # cell draws show that the level above ties the ring by metal. Every
+        # name given for the kind is looked for, because the drivers' ring on
+        # VCAS, a branch of VDD, reaches the VDD port of ifamp.
         names = [net] + [name for name in expected if name != net]
         traced = trace(flat, ring_metal)
         reached = [metal for metal, shapes in zip(METALS, traced) if not shapes.is_empty()]

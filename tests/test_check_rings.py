@@ -608,8 +608,8 @@ def test_guarded_block_beside_a_cell_passes(tmp_path, outer, guarded_left, guard
 
 
 @pytest.mark.parametrize("guarded_left", [True, False])
-@pytest.mark.parametrize("strays", [[(20000, 5000)], [(20000, 5000), (-3400, 9000)],
-                                    [(-3400, 9000), (20000, 5000)]])
+@pytest.mark.parametrize("strays", [[(20000, 5000)], [(20000, 5000), (-3800, 9000)],
+                                    [(-3800, 9000), (20000, 5000)]])
 def test_guard_ring_leaving_out_a_device_of_its_cell_fails(tmp_path, guarded_left, strays):
     cell = nested(guarded_left, strays=strays)
     passed, lines = run(cell.write(tmp_path / "stray.gds"), "VSS", "VDD")
