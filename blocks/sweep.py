@@ -1,4 +1,5 @@
 from huitile import primitives
+from huitile.block import Block, Pin, Place, Port, Tap, Wire, axis, outline, plan
 from huitile.units import nmos, pmos, rppd
 
 PAIR = {"DA": "DA", "DB": "DB", "GA": "GA", "GB": "GB", "S": "S", "B": "VSS"}
@@ -70,3 +71,81 @@ POINTS = [
 ]
 
 CELLS = {make().name: make for make in POINTS}
+
+
+# the held-out nested block
+NESTED_UNIT = ("2u", "0.13u", 2)
+NESTED_UA = 100
+NESTED_WIRE = 300
+# A stack down to a guard ring is as wide as its wire and as long as the ring
+# is wide (400 nm). Under a 300 nm wire its Metal2 and Metal3 fall short of
+# the M2.d and M3.d area, and the VSS wires take 600 nm, as the taps of ifamp.
+TAP_WIRE = 600
+# the space between a pin and the port that a wire brings it out to
+PORT_STEP = 600
+NESTED_GAP = 2000
+
+
+def centred(name, cell, y, nets):
+    """A cell placed with its axis on x = 0, its outline's lower side at y."""
+    child = plan(cell)
+    return Place(name, cell, outline(child)[0] - axis(child), y, nets)
+
+
+def guarded_pair():
+    """The nmos pair under a guard ring of its own, every port brought out on Metal4."""
+    array = primitives.pair("nested_nmos_pair", nmos(*NESTED_UNIT), "ABBA/BAAB", PAIR, current_ua=NESTED_UA)
+    array.pin_ends = {"GA": "bottom", "GB": "bottom", "S": "bottom"}
+    height = outline(plan(array))[3] - outline(plan(array))[1]
+    place = Place("pair", array, 0, 0, {port: port for port in array.ports})
+    wires = []
+    for net, side in (("DA", "left"), ("DB", "right")):
+        wires.append(Wire(net, [Pin("pair", net, side), (Pin("pair", net, side), height + PORT_STEP),
+                                Port(net)], NESTED_WIRE))
+    for net, side in (("GA", "left"), ("GB", "right"), ("S", "left"), ("S", "right")):
+        wires.append(Wire(net, [Pin("pair", net, side), (Pin("pair", net, side), -PORT_STEP), Port(net)],
+                          NESTED_WIRE))
+    tie = Pin("pair", "VSS", "axis", "bottom")
+    wires += [Wire("VSS", [tie, Tap("bottom")], TAP_WIRE),
+              Wire("VSS", [tie, (tie, -PORT_STEP), Port("VSS")], TAP_WIRE)]
+    return Block("nested_guarded_pair", array.ports, [place], wires, guard_ring=True)
+
+
+def well_pair():
+    """The pmos pair on VDD, its drains leaving by the bottom toward the nmos pair."""
+    nets = {"DA": "DA", "DB": "DB", "GA": "GC", "GB": "GD", "S": "VDD", "B": "VDD"}
+    array = primitives.pair("nested_pmos_pair", pmos(*NESTED_UNIT), "ABBA/BAAB", nets, current_ua=NESTED_UA)
+    array.ports = ["DA", "DB", "GC", "GD", "VDD"]
+    array.pin_ends = {"DA": "bottom", "DB": "bottom"}
+    return array
+
+
+def nested_pair_load():
+    """The guarded nmos pair below the pmos pair in its nwell ring, both on one axis under a guard ring."""
+    low, up = guarded_pair(), well_pair()
+    low_box, up_box = outline(plan(low)), outline(plan(up))
+    top = low_box[3] - low_box[1]
+    places = [centred("n", low, 0, {port: port for port in low.ports}),
+              centred("p", up, top + NESTED_GAP, {port: port for port in up.ports})]
+    middle = top + NESTED_GAP // 2
+    above = top + NESTED_GAP + up_box[3] - up_box[1] + PORT_STEP
+    edge = max(low_box[2] - low_box[0], up_box[2] - up_box[0]) // 2
+
+    wires = []
+    for net, side, sign in (("DA", "left", -1), ("DB", "right", 1)):
+        wires += [Wire(net, [Pin("n", net), (Pin("n", net), middle), (Pin("p", net), middle), Pin("p", net)],
+                       NESTED_WIRE),
+                  Wire(net, [(Pin("p", net), middle), (sign * edge, middle), Port(net)], NESTED_WIRE)]
+    for net, side in (("GA", "left"), ("GB", "right"), ("S", "left"), ("S", "right")):
+        wires.append(Wire(net, [Pin("n", net, side), (Pin("n", net, side), -PORT_STEP), Port(net)],
+                          NESTED_WIRE))
+    for net, side in (("GC", "left"), ("GD", "right")):
+        wires.append(Wire(net, [Pin("p", net, side), (Pin("p", net, side), above), Port(net)], NESTED_WIRE))
+    supply = Pin("p", "VDD", "axis", "top")
+    wires += [Wire("VDD", [supply, (supply, above), Port("VDD")], NESTED_WIRE),
+              Wire("VSS", [Pin("n", "VSS"), Tap("bottom")], TAP_WIRE)]
+    ports = ["DA", "DB", "GA", "GB", "GC", "GD", "S", "VDD", "VSS"]
+    return Block("nested_pair_load", ports, places, wires, guard_ring=True)
+
+
+CELLS["nested_pair_load"] = nested_pair_load
