@@ -738,9 +738,9 @@ def ifamp_without_cuts(tmp_path, cut):
     via4 = cells.find_layer(66, 0)
     cuts = [shape for shape in top.shapes(via4).each() if band.contains(shape.bbox().p1)
             and band.contains(shape.bbox().p2)]
-    groups = {"landing": [s for s in cuts if pin.contains(s.bbox().center())],
-              "left": [s for s in cuts if s.bbox().right < pin.left],
-              "right": [s for s in cuts if s.bbox().left > pin.right]}
+    groups = {"landing": [shape for shape in cuts if pin.contains(shape.bbox().center())],
+              "left": [shape for shape in cuts if shape.bbox().right < pin.left],
+              "right": [shape for shape in cuts if shape.bbox().left > pin.right]}
     assert all(groups.values()), {name: len(shapes) for name, shapes in groups.items()}
     for name in {"both": ("left", "right")}.get(cut, (cut,) if cut else ()):
         for shape in groups[name]:
