@@ -77,10 +77,6 @@ CELLS = {make().name: make for make in POINTS}
 NESTED_UNIT = ("2u", "0.13u", 2)
 NESTED_UA = 100
 NESTED_WIRE = 300
-# A stack down to a guard ring is as wide as its wire and as long as the ring
-# is wide (400 nm). Under a 300 nm wire its Metal2 and Metal3 fall short of
-# the M2.d and M3.d area, and the VSS wires take 600 nm, as the taps of ifamp.
-TAP_WIRE = 600
 # the space between a pin and the port that a wire brings it out to
 PORT_STEP = 600
 NESTED_GAP = 2000
@@ -105,9 +101,11 @@ def guarded_pair():
     for net, side in (("GA", "left"), ("GB", "right"), ("S", "left"), ("S", "right")):
         wires.append(Wire(net, [Pin("pair", net, side), (Pin("pair", net, side), -PORT_STEP), Port(net)],
                           NESTED_WIRE))
+    # the taps keep the default width, and the upper one runs on Metal5 from a wider pin
     tie = Pin("pair", "VSS", "axis", "bottom")
-    wires += [Wire("VSS", [tie, Tap("bottom")], TAP_WIRE),
-              Wire("VSS", [tie, (tie, -PORT_STEP), Port("VSS")], TAP_WIRE)]
+    wires += [Wire("VSS", [tie, Tap("bottom")]), Wire("VSS", [tie, (tie, -PORT_STEP), Port("VSS")]),
+              Wire("VSS", [Pin("pair", "VSS", "axis", "top"), Tap("left")]),
+              Wire("VSS", [Pin("pair", "VSS", "axis", "top"), Tap("right")])]
     return Block("nested_guarded_pair", array.ports, [place], wires, guard_ring=True)
 
 
@@ -143,7 +141,7 @@ def nested_pair_load():
         wires.append(Wire(net, [Pin("p", net, side), (Pin("p", net, side), above), Port(net)], NESTED_WIRE))
     supply = Pin("p", "VDD", "axis", "top")
     wires += [Wire("VDD", [supply, (supply, above), Port("VDD")], NESTED_WIRE),
-              Wire("VSS", [Pin("n", "VSS"), Tap("bottom")], TAP_WIRE)]
+              Wire("VSS", [Pin("n", "VSS"), Tap("bottom")])]
     ports = ["DA", "DB", "GA", "GB", "GC", "GD", "S", "VDD", "VSS"]
     return Block("nested_pair_load", ports, places, wires, guard_ring=True)
 

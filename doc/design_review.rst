@@ -187,3 +187,8 @@ A review built held-out blocks and bad descriptions against the block layer. Its
      - serious
      - The cuts into the wire's metal are placed in the part of the pin that the run covers.
      - test_every_via4_lies_under_the_metal5_above_it on a one-point tap across a wider pin (the case tapped_sideways) and on ifamp.
+   * - A7
+     - The ring of a cell placed in a block was not required to be tied by metal. With both Via4 ties of the ring of ifamp_pair deleted in the block, DRC, LVS and the ring check passed, because the pin item found the label that the cell carries on its own ring.
+     - serious
+     - The pin item requires a pin drawn by the top cell on the net traced from the ring, and a guard ring is judged against the cell that draws it, so a guarded block can be placed beside other cells.
+     - The fault untied_cell_ring in signoff/ifamp.toml, which drops the vias of those ties in the block builder and must fail the ring check. The ring check tests cut the Via4 ties of ifamp_pair in the built GDS (one side passes, both fail) and judge the held-out block nested_pair_load, which signoff/primitives.toml signs off with DRC and LVS and `make rings` with the ring check.

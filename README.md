@@ -208,6 +208,7 @@ blocks/sweep.py describes one cell for each point of the sweep, and signoff/prim
 | pmos mirror | 1:3 in one row, 2:5 `BBABABB` |
 | pmos quad | `ABCD/DCBA` |
 | rppd | matched pair `ABBA` of units w 1 um and l 1.8 um (two in parallel make one load of the second cut), 1:2 `BAB`, `AB/BA` in two rows, one unit with one bend |
+| nested block | `nested_pair_load`, an nmos pair `ABBA/BAAB` under a guard ring of its own below a pmos pair `ABBA/BAAB` in its nwell ring (2 fingers of 2 um at L 0.13 um), on one axis under a guard ring tied to VSS. Its VSS taps keep the default width of 300 nm, and two of them run on Metal5 from the 800 nm landing of the nmos ring to the sides of its guard ring |
 
 Two testbenches in benches/ measure the specification's rows on the extracted cells at every corner. The mirror testbench drives 88 uA into DA of the 1:3 cell built from the tail's unit, holds DB at the voltage of DA with an ideal source, and prints ratio_error_pct, the magnitude of I(DB)/(3·I(DA)) − 1 in percent. The pair testbench feeds `pair_abba_baab_f2` from an ideal 400 uA tail with two ideal 2 kOhm loads, sweeps the differential input around a common mode of 0.75 V and prints offset_mv, the magnitude of the input at which the differential output is zero. Its figure is a few uV, so the bench lists offset_mv as printed in mV. The tests run both decks on netlists written by the netlister: the mirror deck on a 1:2 and a 1:4 array must read 33 %, and the pair deck with 1 mV planted in either gate must read 1 mV.
 
@@ -256,6 +257,6 @@ A ring that holds another ring of either kind in its hole is a guard ring, such 
 
 A device that no ring of its kind encloses fails on a line without a ring number, which gives its position. A piece of tie Activ without a hole fails in the same way, because the library draws tie Activ only in rings and such a piece is a ring left open. Labels, Activ, contacts and the substrate never count as a connection. The last line is RINGS PASS or RINGS FAIL, and the exit status is 0 only on a pass.
 
-Note that the pin item of a cell's ring inside a block finds the label that the cell carries on its own ring, so it does not show whether the block ties that ring to its VSS by metal. The block ifamp does (each ring's Metal1 traces to the guard ring's VSS pin), but the check does not require it.
+A guard ring is judged against the cell that draws it in the GDS hierarchy. It must enclose the devices and rings drawn in that cell and in the cells placed in it, except a ring that encloses the guard ring in turn. A block with a guard ring can therefore be placed beside another cell, while a guard ring drawn in the top cell must still enclose every device and ring of the file. The pin item requires a pin of the top cell on the net traced from the ring's Metal1, that is, a text that the top cell itself draws on a pin layer. The label that a placed cell carries on its own ring does not count, so the ring of a cell placed in a block passes only where the block ties it by metal to a port or to its labelled guard ring. Any net name given for the kind of the ring is accepted, because the nwell ring of the drivers on VCAS is tied to the VDD port of ifamp. A cell judged alone is its own top cell, and its ring passes on its own label. The fault untied_cell_ring leaves out the vias that land the ties of the ring of ifamp_pair in the block, and the ring check must fail on that ring's pin item.
 
 The ring kinds, their layers and their rules are written once in huitile/rings.py, which the router draws from and huitile/ringcheck.py checks against. The latch-up distances (LU.a and LU.b) are not judged by the ring check. They are judged by the kit's DRC in signoff and by the routing tests.
