@@ -152,6 +152,21 @@ Findings of the review of the extraction, views and crossings
      - serious
      - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, every strap takes the Via2 cuts its track holds, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The load path drops 19.1 mV at ff_hot, and the least margin there is 24.6 mV (M3A). The 10 mV budget and the 30 mV rule at ff_hot are not met and are named in signoff/pending (margins:load_path and margins:ff_hot under huitile:study:crossings, for the resize of the crossing study) with three recorded attempts.
      - `make margins` reads every conducting finger of the tail, the pair and the cascodes from signoff's extracted netlist at the nine corners in both states, and fails on a miss that signoff/pending does not list (Saturation margins of the extracted IF amplifier). It failed on c39b7ca at ff_hot (−8.2 mV) and fs_hot (21.0 mV). test_margins_and_drops_against_a_second_run_and_a_hand_calculation holds one margin to the model's own vds and vdss and the three drops to the current times the planted resistances.
+   * - 23
+     - An rppd crossing kept as a corner judges every locked row there. If it misses (1.958 GHz at ff_hot with res_wcs), the locked row must go into signoff/pending, which covers it at every corner, so a later miss at ff_hot itself would end SIGNOFF OPEN while CI passes.
+     - serious
+     - No rppd corner is added to signoff/ifamp.toml while a row misses there, and no locked row is listed for a crossing. The misses of the grid are named in the row huitile:study:crossings of signoff/pending, because the locked pending list takes no key of the form huitile:crossing:NAME. A supply crossing that binds and passes is to be kept as a row of the project's own with `at = {vdd = ...}`, and none does yet.
+     - scripts/crossings.py runs the 72 crossings on signoff's extracted block (Crossings of the extracted IF amplifier), with tests on its reader just past each bound, both orders of its least and greatest, missing and garbled runs, and a bench at two input common modes. The mend of the block is not done yet.
+   * - 23a
+     - Low supply. At 1.08 V and 125 °C the X nodes follow VCAS down while the input common mode stays, the pair leaves saturation (vds − vdss −44 to −65 mV at 0.75 V) and the gain misses at every process corner (least 6.79 dB at ff with res_bcs on the rewired block).
+     - serious
+     - Not mended yet. 0.70 V at the input restores most of the gain (least 7.81 dB) but leaves the pair under the rule at 1.08 V (−23 mV at ff_hot with res_wcs) and the tail at 10 mV (ss_hot, 1.08 V), so the tail needs a lower vdsat with a lower input common mode.
+     - the crossing grid at 0.75 and 0.70 V; huitile:study:crossings in signoff/pending.
+   * - 23b
+     - High rppd. With res_wcs the output pole falls and the cascodes leave saturation at ff, 125 °C (2.5 mV of margin at 1.2 V on the rewired block), and the bandwidth misses at 1.32 V (1.970 GHz at ff, 1.994 GHz at fs).
+     - serious
+     - Not mended yet. The output node must lose capacitance or the load resistance, and the cascode headroom at ff_hot is short already at typical rppd (24.6 mV).
+     - the crossing grid; huitile:study:crossings in signoff/pending.
    * - 29
      - `signoff sim` and `signoff run` run only the benches that the configuration lists, while isolation_tran was kept out of it, so the transient cross-check of the isolation never ran on a landing.
      - minor

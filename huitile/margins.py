@@ -109,7 +109,8 @@ def ports(netlist, stimulus):
     return dict(zip(header.group(1).lower().split(), instance.group(1).lower().split()))
 
 
-def deck(netlist, found, loads, process, temp, vdd=1.2, resistor="res_typ", bench="benches/current.sp"):
+def deck(netlist, found, loads, process, temp, vdd=1.2, resistor="res_typ", bench="benches/current.sp",
+         params=None):
     """The current bench's stimulus with an operating point in each state and every reading echoed.
 
     A let that fails in ngspice leaves the vector as it was, so every reading
@@ -127,8 +128,9 @@ def deck(netlist, found, loads, process, temp, vdd=1.2, resistor="res_typ", benc
     nodes = sorted({"vdd", "outp", "outm"} | {n for _, a, b, _ in loads for n in (a, b)}
                    | {end for d in found if d.role == "cascode" for end in (d.drain, d.source)
                       if base(end) in ("outp", "outm")})
+    overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     lines = [title, spice.header(process, temp, vdd, resistor).rstrip(),
-             f".include {os.path.abspath(netlist)}", stimulus.rstrip(), ".control",
+             f".include {os.path.abspath(netlist)}", stimulus.rstrip(), *overrides, ".control",
              "set num_threads=1"]
     for state in STATES:
         if state == "disabled":
@@ -223,10 +225,10 @@ def corners(path):
     return found
 
 
-def run(netlist, found, loads, corner, folder, resistor="res_typ"):
+def run(netlist, found, loads, corner, folder, resistor="res_typ", params=None):
     """Margins and load-path drops of the extracted block at one corner."""
     name, process, temp, vdd = corner
-    text = deck(netlist, found, loads, process, temp, vdd, resistor)
+    text = deck(netlist, found, loads, process, temp, vdd, resistor, params=params)
     spice.run(text, folder, [])
     with open(os.path.join(folder, "run.sp.out")) as handle:
         readings, nodes = parse(handle.read(), found)

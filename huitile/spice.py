@@ -57,9 +57,19 @@ def run(deck, folder, names, file="run.sp"):
         raise RuntimeError(f"{folder}/{file}: a figure of {names} is not a number") from None
 
 
-def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_typ"):
-    """A bench deck run on the given subcircuit files at one corner, as signoff runs it."""
+def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_typ", params=None):
+    """A bench deck run on the given subcircuit files at one corner, as signoff runs it.
+
+    params override the deck's own .param values (ngspice keeps the last
+    definition of a parameter).
+    """
     with open(path) as handle:
         title, _, body = handle.read().partition("\n")
     includes = "".join(f".include {os.path.abspath(netlist)}\n" for netlist in netlists)
+    if params:
+        overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
+        cut = re.search(r"^\.(control|end)\b", body, re.M | re.I)
+        if not cut:
+            raise ValueError(f"{path}: no .control or .end to place the parameters before")
+        body = body[:cut.start()] + overrides + body[cut.start():]
     return run(f"{title}\n{header(process, temp, vdd, resistor)}{includes}{body}", folder, names)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import os
 import sys
 import tomllib
@@ -7,21 +8,37 @@ from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from huitile import spice  # noqa: E402
+from blocks.ifamp import sizes  # noqa: E402
+from huitile import margins, spice  # noqa: E402
 from scripts.sizing import revision  # noqa: E402
 
-# the crossings of the specification's ranges: (name, process, temp, vdd, resistor corner)
-CROSSINGS = [("ss_cold", "ss", -40, 1.2, "res_typ"), ("ff_hot_1v08", "ff", 125, 1.08, "res_typ")]
-CROSSINGS += [(f"{process}_hot_{resistor[4:]}", process, 125, 1.2, resistor)
-              for process in ("ss", "ff", "sf", "fs") for resistor in ("res_bcs", "res_wcs")]
+PROCESSES = ("ss", "ff", "sf", "fs")
+TEMPS = (-40, 125)
+SUPPLIES = (1.08, 1.2, 1.32)
+RESISTORS = ("res_typ", "res_bcs", "res_wcs")
+VICM = 0.75
+
+
+def point_name(process, temp, vdd, resistor):
+    return f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}_{resistor[4:]}"
+
+
+# every crossing of process, temperature, supply and rppd corner: (name, process, temp, vdd, resistor)
+CROSSINGS = [(point_name(*point), *point) for point in itertools.product(PROCESSES, TEMPS, SUPPLIES, RESISTORS)]
 BENCHES = {"ac": ("benches/ac.sp", ("gain_db", "f3db_ghz")),
-           "current": ("benches/current.sp", ("enabled_ma", "disabled_ma"))}
+           "current": ("benches/current.sp", ("enabled_ma", "disabled_ma")),
+           "isolation": ("benches/isolation.sp", ("outp_db", "outm_db"))}
 ROWS = {"gain": "gain_db", "bandwidth": "f3db_ghz", "current_enabled": "enabled_ma",
-        "current_disabled": "disabled_ma"}
+        "current_disabled": "disabled_ma", "isolation_outp": "outp_db", "isolation_outm": "outm_db"}
+ROLES = ("tail", "pair", "cascode")
+MARGINS = tuple(f"margin_{role}_mv" for role in ROLES)
+# a figure binds when it misses its row or comes this close to it
+BIND_DB = 0.3
+BIND_RATIO = 0.03
 
 
 def limits(path):
-    """The bound of each row that the crossings judge, from the specification's limits file."""
+    """The bound of each row that the crossings judge, from the specification's limits file, and the margins."""
     with open(path, "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
     found = {}
@@ -29,27 +46,70 @@ def limits(path):
         if row not in rows or not ({"min", "max"} & set(rows[row])):
             raise ValueError(f"{path}: no row {row} with a bound")
         found[figure] = (rows[row].get("min"), rows[row].get("max"))
+    for figure in MARGINS:
+        found[figure] = (margins.RULE_MV, None)
     return found
 
 
 def _one(args):
-    crossing, bench, netlist, folder = args
+    crossing, bench, netlist, folder, vicm = args
     name, process, temp, vdd, resistor = crossing
+    path = os.path.join(folder, f"{name}_{bench}")
+    if bench == "margins":
+        found = margins.devices(netlist)
+        rows, _ = margins.run(netlist, found, margins.resistors(netlist), (name, process, temp, vdd), path,
+                              resistor, {"vicm": vicm})
+        result = {}
+        for role in ROLES:
+            value, state, device = margins.least(rows, role)
+            result[f"margin_{role}_mv"] = value
+            result[f"margin_{role}_of"] = f"{device.label} {state}"
+        return name, result
     deck, names = BENCHES[bench]
-    return name, spice.bench(deck, [netlist], process, temp, os.path.join(folder, f"{name}_{bench}"),
-                             list(names), vdd=vdd, resistor=resistor)
+    return name, spice.bench(deck, [netlist], process, temp, path, list(names), vdd=vdd, resistor=resistor,
+                             params={"vicm": vicm})
 
 
-def run(netlist, folder, jobs):
-    """Figures of the ac and current benches at every crossing, by crossing name."""
-    if not os.path.isfile(netlist):
-        raise ValueError(f"{netlist}: no extracted netlist")
-    tasks = [(crossing, bench, netlist, folder) for crossing in CROSSINGS for bench in BENCHES]
-    figures = {crossing[0]: {} for crossing in CROSSINGS}
+def _run(tasks, jobs):
+    figures = {}
     with ProcessPoolExecutor(jobs) as pool:
         for name, printed in pool.map(_one, tasks):
-            figures[name].update(printed)
+            figures.setdefault(name, {}).update(printed)
     return figures
+
+
+def run(netlist, folder, jobs, vicm=VICM, points=CROSSINGS):
+    """Figures of the ac and current benches and the least margins at every crossing, by crossing name."""
+    if not os.path.isfile(netlist):
+        raise ValueError(f"{netlist}: no extracted netlist")
+    margins.check_counts(margins.devices(netlist), sizes())
+    tasks = [(crossing, bench, netlist, folder, vicm) for crossing in points
+             for bench in ("ac", "current", "margins")]
+    return _run(tasks, jobs)
+
+
+def add_isolation(figures, netlist, folder, jobs, bounds, vicm=VICM, points=CROSSINGS):
+    """The isolation bench at every crossing where another figure binds."""
+    chosen = [crossing for crossing in points if binding(figures[crossing[0]], bounds)]
+    for name, printed in _run([(crossing, "isolation", netlist, folder, vicm) for crossing in chosen],
+                              jobs).items():
+        figures[name].update(printed)
+    return [crossing[0] for crossing in chosen]
+
+
+def binding(row, bounds):
+    """The figures of one crossing that miss their bound or come within 0.3 dB or 3 % of it."""
+    found = []
+    for figure, (low, high) in bounds.items():
+        if figure not in row:
+            continue
+        value = row[figure]
+        room = (value - low) if low is not None else (high - value)
+        bound = low if low is not None else high
+        near = BIND_DB if figure.endswith("_db") else BIND_RATIO * abs(bound)
+        if room < near:
+            found.append(figure)
+    return found
 
 
 def misses(figures, bounds):
@@ -58,6 +118,8 @@ def misses(figures, bounds):
     for name, row in figures.items():
         for figure, (low, high) in bounds.items():
             if figure not in row:
+                if figure in ("outp_db", "outm_db"):
+                    continue
                 raise ValueError(f"crossing {name} has no figure {figure}")
             value = row[figure]
             if low is not None and value < low:
@@ -70,53 +132,70 @@ def misses(figures, bounds):
 def worst(figures, figure, least=True):
     """The crossing with the least (or greatest) value of a figure, and that value."""
     pick = min if least else max
-    name = pick(figures, key=lambda key: figures[key][figure])
-    return name, figures[name][figure]
+    present = {name: row for name, row in figures.items() if figure in row}
+    if not present:
+        raise ValueError(f"no crossing has a figure {figure}")
+    name = pick(present, key=lambda key: present[key][figure])
+    return name, present[name][figure]
 
 
-def report(figures, bounds, netlist):
+def report(figures, bounds, netlist, vicm, points=CROSSINGS):
     lines = [
         "# Crossings of the extracted IF amplifier",
         "",
         f"This report is generated by scripts/crossings.py from {revision()}, on {netlist}, the netlist that "
         "signoff extracts from the block ifamp with wire resistance. The specification's corners vary the "
-        "transistors only. The ac and current testbenches were run once more at the crossings of its "
-        "ranges: ss at -40 °C, ff at 125 °C with a supply of 1.08 V, and each process corner at 125 °C "
-        "against the rppd corners res_bcs and res_wcs of cornerRES.lib. Every other crossing keeps "
-        "res_typ and 1.2 V. A figure outside its row's bound is marked.",
+        "transistors only at 1.2 V. The ac and current testbenches and the saturation margins (as `make margins` "
+        "reads them) were run at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), "
+        "supply (1.08, 1.2 and 1.32 V) and rppd corner of cornerRES.lib (res_typ, res_bcs, res_wcs), with an "
+        f"input common mode of {vicm:g} V. The isolation testbench was run where another figure binds, that is "
+        "misses its row or comes within 0.3 dB or 3 % of it. A figure outside its row's bound is marked "
+        "missed, and one within the binding distance near.",
         "",
-        "| crossing | process | temp (°C) | VDD (V) | rppd | gain (dB) | f3db (GHz) | enabled (mA) | disabled (mA) |",
+        "| crossing | gain (dB) | f3db (GHz) | enabled (mA) | disabled (mA) | tail (mV) | pair (mV) | "
+        "cascode (mV) | isolation OUTP, OUTM (dB) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     missed = {(name, figure) for name, figure, _, _ in misses(figures, bounds)}
-    for name, process, temp, vdd, resistor in CROSSINGS:
+    for name, *_ in points:
         row = figures[name]
-        cells = [f"{row[figure]:.3f}" + (" (missed)" if (name, figure) in missed else "")
-                 for figure in ("gain_db", "f3db_ghz", "enabled_ma", "disabled_ma")]
-        lines.append(f"| {name} | {process} | {temp} | {vdd:g} | {resistor} | " + " | ".join(cells) + " |")
+        near = set(binding(row, bounds))
+
+        def cell(figure, digits):
+            mark = " (missed)" if (name, figure) in missed else (" (near)" if figure in near else "")
+            return f"{row[figure]:.{digits}f}{mark}"
+
+        isolation = (f"{cell('outp_db', 2)}, {cell('outm_db', 2)}" if "outp_db" in row else "not run")
+        lines.append(f"| {name} | {cell('gain_db', 3)} | {cell('f3db_ghz', 3)} | {cell('enabled_ma', 3)} | "
+                     f"{cell('disabled_ma', 3)} | " + " | ".join(
+                         f"{cell(f'margin_{role}_mv', 1)} {row[f'margin_{role}_of']}" for role in ROLES)
+                     + f" | {isolation} |")
     lines.append("")
-    for figure, least in (("gain_db", True), ("f3db_ghz", True), ("enabled_ma", False)):
+    for figure, least in (("gain_db", True), ("f3db_ghz", True), ("enabled_ma", False), ("outp_db", True),
+                          ("outm_db", True)) + tuple((figure, True) for figure in MARGINS):
         name, value = worst(figures, figure, least)
         lines.append(f"The {'least' if least else 'greatest'} {figure} is {value:.3f}, at {name}.")
     found = misses(figures, bounds)
     lines += ["", "Every crossing meets the rows." if not found else
-              "The crossings that miss a row: " + "; ".join(
+              f"{len(found)} figures miss a row: " + "; ".join(
                   f"{figure} {value:.3f} at {name} ({bound})" for name, figure, value, bound in found) + "."]
     return "\n".join(lines) + "\n", found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ac and current benches of the extracted block at the crossings")
+    parser = argparse.ArgumentParser(description="benches and margins of the extracted block at every crossing")
     parser.add_argument("--netlist", default="build/signoff/ifamp/netlists/ifamp.spice")
     parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
     parser.add_argument("--work", default="build/crossings")
     parser.add_argument("--out", default="doc/ifamp_crossings.md")
+    parser.add_argument("--vicm", type=float, default=VICM, help="input common mode in V")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:
         bounds = limits(args.limits)
-        figures = run(args.netlist, args.work, args.jobs)
-        text, found = report(figures, bounds, args.netlist)
+        figures = run(args.netlist, args.work, args.jobs, args.vicm)
+        add_isolation(figures, args.netlist, args.work, args.jobs, bounds, args.vicm)
+        text, found = report(figures, bounds, args.netlist, args.vicm)
     except (ValueError, RuntimeError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 2
