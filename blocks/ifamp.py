@@ -9,6 +9,10 @@ from huitile.units import nmos, pmos, rppd
 SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_sizes.json")
 DRIVERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ifamp_drivers.json")
 ROLES = ("pair", "cascode", "tail", "bias", "load")
+# The input common mode in V, a design value of the block: every bench of the
+# amplifier takes it as its parameter vicm, and the sizing and the core runs
+# as VICM.
+VICM = 0.75
 # The gates of the pair load the inputs with about 1 pF each, so every ohm of
 # their wiring costs bandwidth and adds noise; their tracks and trunks are
 # widened although they carry no current.

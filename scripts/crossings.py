@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from blocks.ifamp import sizes  # noqa: E402
+from blocks.ifamp import VICM, sizes  # noqa: E402
 from huitile import margins, spice  # noqa: E402
 from scripts.sizing import revision  # noqa: E402
 
@@ -16,7 +16,6 @@ PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (-40, 125)
 SUPPLIES = (1.08, 1.2, 1.32)
 RESISTORS = ("res_typ", "res_bcs", "res_wcs")
-VICM = 0.75
 
 
 def point_name(process, temp, vdd, resistor):

@@ -117,3 +117,17 @@ def test_parameters_need_a_place_in_the_deck(tmp_path):
     deck.write_text("a deck with no end\nr1 a 0 1k\n")
     with pytest.raises(ValueError, match="no .control or .end"):
         spice.bench(str(deck), [], "tt", 27, tmp_path / "run", [], params={"vicm": 0.7})
+
+
+def test_the_input_common_mode_is_one_design_value():
+    import glob
+    import re
+
+    from huitile import coresim
+
+    assert coresim.VICM == isolation.VICM == ifamp.VICM == crossings.VICM
+    decks = [path for path in glob.glob("benches/*.sp") if "ifamp" in open(path).read()]
+    assert len(decks) >= 7
+    for path in decks:
+        found = re.findall(r"^\.param .*\bvicm=([\d.]+)", open(path).read(), re.M)
+        assert [float(value) for value in found] == [ifamp.VICM], path

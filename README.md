@@ -176,7 +176,7 @@ The benches are plain ngspice decks in signoff's form. Each instantiates the blo
 
 isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. signoff runs a bench only for the rows that name it, so the stretch rows isolation_tran_outp and isolation_tran_outm of signoff/ifamp.toml name it at tt alone. They hold the specification's isolation limit and gate nothing. One run takes about four minutes, and runs at all nine corners would not fit in the time of CI. `make tone` (scripts/tone_check.py) reads outp_db and outm_db of isolation_tran and outp_1ghz_db and outm_1ghz_db of the isolation bench at tt from signoff's run folder. It fails when the two differ by more than 0.2 dB at either output, and when a run, a log or a figure is missing or cannot be read. Its tests hold the transient against the .ac isolation within 0.003 dB on planted couplings. In `signoff run signoff/ifamp.toml` on the layout of commit eef1286, isolation_tran read 53.02 dB at OUTP and 53.92 dB at OUTM at tt, and the isolation bench read 53.02 and 53.92 dB at 1 GHz, 0.0012 dB more at each output.
 
-The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is the parameter vicm of every bench (0.75 V by default), and `--vicm` sets it for the whole grid. The grid takes about four minutes on four workers and is not part of CI. Its misses are listed in signoff/pending under huitile:study:crossings, and a supply crossing that binds and passes is to be kept as a row of signoff/ifamp.toml.
+The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is a design value of the block (VICM in blocks/ifamp.py, 0.75 V). Every bench of the amplifier takes it as its parameter vicm, whose default a test holds to VICM, and `--vicm` sets it for the whole grid. The grid takes about four minutes on four workers and is not part of CI. Its misses are listed in signoff/pending under huitile:study:crossings, and a supply crossing that binds and passes is to be kept as a row of signoff/ifamp.toml.
 
 ## Primitives
 
