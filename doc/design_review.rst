@@ -132,7 +132,7 @@ Findings of later reviews
      - The steering-area stretch row is missed (ifamp_cascode 640.15 um² against 600 um²).
      - minor
      - The row is printed by signoff as unmet, and the side trunks of the cascode array are the first place to compact.
-     - signoff prints spec.steering_area (640.15 um²). Area of the steering cascode array (scripts/steering_area.py) routes three variants: four rows (774.6 um²), matched nets 500 nm apart (603.1 um²) and 240 nm apart (585.5 um², which would meet the row). The drawn array keeps the 1 um space between matched nets.
+     - signoff prints spec.steering_area, 750.09 um² since the load-path repair widened the outputs of the array to 1.11 um (640.15 um² before). Area of the steering cascode array (scripts/steering_area.py) routes three variants: four rows (774.6 um²), matched nets 500 nm apart (603.1 um²) and 240 nm apart (585.5 um², which would meet the row). The drawn array keeps the 1 um space between matched nets.
 
 
 Findings of the review of the extraction, views and crossings
