@@ -160,7 +160,7 @@ Findings of the review of the extraction, views and crossings
    * - 23a
      - Low supply. At 1.08 V and 125 °C the X nodes follow VCAS down while the input common mode stays, the pair leaves saturation (vds − vdss −44 to −65 mV at 0.75 V) and the gain misses at every process corner (least 6.79 dB at ff with res_bcs on the rewired block).
      - serious
-     - Not mended yet. 0.70 V at the input restores most of the gain (least 7.81 dB) but leaves the pair under the rule at 1.08 V (−23 mV at ff_hot with res_wcs) and the tail at 10 mV (ss_hot, 1.08 V). Because VCAS follows VDD, the pair and the tail share 0.53 V at ff, 125 °C and 0.42 V at ss, −40 °C at 1.08 V (operating points of the grid at 0.70 V), and four exploration runs with scaled devices found no input common mode, tail, pair, cascode and load that meet every row (signoff/pending, huitile:study:crossings).
+     - Not mended yet. 0.70 V at the input restores most of the gain (least 7.81 dB) but leaves the pair under the rule at 1.08 V (−23 mV at ff_hot with res_wcs) and the tail at 10 mV (ss_hot, 1.08 V). Because VCAS follows VDD, the pair and the tail share 0.53 V at ff, 125 °C and 0.42 V at ss, −40 °C at 1.08 V (operating points of the grid at 0.70 V), and four exploration runs and a search over 72 combinations with scaled devices found no input common mode, tail, pair, cascode and load that meet every row (signoff/pending, huitile:study:crossings). A cascode bias that does not follow VDD is the next lever to study.
      - the crossing grid at 0.75 and 0.70 V; huitile:study:crossings in signoff/pending.
    * - 23b
      - High rppd. With res_wcs the output pole falls and the cascodes leave saturation at ff, 125 °C (2.5 mV of margin at 1.2 V on the rewired block), and the bandwidth misses at 1.32 V (1.970 GHz at ff, 1.994 GHz at fs).
