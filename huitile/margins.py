@@ -7,6 +7,7 @@ from huitile import spice
 
 # the devices that conduct in each state, by the base name of their gate net
 STATES = {"enabled": ("vdd", "eno"), "disabled": ("vdd", "enbo")}
+ROLES = ("tail", "pair", "cascode")
 CASCODE_GATES = {"vdd": "M3", "eno": "M4", "enbo": "M5", "vss": "M6"}
 RULE_MV = 30.0
 LOAD_DROP_MV = 10.0

@@ -29,8 +29,7 @@ BENCHES = {"ac": ("benches/ac.sp", ("gain_db", "f3db_ghz")),
            "isolation": ("benches/isolation.sp", ("outp_db", "outm_db"))}
 ROWS = {"gain": "gain_db", "bandwidth": "f3db_ghz", "current_enabled": "enabled_ma",
         "current_disabled": "disabled_ma", "isolation_outp": "outp_db", "isolation_outm": "outm_db"}
-ROLES = ("tail", "pair", "cascode")
-MARGINS = tuple(f"margin_{role}_mv" for role in ROLES)
+MARGINS = tuple(f"margin_{role}_mv" for role in margins.ROLES)
 # a figure binds when it misses its row or comes this close to it
 BIND_DB = 0.3
 BIND_RATIO = 0.03
@@ -59,7 +58,7 @@ def _one(args):
         rows, _ = margins.run(netlist, found, margins.resistors(netlist), (name, process, temp, vdd), path,
                               resistor, {"vicm": vicm})
         result = {}
-        for role in ROLES:
+        for role in margins.ROLES:
             value, state, device = margins.least(rows, role)
             result[f"margin_{role}_mv"] = value
             result[f"margin_{role}_of"] = f"{device.label} {state}"
@@ -167,7 +166,7 @@ def report(figures, bounds, netlist, vicm, points=CROSSINGS):
         isolation = (f"{cell('outp_db', 2)}, {cell('outm_db', 2)}" if "outp_db" in row else "not run")
         lines.append(f"| {name} | {cell('gain_db', 3)} | {cell('f3db_ghz', 3)} | {cell('enabled_ma', 3)} | "
                      f"{cell('disabled_ma', 3)} | " + " | ".join(
-                         f"{cell(f'margin_{role}_mv', 1)} {row[f'margin_{role}_of']}" for role in ROLES)
+                         f"{cell(f'margin_{role}_mv', 1)} {row[f'margin_{role}_of']}" for role in margins.ROLES)
                      + f" | {isolation} |")
     lines.append("")
     for figure, least in (("gain_db", True), ("f3db_ghz", True), ("enabled_ma", False), ("outp_db", True),

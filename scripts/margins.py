@@ -12,7 +12,6 @@ from huitile import margins  # noqa: E402
 from scripts.sizing import revision  # noqa: E402
 
 NETLIST = "build/signoff/ifamp/netlists/ifamp.spice"
-ROLES = ("tail", "pair", "cascode")
 # the corner at which the load path carries most current and the cascodes have least VGS
 DROP_CORNER = "ff_hot"
 # the locked pending list takes no new keys, so the misses that the crossing
@@ -40,7 +39,7 @@ def misses(results):
     """(pending key, what was missed) of every role under the rule at a corner, and of the load path."""
     found = []
     for corner, (rows, drops) in results.items():
-        for role in ROLES:
+        for role in margins.ROLES:
             value, state, device = margins.least(rows, role)
             if value < margins.RULE_MV:
                 found.append((f"{KEY}{corner}", f"{device.label} ({device.name}) {value:.1f} mV {state} at {corner}"))
@@ -86,7 +85,7 @@ def report(results, netlist, corners):
     for name, *_ in corners:
         rows, _ = results[name]
         cells = []
-        for role in ROLES:
+        for role in margins.ROLES:
             value, state, device = margins.least(rows, role)
             mark = " (missed)" if value < margins.RULE_MV else ""
             cells += [f"{value:.1f}{mark}", f"{device.label} {device.name}, {state}"]

@@ -206,7 +206,8 @@ REFUSED = {
     "too_close": r"Metal5 of DA comes within 210 nm of DB",
     "zero_length": r"wire of DA has no length",
     "diagonal": r"wire of DA runs askew",
-    "nested_port_unlabelled": r"core \(inner_unlabelled\): inner_unlabelled: port S of the block is labelled by no wire",
+    "nested_port_unlabelled": r"core \(inner_unlabelled\): inner_unlabelled: port S of the block is labelled "
+                              r"by no wire",
     "mirrored_side": r"port DA of left \(good_small\) has no pin on side left, only on right",
     "port_not_of_the_block": r"S is no port of the block",
     "unplaced_instance": r"a wire of DA ends on ghost, which is not placed",
