@@ -24,9 +24,13 @@ SIGNAL_WIDTH = 1000
 # what its current needs.
 LOAD_PATH_WIDTH = 2000
 OUTPUT_WIDTH = 1110
-# the output wires between the cascode array and the loads, for the cuts of their corners
+# The outputs leave the cascode array and enter the loads by pins on their own
+# tracks, twins at this distance from the axis, so that one straight wire as
+# wide as the pins joins each pair.
+OUTPUT_PIN = 3000
 OUTPUT_WIRE = LOAD_PATH_WIDTH
-CASCODE_PATTERNS = {2: ("ABCD/DCBA", "HGFE/EFGH"), 4: ("ABCDDCBA/DCBAABCD", "HGFEEFGH/EFGHHGFE")}
+OUTPUT_PINS = {"OUTP": (-OUTPUT_PIN, OUTPUT_WIRE), "OUTM": (OUTPUT_PIN, OUTPUT_WIRE)}
+CASCODE_PATTERNS = {2: ("ABCDDCBA", "HGFEEFGH"), 4: ("ABCDDCBADCBAABCD", "HGFEEFGHEFGHHGFE")}
 
 
 def sizes(path=SIZES):
@@ -89,7 +93,10 @@ def cascode(path=SIZES):
         ports=["OUTP", "OUTM", "XA", "XB", "VCAS", "EN", "ENB", "VSS"],
         matched=[("XA", "XB"), ("OUTP", "OUTM")])
     array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS", "EN", "ENB", "VSS")}
-    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH}
+    # the X nodes and VCAS land as wide as the wires of the block that reach them
+    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH, "XA": HEAVY, "XB": HEAVY, "VCAS": SIGNAL}
+    array.drains_up = True
+    array.track_pins = OUTPUT_PINS
     return array
 
 
@@ -102,12 +109,14 @@ def plain_cascode(path=SIZES):
         raise ValueError(f"ifamp_plain_cascode: {units} units a side do not fill two rows of ABBA")
     devices = {"A": Device("MA", device, "OUTM", "VCAS", "XA"), "B": Device("MB", device, "OUTP", "VCAS", "XB")}
     side_ua = chosen["tail_ua_ff_hot"] / 2
-    array = Array("ifamp_plain_cascode", devices, ["ABBA" * (units // 4) + "/" + "BAAB" * (units // 4)], "VSS",
+    array = Array("ifamp_plain_cascode", devices, ["ABBA" * (units // 4) + "BAAB" * (units // 4)], "VSS",
                   ["OUTP", "OUTM", "XA", "XB", "VCAS", "VSS"],
                   {"XA": side_ua, "XB": side_ua, "OUTP": side_ua, "OUTM": side_ua},
                   [("XA", "XB"), ("OUTP", "OUTM")])
     array.pin_ends = {net: "bottom" for net in ("XA", "XB", "VCAS")}
-    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH}
+    array.widths = {"OUTP": OUTPUT_WIDTH, "OUTM": OUTPUT_WIDTH, "XA": HEAVY, "XB": HEAVY, "VCAS": SIGNAL}
+    array.drains_up = True
+    array.track_pins = OUTPUT_PINS
     return array
 
 
@@ -119,10 +128,11 @@ def load(path=SIZES):
     units = size["units"]
     array = primitives.resistors(
         "ifamp_load", rppd(size["w"], size["l"]), "A" * units + "B" * units,
-        {"A": ("VDD", "OUTP"), "B": ("VDD", "OUTM")}, "VSS", ["OUTP", "OUTM", "VDD", "VSS"],
+        {"A": ("OUTP", "VDD"), "B": ("OUTM", "VDD")}, "VSS", ["OUTP", "OUTM", "VDD", "VSS"],
         current_ua={"A": side_ua, "B": side_ua}, matched=[("OUTP", "OUTM")])
     array.pin_ends = {"OUTP": "bottom", "OUTM": "bottom"}
     array.widths = {net: LOAD_PATH_WIDTH for net in ("OUTP", "OUTM", "VDD")}
+    array.track_pins = OUTPUT_PINS
     return array
 
 
@@ -333,8 +343,7 @@ def amplifier(name, path, drivers_path):
                            Port(data_in)], 2 * INPUT_WIDTH),
             Wire(x_node, [Pin("pair", x_node, side), (Pin("pair", x_node, side), x_jog),
                           (Pin("cascode", x_node, side), x_jog), Pin("cascode", x_node, side)], HEAVY),
-            Wire(out, [Pin("cascode", out, side), (Pin("cascode", out, side), out_jog),
-                       (Pin("load", out, side), out_jog), Pin("load", out, side)], OUTPUT_WIRE),
+            Wire(out, [Pin("cascode", out, side), Pin("load", out, side)], OUTPUT_WIRE),
             Wire(out, [Pin("load", out, side), (Pin("load", out, side), port_y), Port(out)], SIGNAL),
             Wire("VDD", [Pin("load", "VDD", side), (Pin("load", "VDD", side), vdd_y), (0, vdd_y)]
                  + ([Port("VDD")] if side == "left" else []), LOAD_FEED),
@@ -356,8 +365,9 @@ def amplifier(name, path, drivers_path):
             Wire("VDD", [(at("VCAS"), vcas_jog), (Pin("cascode", "VCAS", side), vcas_jog),
                          Pin("cascode", "VCAS", side)], SIGNAL),
         ]
-        for key in ("pair", "cascode", "load"):
-            wires.append(Wire("VSS", [Pin(key, "VSS", "axis", "bottom"), Tap(side)], 2 * SIGNAL))
+        # the loads tie down above them, clear of the output wires below
+        for key, end in (("pair", "bottom"), ("cascode", "bottom"), ("load", "top")):
+            wires.append(Wire("VSS", [Pin(key, "VSS", "axis", end), Tap(side)], 2 * SIGNAL))
     wires.append(Wire("IBIAS", [Pin("bias", "IBIAS", "left"), (Pin("bias", "IBIAS", "left"), -1500), (0, -1500),
                                 Port("IBIAS")], SIGNAL))
     ports = ["INP", "INM", "OUTP", "OUTM"] + (["EN", "ENB"] if switched else []) + ["IBIAS", "VDD", "VSS"]

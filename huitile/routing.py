@@ -91,10 +91,15 @@ def _spread(order, array):
     return order
 
 
+def _mirrored(array, row):
+    """Whether a row is drawn upside down: every odd row, or every even one with drains_up."""
+    return (row + array.drains_up) % 2 == 1
+
+
 def _ordered(nets, array, row):
     order = [net for net in array.ports if net in nets]
     order += sorted(net for net in nets if net not in order)
-    if row % 2:
+    if _mirrored(array, row):
         for a, b in array.matched:
             if a in order and b in order:
                 i, j = order.index(a), order.index(b)
@@ -216,7 +221,8 @@ class _Router:
         edges = {"left": self.row_left - TRUNK_MARGIN, "right": self.row_right + TRUNK_MARGIN}
         for parity, side in enumerate(("left", "right")):
             previous = None
-            for net in _spread(_ordered({n for n in sides if side in sides[n]}, array, parity), array):
+            nets = {n for n in sides if side in sides[n] and n not in array.track_pins}
+            for net in _spread(_ordered(nets, array, parity), array):
                 w = trunk_width[net]
                 gap = _space(array, previous, [net]) if previous else 0
                 if side == "left":
@@ -245,13 +251,23 @@ class _Router:
                                 and s.net == net)
                     a, b = a - reach, b + reach
                     for trunk_side in self.sides[net]:
-                        t1, t2 = self.trunk_x[net, trunk_side]
-                        a, b = min(a, t1 - ENDCAP), max(b, t2 + ENDCAP)
+                        if (net, trunk_side) in self.trunk_x:
+                            t1, t2 = self.trunk_x[net, trunk_side]
+                            a, b = min(a, t1 - ENDCAP), max(b, t2 + ENDCAP)
+                    if net in self.array.track_pins:
+                        x1, x2 = self.track_pin_x(net)
+                        a, b = min(a, x1 - ENDCAP), max(b, x2 + ENDCAP)
                     spans[net] = (a, b)
                 slots = _slots(spans, _ordered(set(spans), self.array, r), WIDE_SPACE)
                 row_channels[side] = [(slot, {net: self.widths[r, side, net] for net, _, _ in slot})
                                       for slot in slots]
             self.channels.append(row_channels)
+
+    def track_pin_x(self, net):
+        """The left and right ends of the pin that a net has on its own track."""
+        offset, width = self.array.track_pins[net]
+        centre = (self.row_left + self.row_right) // 2 + offset
+        return rules.snap(centre - width / 2), rules.snap(centre + width / 2)
 
     def strap_reach(self, strap):
         """How far the strap reaches either side of its x, which its track must cover."""
@@ -270,13 +286,13 @@ class _Router:
         for r, channels in enumerate(self.channels):
             low = -self.gap_bottom - self.channel_height(channels["bottom"])
             high = height + self.gap_top + self.channel_height(channels["top"])
-            base = y - low if r % 2 == 0 else y - height + high
+            base = y - height + high if _mirrored(self.array, r) else y - low
             self.bases.append(base)
-            y = base + high + ROW_GAP if r % 2 == 0 else base + height - low + ROW_GAP
+            y = base + height - low + ROW_GAP if _mirrored(self.array, r) else base + high + ROW_GAP
 
     def absolute(self, r, x1, y1, x2, y2):
         base = self.bases[r]
-        if r % 2 == 0:
+        if not _mirrored(self.array, r):
             return x1, base + y1, x2, base + y2
         return x1, base + self.height - y2, x2, base + self.height - y1
 
@@ -313,7 +329,7 @@ class _Router:
             self.plan.pcells.append({
                 "pcell": placed.unit.pcell, "params": placed.unit.pcell_params(),
                 "x": placed.x, "y": base, "width": placed.unit.width, "height": self.height,
-                "flipped": placed.flipped, "mirrored": placed.row % 2 == 1,
+                "flipped": placed.flipped, "mirrored": _mirrored(self.array, placed.row),
                 "extent": self.extent(placed, base)})
             self.draw_head(placed)
 
@@ -357,9 +373,7 @@ class _Router:
             if strap.kind == "dummy":
                 # the column and the gate bar of the dummy meet on Metal1
                 put(r, "Metal1", x - HALF_STRIP, 0, x + HALF_STRIP, height + BAR_METAL[1])
-            # a widened net takes every cut its strip holds, for the resistance of its columns
-            wanted = fit if strap.net in self.array.widths else STRAP_VIAS
-            count = min(fit, max(wanted, rules.via_count(column_current[strap.net])))
+            count = min(fit, max(STRAP_VIAS, rules.via_count(column_current[strap.net])))
             if strap.side == "top":
                 vias = [high - rules.VIA1_SIZE.value - k * via_pitch for k in range(count)][::-1]
             else:
@@ -382,6 +396,8 @@ class _Router:
             lo, hi = spans.get(net, (y1 - ENDCAP, y2 + ENDCAP))
             spans[net] = (min(lo, y1 - ENDCAP), max(hi, y2 + ENDCAP))
         for net, (lo, hi) in spans.items():
+            if net in self.array.track_pins:
+                continue
             # a trunk that meets one narrow track is lengthened for M2.d
             narrowest = min(b - a for (n, _), (a, b) in self.trunk_x.items() if n == net)
             shortest = max(PIN_LENGTH, MIN_TRUNK_AREA // narrowest + 1)
@@ -455,6 +471,8 @@ class _Router:
 
         wanted = []
         for net in self.array.ports:
+            if net in self.array.track_pins:
+                continue
             sides = self.pin_sides(net)
             if not sides:
                 if net == self.array.bulk:
@@ -479,7 +497,9 @@ class _Router:
             if not mine:
                 continue
             longest = max(item[5] for item in mine)
-            fits = [band for band in bands if band[1] - band[0] >= longest]
+            # the drains of a drains_up array leave beyond their own channel, above every track
+            fits = [] if end == "top" and self.array.drains_up else \
+                [band for band in bands if band[1] - band[0] >= longest]
             for net, side, _, x1, x2, length, needed in mine:
                 if end == "top":
                     y2 = max(band[1] for band in fits) if fits else occupied[-1][1] + WIDE_SPACE + length
@@ -490,7 +510,30 @@ class _Router:
                 pins[net, side] = (x1, y1, x2, y2), needed
                 lo, hi = spans[net]
                 spans[net] = (min(lo, y1), max(hi, y2))
+        self.track_pin_boxes = self.place_track_pins()
         return pins
+
+    def place_track_pins(self):
+        """Pins on the tracks of the nets that have no trunk, all across the tracks of those nets.
+
+        The pins of a matched pair thus span the same rows of tracks, and each
+        takes its cuts on its own track alone.
+        """
+        boxes = {}
+        for net in self.array.track_pins:
+            tracks = [key for key in self.track_box if key[2] == net]
+            if len(tracks) != 1:
+                raise ValueError(f"{self.array.name}: {net} has {len(tracks)} tracks; a pin on its "
+                                 f"track needs one")
+            (row, side, _), = tracks
+            group = [box for (r, s, n), box in self.track_box.items()
+                     if (r, s) == (row, side) and n in self.array.track_pins]
+            x1, x2 = self.track_pin_x(net)
+            offset = self.array.track_pins[net][0]
+            boxes[net] = ("left" if offset < 0 else "right" if offset > 0 else "axis",
+                          (x1, min(box[1] for box in group), x2, max(box[3] for box in group)),
+                          self.track_box[tracks[0]])
+        return boxes
 
     def draw_pins(self):
         """Each pin stacks up from its trunk to a Metal4 pad, labelled with its port."""
@@ -501,6 +544,13 @@ class _Router:
                 plan.box(metal, *box)
             plan.box("Metal4.pin", *box)
             plan.labels.append(("Metal4.pin", net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+            plan.pins.append(layout.Pin(net, "Metal4", box, side))
+        for net, (side, box, track) in self.track_pin_boxes.items():
+            needed = rules.via_count(self.current.get(net, 0))
+            layout.via_array(plan, "Via3", box[0], track[1], box[2], track[3], needed)
+            plan.box("Metal4", *box)
+            plan.box("Metal4.pin", *box)
+            plan.labels.append(("Metal4.pin", net, (box[0] + box[2]) // 2, (track[1] + track[3]) // 2))
             plan.pins.append(layout.Pin(net, "Metal4", box, side))
 
     def report(self, outer):

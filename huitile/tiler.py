@@ -43,7 +43,12 @@ class Array:
     the build report as they are. pin_ends gives the end of the cell (top or
     bottom) at which each port leaves; top unless named. widths gives the least
     width in nm of the tracks and trunks of a net, for a signal net whose
-    resistance matters more than its current.
+    resistance matters more than its current. drains_up mirrors every row of
+    the cell top to bottom, so that the drains of the first row leave by its
+    upper channel and its sources and gates by its lower one. track_pins
+    gives, for a net of one track, the offset of its pin's centre from the
+    cell's axis and the pin's width in nm: the pin sits on the track itself and
+    the net gets no trunk.
     """
 
     name: str
@@ -56,6 +61,8 @@ class Array:
     notes: dict = field(default_factory=dict)
     pin_ends: dict = field(default_factory=dict)
     widths: dict = field(default_factory=dict)
+    drains_up: bool = False
+    track_pins: dict = field(default_factory=dict)
 
 
 @dataclass
