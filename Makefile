@@ -9,7 +9,7 @@ $(error no cells could be read from $(CONFIGS))
 endif
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SOURCES := $(wildcard huitile/*.py blocks/*.py)
+SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
