@@ -1,24 +1,20 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from blocks.ifamp import sizes  # noqa: E402
-from huitile import margins  # noqa: E402
+from huitile import margins, pending  # noqa: E402
+from scripts.crossings import CROSSINGS  # noqa: E402
 from scripts.sizing import revision  # noqa: E402
 
 NETLIST = "build/signoff/ifamp/netlists/ifamp.spice"
 # the corner at which the load path carries most current and the cascodes have least VGS
 DROP_CORNER = "ff_hot"
-# the locked pending list takes no new keys, so the misses that the crossing
-# study must mend are named as margins:CORNER or margins:load_path in its row
-ROW = "huitile:study:crossings"
-KEY = "margins:"
-TOKEN = re.compile(r"\bmargins:(\w+)")
+LOAD_PATH = "load_path"
 
 
 def _one(args):
@@ -36,35 +32,34 @@ def measure(netlist, corners, folder, jobs):
 
 
 def misses(results):
-    """(pending key, what was missed) of every role under the rule at a corner, and of the load path."""
+    """(name, what was missed) of every role under the rule at a corner, and of the load path."""
     found = []
     for corner, (rows, drops) in results.items():
         for role in margins.ROLES:
             value, state, device = margins.least(rows, role)
             if value < margins.RULE_MV:
-                found.append((f"{KEY}{corner}", f"{device.label} ({device.name}) {value:.1f} mV {state} at {corner}"))
+                found.append((corner, f"{device.label} ({device.name}) {value:.1f} mV {state} at {corner}"))
         if corner == DROP_CORNER:
             worst = max(drops.values(), key=lambda drop: drop["total"])
             if worst["total"] > margins.LOAD_DROP_MV:
-                found.append((f"{KEY}load_path", f"load path drop {worst['total']:.1f} mV at {corner}"))
+                found.append((LOAD_PATH, f"load path drop {worst['total']:.1f} mV at {corner}"))
     return found
 
 
-def pending_keys(path):
-    """The misses that the row of the crossing study in signoff's pending list names."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: no pending list ({error.strerror})") from None
-    rows = [line for line in lines if line.split()[:1] == [ROW]]
-    return {KEY + token for row in rows for token in TOKEN.findall(row)}
+def own(listed, corners):
+    """The listed names that this script judges (the corners and the load path), leaving crossings to crossings.py."""
+    names = {name for name, *_ in corners} | {LOAD_PATH}
+    stray = sorted(set(listed) - names - {crossing[0] for crossing in CROSSINGS})
+    if stray:
+        raise ValueError(f"{pending.MARGINS}{stray[0]} is listed, but {stray[0]} is neither a corner, "
+                         f"a crossing nor {LOAD_PATH}")
+    return {name: reason for name, reason in listed.items() if name in names}
 
 
 def verdict(found, listed):
-    """Misses that no pending row holds, and pending rows under which nothing is missed."""
-    keys = {key for key, _ in found}
-    return [text for key, text in found if key not in listed], sorted(listed - keys)
+    """(name, what) of the misses that no row lists, and listed names under which nothing is missed."""
+    unlisted, stale = pending.verdict({name for name, _ in found}, listed)
+    return [(name, text) for name, text in found if name in unlisted], stale
 
 
 def report(results, netlist, corners):
@@ -128,8 +123,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        listed = pending_keys(args.pending)
         corners = margins.corners(args.limits)
+        listed = own(pending.listed(args.pending, pending.MARGINS), corners)
         results = measure(args.netlist, corners, args.work, args.jobs)
         text, found = report(results, args.netlist, corners)
     except (ValueError, RuntimeError) as error:
@@ -139,13 +134,15 @@ def main(argv=None):
         handle.write(text)
     print(text)
     unlisted, stale = verdict(found, listed)
-    for key, what in found:
-        if key in listed:
-            print(f"margins.py: known miss, named {key} under {ROW} in {args.pending}: {what}")
-    for what in unlisted:
-        print(f"margins.py: missed and not named under {ROW} in {args.pending}: {what}", file=sys.stderr)
-    for key in stale:
-        print(f"margins.py: {key} is named under {ROW} in {args.pending}, but it is not missed", file=sys.stderr)
+    for name, what in found:
+        if name in listed:
+            print(f"margins.py: known miss, listed as {pending.MARGINS}{name} in {args.pending}: {what}")
+    for name, what in unlisted:
+        print(f"margins.py: missed and not listed as {pending.MARGINS}{name} in {args.pending}: {what}",
+              file=sys.stderr)
+    for name in stale:
+        print(f"margins.py: {pending.MARGINS}{name} is listed in {args.pending}, but nothing is missed there",
+              file=sys.stderr)
     return 1 if unlisted or stale else 0
 
 

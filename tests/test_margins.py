@@ -4,7 +4,7 @@ import re
 import pytest
 
 from blocks import ifamp
-from huitile import margins, spice
+from huitile import margins, pending, spice
 from scripts import margins as script
 
 SMALL = "tests/cases/margins_small.spice"
@@ -175,20 +175,56 @@ def test_every_run_is_single_threaded():
     assert re.search(r"^set num_threads=1$", text, re.M)
 
 
-def test_a_listed_miss_is_known_and_a_listed_key_without_a_miss_fails(tmp_path):
+CORNERS = [("tt", "tt", 27, 1.2), ("ff_hot", "ff", 125, 1.2)]
+
+
+def test_a_listed_miss_is_known_and_a_listed_name_without_a_miss_fails():
     found = script.misses(results(cascode=25.0, total=18.0))
-    assert [key for key, _ in found] == ["margins:ff_hot", "margins:load_path"]
-    assert script.verdict(found, {"margins:ff_hot", "margins:load_path"}) == ([], [])
-    assert script.verdict(found, {"margins:ff_hot"}) == (["load path drop 18.0 mV at ff_hot"], [])
-    assert script.verdict([], {"margins:ff_hot"}) == ([], ["margins:ff_hot"])
+    assert [name for name, _ in found] == ["ff_hot", "load_path"]
+    assert script.verdict(found, {"ff_hot", "load_path"}) == ([], [])
+    assert script.verdict(found, {"ff_hot"}) == ([("load_path", "load path drop 18.0 mV at ff_hot")], [])
+    assert script.verdict([], {"ff_hot"}) == ([], ["ff_hot"])
 
 
-def test_pending_keys(tmp_path):
+def test_crossing_names_are_left_to_the_crossing_grid(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# a comment\nhuitile:study:crossings  two misses, margins:ff_hot and margins:load_path\n"
-                    "huitile:view:lef  margins:tt named under another row\n\n")
-    assert script.pending_keys(str(path)) == {"margins:ff_hot", "margins:load_path"}
-    path.write_text("huitile:study:crossings  nothing of the margins\n")
-    assert script.pending_keys(str(path)) == set()
-    with pytest.raises(ValueError, match="no pending list"):
-        script.pending_keys(str(tmp_path / "none"))
+    path.write_text("huitile:margins:ff_hot  M3A 24.6 mV\nhuitile:margins:load_path  19.1 mV\n"
+                    "huitile:margins:ff_hot_1v08_wcs  pair -23 mV\nhuitile:crossing:ff_hot  not a name of ours\n")
+    listed = script.own(pending.listed(str(path), pending.MARGINS), CORNERS)
+    assert sorted(listed) == ["ff_hot", "load_path"]
+    with pytest.raises(ValueError, match="huitile:margins:ff_cold is listed"):
+        script.own({"ff_cold": "a corner that is not one"}, CORNERS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("huitile:margins:ff_hot  M3A 24.6 mV\nhuitile:margins:ff_hot_1v08_wcs  pair -23 mV\n", None),
+    ("", "missed and not listed as huitile:margins:ff_hot"),
+    ("huitile:margins:ff_hot  M3A\nhuitile:margins:load_path  19.1 mV\n",
+     "huitile:margins:load_path is listed .* but nothing is missed"),
+])
+def test_the_script_judges_its_misses_against_the_list(tmp_path, monkeypatch, capsys, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    monkeypatch.setattr(script, "measure", lambda *args: {"ff_hot": results(cascode=25.0)["ff_hot"]})
+    monkeypatch.setattr(script.margins, "corners", lambda limits: [("ff_hot", "ff", 125, 1.2)])
+    monkeypatch.setattr(script, "revision", lambda: "a test")
+    code = script.main(["--pending", str(path), "--out", str(tmp_path / "margins.md")])
+    out, err = capsys.readouterr()
+    assert code == (0 if message is None else 1)
+    if message is None:
+        assert "known miss, listed as huitile:margins:ff_hot" in out
+    else:
+        assert re.search(message, err)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no pending list"),
+    ("huitile:margins:ff_hot M3A with one space\n", "pending:1: no key and reason"),
+])
+def test_a_missing_or_garbled_list_fails_before_any_run(tmp_path, monkeypatch, capsys, text, message):
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(script, "measure", lambda *args: pytest.fail("measured"))
+    assert script.main(["--pending", str(path), "--out", str(tmp_path / "margins.md")]) == 2
+    assert message in capsys.readouterr().err
