@@ -14,7 +14,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins tone
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins crossings tone
 
 all: deps layouts netlists signoff
 
@@ -71,6 +71,9 @@ branches:
 
 margins:
 	$(PYTHON) scripts/margins.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 tone:
 	$(PYTHON) scripts/tone_check.py

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 sys.path.insert(0, os.getcwd())
 
 from blocks.ifamp import VICM, sizes  # noqa: E402
-from huitile import margins, spice  # noqa: E402
+from huitile import margins, pending, spice  # noqa: E402
 from scripts.sizing import revision  # noqa: E402
 
 PROCESSES = ("ss", "ff", "sf", "fs")
@@ -137,6 +137,32 @@ def worst(figures, figure, least=True):
     return name, present[name][figure]
 
 
+def listed_keys(path, points=CROSSINGS):
+    """The keys of signoff's pending list that this script judges: every crossing row, and the margins of crossings."""
+    names = {point[0] for point in points}
+    rows = pending.listed(path, pending.CROSSING)
+    stray = sorted(set(rows) - names)
+    if stray:
+        raise ValueError(f"{path}: {pending.CROSSING}{stray[0]} is listed, but {stray[0]} is no crossing of the grid")
+    return ({pending.CROSSING + name for name in rows}
+            | {pending.MARGINS + name for name in pending.listed(path, pending.MARGINS) if name in names})
+
+
+def pending_key(name, figure):
+    """The key under which signoff's pending list holds a miss of one figure at one crossing."""
+    return (pending.MARGINS if figure in MARGINS else pending.CROSSING) + name
+
+
+def judge(found, listed):
+    """Misses by key, split into known and unlisted, and the listed keys under which nothing is missed."""
+    by_key = {}
+    for name, figure, value, bound in found:
+        by_key.setdefault(pending_key(name, figure), []).append(f"{figure} {value:.3f} at {name} ({bound})")
+    unlisted, stale = pending.verdict(by_key, listed)
+    known = {key: texts for key, texts in by_key.items() if key in listed}
+    return known, {key: by_key[key] for key in unlisted}, stale
+
+
 def report(figures, bounds, netlist, vicm, points=CROSSINGS):
     lines = [
         "# Crossings of the extracted IF amplifier",
@@ -187,10 +213,12 @@ def main(argv=None):
     parser.add_argument("--work", default="build/crossings")
     parser.add_argument("--out", default="doc/ifamp_crossings.md")
     parser.add_argument("--vicm", type=float, default=VICM, help="input common mode in V")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:
         bounds = limits(args.limits)
+        listed = listed_keys(args.pending)
         figures = run(args.netlist, args.work, args.jobs, args.vicm)
         add_isolation(figures, args.netlist, args.work, args.jobs, bounds, args.vicm)
         text, found = report(figures, bounds, args.netlist, args.vicm)
@@ -200,7 +228,14 @@ def main(argv=None):
     with open(args.out, "w") as handle:
         handle.write(text)
     print(text)
-    return 1 if found else 0
+    known, unlisted, stale = judge(found, listed)
+    for key, texts in known.items():
+        print(f"crossings.py: known miss, listed as {key} in {args.pending}: {'; '.join(texts)}")
+    for key, texts in unlisted.items():
+        print(f"crossings.py: missed and not listed as {key} in {args.pending}: {'; '.join(texts)}", file=sys.stderr)
+    for key in stale:
+        print(f"crossings.py: {key} is listed in {args.pending}, but nothing is missed there", file=sys.stderr)
+    return 1 if unlisted or stale else 0
 
 
 if __name__ == "__main__":

@@ -131,3 +131,54 @@ def test_the_input_common_mode_is_one_design_value():
     for path in decks:
         found = re.findall(r"^\.param .*\bvicm=([\d.]+)", open(path).read(), re.M)
         assert [float(value) for value in found] == [ifamp.VICM], path
+
+
+def pending_file(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return str(path)
+
+
+def test_row_misses_go_under_crossing_and_margin_misses_under_margins():
+    found = crossings.misses({"ff_hot_1v08_bcs": row(gain=6.8, pair=-44.0), "ss_cold_1v2_typ": row()}, BOUNDS)
+    assert sorted(crossings.judge(found, set())[1]) == ["huitile:crossing:ff_hot_1v08_bcs",
+                                                        "huitile:margins:ff_hot_1v08_bcs"]
+    assert crossings.pending_key("fs_hot_1v32_wcs", "f3db_ghz") == "huitile:crossing:fs_hot_1v32_wcs"
+    assert crossings.pending_key("fs_hot_1v32_wcs", "margin_tail_mv") == "huitile:margins:fs_hot_1v32_wcs"
+
+
+def test_known_unlisted_and_stale_keys(tmp_path):
+    path = pending_file(tmp_path, "huitile:crossing:ff_hot_1v08_bcs  gain 6.8 dB\n"
+                                  "huitile:crossing:ss_cold_1v2_typ  met now\n")
+    found = crossings.misses({"ff_hot_1v08_bcs": row(gain=6.8, pair=-44.0), "ss_cold_1v2_typ": row()}, BOUNDS)
+    known, unlisted, stale = crossings.judge(found, crossings.listed_keys(path))
+    assert list(known) == ["huitile:crossing:ff_hot_1v08_bcs"]
+    assert unlisted == {"huitile:margins:ff_hot_1v08_bcs": ["margin_pair_mv -44.000 at ff_hot_1v08_bcs (at least 30)"]}
+    assert stale == ["huitile:crossing:ss_cold_1v2_typ"]
+
+
+def test_corner_names_are_left_to_the_margins(tmp_path):
+    path = pending_file(tmp_path, "huitile:margins:ff_hot  M3A 24.6 mV\nhuitile:margins:load_path  19.1 mV\n"
+                                  "huitile:margins:ff_hot_1v2_wcs  cascode 2.5 mV\nhuitile:view:lef  not written\n")
+    assert crossings.listed_keys(path) == {"huitile:margins:ff_hot_1v2_wcs"}
+    with pytest.raises(ValueError, match="huitile:crossing:ff_hot is listed, but ff_hot is no crossing"):
+        crossings.listed_keys(pending_file(tmp_path, "huitile:crossing:ff_hot  a corner\n"))
+
+
+@pytest.mark.parametrize("text, code, message", [
+    ("huitile:crossing:ff_hot_1v08_bcs  gain 6.8 dB\n", 0, "known miss, listed as huitile:crossing:ff_hot_1v08_bcs"),
+    ("huitile:margins:ff_hot_1v08_bcs  gain 6.8 dB\n", 1,
+     "missed and not listed as huitile:crossing:ff_hot_1v08_bcs"),
+    ("huitile:crossing:ff_hot_1v08_bcs  gain 6.8 dB\nhuitile:crossing:ss_cold_1v2_typ  met now\n", 1,
+     "huitile:crossing:ss_cold_1v2_typ is listed"),
+    ("huitile:crossing:ff_hot_1v08_bcs gain 6.8 dB\n", 2, "pending:1: no key and reason"),
+    (None, 2, "no pending list"),
+])
+def test_the_script_judges_the_grid_against_the_list(tmp_path, monkeypatch, capsys, text, code, message):
+    path = str(tmp_path / "pending") if text is None else pending_file(tmp_path, text)
+    figures = {"ff_hot_1v08_bcs": row(gain=6.8), "ss_cold_1v2_typ": row()}
+    monkeypatch.setattr(crossings, "run", lambda *args: figures)
+    monkeypatch.setattr(crossings, "add_isolation", lambda *args: [])
+    monkeypatch.setattr(crossings, "report", lambda figures, bounds, *args: ("", crossings.misses(figures, bounds)))
+    assert crossings.main(["--pending", path, "--out", str(tmp_path / "x.md")]) == code
+    assert message in "".join(capsys.readouterr())
