@@ -150,7 +150,7 @@ Findings of the review of the extraction, views and crossings
    * - 22
      - The extracted block broke the saturation rule at a specification corner. At ff_hot every M3 and M4 finger had vds − vdss of −8.2 mV, and 21.0 mV at fs_hot, while the core held 37.8 mV, because the wiring of the load path dropped 53.7 mV (20.9 mV in the VDD feed, 19.0 mV from the rppd heads to OUTP, 13.8 mV from OUTP to the cascode drains). The rppd straps landed on their tracks through one Via2 cut each, which also carried more current than one cut is rated for.
      - serious
-     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, every strap takes the Via2 cuts its track holds, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The load path drops 19.1 mV at ff_hot, and the least margin there is 24.6 mV (M3A). The 10 mV budget and the 30 mV rule at ff_hot are not met and are named in signoff/pending (margins:load_path and margins:ff_hot under huitile:study:crossings, for the resize of the crossing study) with three recorded attempts.
+     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, every strap takes the Via2 cuts its track holds, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The load path drops 19.1 mV at ff_hot, and the least margin there is 24.6 mV (M3A). The 10 mV budget and the 30 mV rule at ff_hot are not met and are listed in signoff/pending as huitile:margins:load_path and huitile:margins:ff_hot, for the resize of the crossing study, with three recorded attempts.
      - `make margins` reads every conducting finger of the tail, the pair and the cascodes from signoff's extracted netlist at the nine corners in both states, and fails on a miss that signoff/pending does not list (Saturation margins of the extracted IF amplifier). It failed on c39b7ca at ff_hot (−8.2 mV) and fs_hot (21.0 mV). test_margins_and_drops_against_a_second_run_and_a_hand_calculation holds one margin to the model's own vds and vdss and the three drops to the current times the planted resistances.
    * - 23
      - An rppd crossing kept as a corner judges every locked row there. If it misses (1.958 GHz at ff_hot with res_wcs), the locked row must go into signoff/pending, which covers it at every corner, so a later miss at ff_hot itself would end SIGNOFF OPEN while CI passes.

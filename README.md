@@ -21,6 +21,8 @@ scipy is not a dependency, because no module imports it. The gm/ID loader and th
 
 `signoff` is a required tool. It is the sign-off of the project, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+signoff/pending holds one open item a line, its key and its reason two or more spaces apart, and lines that begin with # are comments. A key takes letters, digits and the characters _ - : * . only. huitile.pending reads the list for the scripts that judge their misses against it, and it refuses a garbled row, naming the file, the line number and the line. A row under huitile:crossing: or huitile:margins: must be at most 300 characters long.
+
 ## Use
 
 Two commands do the whole set-up on a fresh machine.
@@ -36,11 +38,11 @@ Two commands do the whole set-up on a fresh machine.
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
-| `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not name |
+| `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not list, or on a listed corner or load path that no longer misses |
 | `make tone` | compares isolation_tran with the isolation bench at 1 GHz in signoff's run at tt and fails when they differ by more than 0.2 dB at either output |
 | `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
 | `make mismatch` | runs the isolation bench on 500 fixed-seed mismatch samples of the extracted block at every corner and writes doc/ifamp_mismatch.md (not part of CI) |
-| `python3 scripts/crossings.py` | runs the ac and current benches and the saturation margins on the extracted block at the 72 crossings of process, temperature, supply and rppd corner, the isolation bench where a figure binds, and writes doc/ifamp_crossings.md (`--vicm` sets the input common mode; not part of CI) |
+| `make crossings` | runs the ac and current benches and the saturation margins on the extracted block at the 72 crossings of process, temperature, supply and rppd corner, the isolation bench where a figure binds, writes doc/ifamp_crossings.md and fails on a miss that signoff/pending does not list (`python3 scripts/crossings.py --vicm` sets the input common mode; not part of CI) |
 | `python3 scripts/steering_area.py` | routes variants of the steering cascode array and writes their areas to doc/steering_area.md |
 | `python3 scripts/picture.py GDS PNG` | draws a cell with the kit's layer colours, for a look at its layout |
 
@@ -144,7 +146,7 @@ The couplings between the twin nets of the extracted block are tabulated by `mak
 
 ### Headroom
 
-Every conducting device of the signal path must keep 30 mV of vds − vdss at every corner. `make margins` (scripts/margins.py) reads signoff's extracted netlist of ifamp, runs the current testbench's stimulus to an operating point in both states at the nine corners, and takes vds from the voltages of the drain and source nodes of every finger of the tail, the pair and the conducting cascodes (M3 and M4 enabled, M3 and M5 disabled). It checks that it found the finger count that blocks/ifamp_sizes.json gives and that every such finger conducts. It also splits the drop of each side's load path in three: the VDD feed from the VDD port to the rppd head, the wiring from the other head to the output port, and the wiring from the output port to the farthest conducting cascode drain. Its report is Saturation margins of the extracted IF amplifier. A miss fails it unless the row huitile:study:crossings of signoff/pending names it as margins:CORNER or margins:load_path, because the headroom goes to the resize of the crossing study and the locked pending list takes no new keys. A name there that is not missed fails it too.
+Every conducting device of the signal path must keep 30 mV of vds − vdss at every corner. `make margins` (scripts/margins.py) reads signoff's extracted netlist of ifamp, runs the current testbench's stimulus to an operating point in both states at the nine corners, and takes vds from the voltages of the drain and source nodes of every finger of the tail, the pair and the conducting cascodes (M3 and M4 enabled, M3 and M5 disabled). It checks that it found the finger count that blocks/ifamp_sizes.json gives and that every such finger conducts. It also splits the drop of each side's load path in three: the VDD feed from the VDD port to the rppd head, the wiring from the other head to the output port, and the wiring from the output port to the farthest conducting cascode drain. Its report is Saturation margins of the extracted IF amplifier. A miss fails it unless signoff/pending lists it as huitile:margins:CORNER (a role under the rule at one of the nine corners) or huitile:margins:load_path (the drop at ff_hot over its budget). A corner or the load path that is listed but no longer missed fails it too. Names under huitile:margins: that are crossings are judged by scripts/crossings.py, and a name that is neither a corner, a crossing nor load_path is refused.
 
 The table gives the least margins at the specification's corners, of the core with the cells' wiring (Sizing of the IF amplifier core) and of the extracted block (`signoff run signoff/ifamp.toml` and `make margins` on the layout of this release).
 
@@ -176,7 +178,7 @@ The benches are plain ngspice decks in signoff's form. Each instantiates the blo
 
 isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. signoff runs a bench only for the rows that name it, so the stretch rows isolation_tran_outp and isolation_tran_outm of signoff/ifamp.toml name it at tt alone. They hold the specification's isolation limit and gate nothing. One run takes about four minutes, and runs at all nine corners would not fit in the time of CI. `make tone` (scripts/tone_check.py) reads outp_db and outm_db of isolation_tran and outp_1ghz_db and outm_1ghz_db of the isolation bench at tt from signoff's run folder. It fails when the two differ by more than 0.2 dB at either output, and when a run, a log or a figure is missing or cannot be read. Its tests hold the transient against the .ac isolation within 0.003 dB on planted couplings. In `signoff run signoff/ifamp.toml` on the layout of commit eef1286, isolation_tran read 53.02 dB at OUTP and 53.92 dB at OUTM at tt, and the isolation bench read 53.02 and 53.92 dB at 1 GHz, 0.0012 dB more at each output.
 
-The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is a design value of the block (VICM in blocks/ifamp.py, 0.75 V). Every bench of the amplifier takes it as its parameter vicm, whose default a test holds to VICM, and `--vicm` sets it for the whole grid. The grid takes about four minutes on four workers and is not part of CI. Its misses are listed in signoff/pending under huitile:study:crossings, and a supply crossing that binds and passes is to be kept as a row of signoff/ifamp.toml.
+The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is a design value of the block (VICM in blocks/ifamp.py, 0.75 V). Every bench of the amplifier takes it as its parameter vicm, whose default a test holds to VICM, and `--vicm` sets it for the whole grid. The grid takes about four minutes on four workers and is not part of CI. After the grid it compares the misses with signoff/pending (`--pending` names another list). A crossing at which a row of the specification misses must be listed as huitile:crossing:NAME, and one at which a saturation margin misses as huitile:margins:NAME, where NAME is the crossing's name (ff_hot_1v08_bcs for ff, 125 °C, 1.08 V and res_bcs). An unlisted miss fails it, and so does a listed crossing at which nothing is missed under that key. The misses of the grid at 0.75 V are still described in the row huitile:study:crossings and have no rows of their own yet, so `make crossings` fails until they are listed. A supply crossing that binds and passes is to be kept as a row of signoff/ifamp.toml.
 
 ## Primitives
 
