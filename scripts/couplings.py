@@ -21,6 +21,10 @@ BIAS_FF = 1.0
 TOTAL_FF = 2.0
 OUTPUT_RULE = "output"
 MIRROR_PAIRS = ((("XA", "OUTP"), ("XB", "OUTM")), (("XA", "OUTM"), ("XB", "OUTP")))
+# The wiring of each output in fF as read from signoff's netlist of the layout
+# before the cascode array became one row, total and effective.
+EARLIER = {"source": "commit 37a6849", "OUTP": (47.468, 55.248), "OUTM": (47.423, 55.203)}
+OUTPUT_COLUMNS = ("VSS", "XA", "XB", "VDD")
 
 
 def measure(path, en, enb):
@@ -40,6 +44,34 @@ def measure(path, en, enb):
     for net in (*X_NODES, *INPUTS):
         table[net] = {other: between.get(tuple(sorted((net, other))), 0.0) for other in others}
         table[net]["total"] = nets[net]
+    return table
+
+
+def output_wiring(path):
+    """Wiring capacitance in fF of each output to each other net, its total and its effective total.
+
+    Ground (0) counts as VSS. The effective total counts the capacitance
+    between the two outputs twice, because they swing in antiphase.
+    """
+    nets, between, _ = net_capacitance(path)
+    nets = _folded(nets.items())
+    missing = [net for net in OUTPUTS if net not in nets]
+    if missing:
+        raise ValueError(f"{path}: no capacitor on {', '.join(missing)}")
+    table = {}
+    for output in OUTPUTS:
+        other = OUTPUTS[1] if output == OUTPUTS[0] else OUTPUTS[0]
+        values = {}
+        for pair, value in between.items():
+            ends = [end.upper() for end in pair]
+            if output not in ends:
+                continue
+            net = ends[1] if ends[0] == output else ends[0]
+            net = "VSS" if net == "0" else net
+            values[net] = values.get(net, 0.0) + value
+        values["total"] = nets[output]
+        values["effective"] = nets[output] + values.get(other, 0.0)
+        table[output] = values
     return table
 
 
@@ -103,7 +135,30 @@ def rows(table, en, enb):
     return result
 
 
-def report(table, judged, netlist, en, enb, source):
+def output_section(wiring, en, enb):
+    columns = (*OUTPUT_COLUMNS, enb, en)
+    lines = ["## Wiring of the outputs", "",
+             "Each output is loaded by its wiring beside the 50 fF load and the drains of the cascode array. "
+             "The table gives its capacitance to the nets that take most of it, the total to every net and "
+             "ground, and the effective total, which counts the capacitance between the two outputs twice "
+             "because they swing in antiphase. The column of the other output holds OUTM in the row of OUTP "
+             "and OUTP in the row of OUTM.", "",
+             f"| output | {' | '.join(columns)} | other output | rest | total | effective |",
+             "|---|" + "---|" * (len(columns) + 4)]
+    for output, values in wiring.items():
+        other = OUTPUTS[1] if output == OUTPUTS[0] else OUTPUTS[0]
+        shown = sum(values.get(net, 0.0) for net in (*columns, other))
+        rest = values["total"] - shown
+        cells = " | ".join(f"{values.get(net, 0.0):.2f}" for net in (*columns, other))
+        lines.append(f"| {output} | {cells} | {rest:.2f} | {values['total']:.2f} | {values['effective']:.2f} |")
+    earlier = ", ".join(f"{output} {EARLIER[output][0]:.2f} fF in total and {EARLIER[output][1]:.2f} fF "
+                        "effective" for output in OUTPUTS)
+    lines += ["", f"Read the same way from signoff's netlist of {EARLIER['source']}, before the cascode array "
+              f"was drawn as one row with its outputs on pins of their own tracks, the outputs held {earlier}."]
+    return lines
+
+
+def report(table, judged, netlist, en, enb, source, wiring=None):
     misses = [row["pair"] for row in judged if row["miss"]]
     short = [row["pair"] for row in judged if row["verdict"] == "meets the budget, misses the target"]
     lines = ["# Couplings of the extracted IF amplifier", "",
@@ -149,6 +204,8 @@ def report(table, judged, netlist, en, enb, source):
     for first, second in MIRROR_PAIRS:
         a, b = table[first[0]][first[1]], table[second[0]][second[1]]
         lines.append(f"| {name(first)} against {name(second)} | {a:.3f} | {b:.3f} | {signed(a - b)} |")
+    if wiring is not None:
+        lines += [""] + output_section(wiring, en, enb)
     return "\n".join(lines) + "\n"
 
 
@@ -165,6 +222,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = measure(args.netlist, args.en_net, args.enb_net)
+        wiring = output_wiring(args.netlist)
     except OSError as error:
         raise SystemExit(f"couplings.py: cannot read {args.netlist}: {error.strerror}") from None
     except ValueError as error:
@@ -172,7 +230,7 @@ def main(argv=None):
 
     judged = rows(table, args.en_net, args.enb_net)
     # the revision is read before the report is opened, which would mark the tree as changed
-    text = report(table, judged, args.netlist, args.en_net, args.enb_net, revision())
+    text = report(table, judged, args.netlist, args.en_net, args.enb_net, revision(), wiring)
     with open(args.out, "w") as handle:
         handle.write(text)
     misses = [row["pair"] for row in judged if row["miss"]]

@@ -165,10 +165,12 @@ def test_pins_leave_at_the_ends_asked():
 
 def test_pin_stack_reaches_metal4_clear_of_metal3_tracks():
     for make in (ifamp.pair, ifamp.cascode, ifamp.load, ifamp.bias):
-        plan = block.plan(make())
+        array = make()
+        plan = block.plan(array)
         tracks = list(plan.tracks.values())
         for pin in plan.pins:
-            if pin.side == "axis":
+            # a pin on its own track stacks no Metal3 of its own
+            if pin.side == "axis" or pin.net in array.track_pins:
                 continue
             x1, y1, x2, y2 = pin.box
             for a, b, c, d in tracks:

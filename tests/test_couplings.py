@@ -162,3 +162,27 @@ def test_inner_nets_in_lower_case_are_found(tmp_path):
     path.write_text(text)
     upper = couplings.measure(f"{CASES}/couplings_small.spice", "ENO", "ENBO")
     assert couplings.measure(str(path), "eno", "ENBO") == upper
+
+
+def test_output_wiring_by_hand():
+    wiring = couplings.output_wiring(f"{CASES}/couplings_small.spice")
+    assert wiring["OUTP"] == {"XA": pytest.approx(0.35), "XB": pytest.approx(0.4), "INP": pytest.approx(0.05),
+                              "INM": pytest.approx(0.02), "total": pytest.approx(0.82),
+                              "effective": pytest.approx(0.82)}
+    assert wiring["OUTM"]["total"] == pytest.approx(0.66) and wiring["OUTM"]["XB"] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("line", ["C90 OUTP__1 OUTM__2 0.5f", "C90 OUTM OUTP 0.5f"])
+def test_capacitance_between_the_outputs_counts_twice_in_either_order(tmp_path, line):
+    path = with_lines(tmp_path, line, "C91 OUTP__2 0 1f", source=f"{CASES}/couplings_small.spice")
+    wiring = couplings.output_wiring(path)
+    assert wiring["OUTP"]["total"] == pytest.approx(2.32) and wiring["OUTP"]["effective"] == pytest.approx(2.82)
+    assert wiring["OUTM"]["total"] == pytest.approx(1.16) and wiring["OUTM"]["effective"] == pytest.approx(1.66)
+    assert wiring["OUTP"]["VSS"] == pytest.approx(1.0)
+
+
+def test_output_wiring_without_an_output_fails(tmp_path):
+    path = tmp_path / "ifamp.spice"
+    path.write_text(".subckt ifamp XA OUTP VSS\nC0 XA OUTP 1f\n.ends ifamp\n")
+    with pytest.raises(ValueError, match="no capacitor on OUTM"):
+        couplings.output_wiring(str(path))

@@ -123,9 +123,9 @@ def test_the_input_common_mode_is_one_design_value():
     import glob
     import re
 
-    from huitile import coresim
+    from huitile import coresim, handcalc
 
-    assert coresim.VICM == isolation.VICM == ifamp.VICM == crossings.VICM
+    assert coresim.VICM == isolation.VICM == ifamp.VICM == crossings.VICM == handcalc.VCM
     decks = [path for path in glob.glob("benches/*.sp") if "ifamp" in open(path).read()]
     assert len(decks) >= 7
     for path in decks:

@@ -38,7 +38,8 @@ def test_tracks_follow_current(plans):
     assert widths["0:bottom:XA"] == widths["0:bottom:XB"] == max(rules.ceil_grid(tail / 4), ifamp.SIGNAL_WIDTH)
     assert widths["0:top:INP"] == ifamp.INPUT_WIDTH
     assert plans["pair"].report["trunk_width_nm"]["TAIL:left"] == rules.ceil_grid(tail / 2)
-    assert plans["cascode"].report["track_width_nm"]["0:bottom:OUTP"] == max(rules.ceil_grid(tail / 4),
+    # the one row of the cascode array carries the whole current of an output on one track
+    assert plans["cascode"].report["track_width_nm"]["0:bottom:OUTP"] == max(rules.ceil_grid(tail / 2),
                                                                             ifamp.OUTPUT_WIDTH)
 
 
@@ -58,13 +59,14 @@ def test_asked_width_never_narrows_a_track():
 def test_matched_tracks_symmetric_about_the_axis(plans):
     plan = plans["cascode"]
     x1, _, x2, _ = plan.extent(["Activ"])
-    for row in (0, 1):
-        left, right = plan.tracks[row, "top", "XA"], plan.tracks[row, "top", "XB"]
-        assert left[1] == right[1] and left[3] == right[3]
-        assert left[0] + right[2] == x1 + x2
-        outm, outp = plan.tracks[row, "bottom", "OUTM"], plan.tracks[row, "bottom", "OUTP"]
-        assert outm[0] + outp[2] == outm[2] + outp[0] == x1 + x2
+    left, right = plan.tracks[0, "top", "XA"], plan.tracks[0, "top", "XB"]
+    assert left[1] == right[1] and left[3] == right[3]
+    assert left[0] + right[2] == x1 + x2
+    outm, outp = plan.tracks[0, "bottom", "OUTM"], plan.tracks[0, "bottom", "OUTP"]
+    assert outm[0] + outp[2] == outm[2] + outp[0] == x1 + x2
+
     # the order of a matched pair in a channel alternates from row to row
+    plan = plans["pair"]
     rows = {}
     for cell in plan.pcells:
         rows.setdefault(cell["y"], cell)
@@ -75,7 +77,16 @@ def test_matched_tracks_symmetric_about_the_axis(plans):
                         - centres[row]) for n in (a, b)]
         return distance[0] < distance[1]
 
-    assert nearer(0, "OUTP", "OUTM") != nearer(1, "OUTP", "OUTM")
+    assert nearer(0, "XA", "XB") != nearer(1, "XA", "XB")
+
+
+def test_drains_up_turns_the_row_over(plans):
+    plan = plans["cascode"]
+    outputs = plan.tracks[0, "bottom", "OUTP"]
+    sources = plan.tracks[0, "top", "XA"]
+    row = plan.extent(["Activ"])
+    assert sources[3] < row[1] and outputs[1] > row[3]
+    assert all(cell["mirrored"] for cell in plan.pcells)
 
 
 def test_matched_trunks_mirrored(plans):
@@ -230,7 +241,7 @@ def test_matched_tracks_keep_the_wider_space(plans):
     for plan, (a, b), side in ((plans["cascode"], ("OUTP", "OUTM"), "bottom"),
                                (plans["pair"], ("XA", "XB"), "bottom"),
                                (plans["pair"], ("INP", "INM"), "top")):
-        for row in (0, 1):
+        for row in sorted({key[0] for key in plan.tracks}):
             first, second = plan.tracks[row, side, a], plan.tracks[row, side, b]
             gap = max(first[1], second[1]) - min(first[3], second[3])
             assert gap >= rules.MATCHED_SPACE
@@ -247,8 +258,7 @@ def test_spread_moves_a_partner_past_a_third_net():
 
 
 def test_matched_trunks_have_a_third_trunk_between(plans):
-    for plan, (a, b) in ((plans["cascode"], ("OUTP", "OUTM")), (plans["pair"], ("XA", "XB")),
-                         (plans["pair"], ("INP", "INM"))):
+    for plan, (a, b) in ((plans["pair"], ("XA", "XB")), (plans["pair"], ("INP", "INM"))):
         for side in ("left", "right"):
             low, high = sorted((plan.trunks[a, side], plan.trunks[b, side]))
             between = [net for (net, s), box in plan.trunks.items()
@@ -283,9 +293,9 @@ def cuts_in(plan, layer, outer):
     return [cut for cut in boxes(plan, layer) if inside(cut, outer)]
 
 
-@pytest.mark.parametrize("net, cuts", [("OUTP", 3), ("XA", 1)])
+@pytest.mark.parametrize("net, cuts", [("OUTP", 3), ("XA", 3)])
 def test_drain_straps_take_the_via2_cuts_their_track_holds(plans, net, cuts):
-    # a 1500 nm output track holds three cuts at the 410 nm pitch, a 555 nm X-node track one
+    # a 1110 nm output track and a 1200 nm X-node track each hold three cuts at the 410 nm pitch
     plan = plans["cascode"]
     side = "bottom" if net == "OUTP" else "top"
     track = plan.tracks[0, side, net]
@@ -294,21 +304,46 @@ def test_drain_straps_take_the_via2_cuts_their_track_holds(plans, net, cuts):
     assert columns and all(len([c for c in found if (c[0], c[2]) == column]) == cuts for column in columns)
 
 
-def test_a_widened_net_fills_its_strips_with_via1(plans):
+def test_output_straps_keep_off_the_length_of_their_strips(plans):
+    # Metal2 along the whole drain strip would run beside the source straps of the X nodes
     plan = plans["cascode"]
     track = plan.tracks[0, "bottom", "OUTP"]
+    row = plan.extent(["Activ"])
     columns = {cut[0] for cut in cuts_in(plan, "Via2", track)}
-    per_strap = [len([cut for cut in boxes(plan, "Via1") if cut[0] == x and cut[1] > track[3]]) for x in columns]
-    assert min(count for count in per_strap if count) > routing.STRAP_VIAS
+    per_strap = [len([cut for cut in boxes(plan, "Via1") if cut[0] == x and row[1] < cut[1] < row[3]])
+                 for x in columns]
+    assert per_strap and max(per_strap) == routing.STRAP_VIAS
+
+
+def test_output_pins_sit_on_their_tracks_as_twins(plans):
+    plan = plans["cascode"]
+    assert not [key for key in plan.trunks if key[0] in ("OUTP", "OUTM")]
+    pins = {pin.net: pin for pin in plan.pins if pin.net in ("OUTP", "OUTM")}
+    assert (pins["OUTP"].side, pins["OUTM"].side) == ("left", "right")
+    x1, _, x2, _ = plan.extent(["Activ"])
+    left, right = pins["OUTP"].box, pins["OUTM"].box
+    assert left[0] + right[2] == x1 + x2 and (left[1], left[3]) == (right[1], right[3])
+    for net, pin in pins.items():
+        track = plan.tracks[0, "bottom", net]
+        other = plan.tracks[0, "bottom", "OUTM" if net == "OUTP" else "OUTP"]
+        assert cuts_in(plan, "Via3", (pin.box[0], track[1], pin.box[2], track[3]))
+        assert not cuts_in(plan, "Via3", (pin.box[0], other[1], pin.box[2], other[3]))
+
+
+def test_a_pin_on_a_net_of_several_tracks_is_refused():
+    array = ifamp.pair()
+    array.track_pins = {"XA": (-3000, 2000), "XB": (3000, 2000)}
+    with pytest.raises(ValueError, match="ifamp_pair: XA has 2 tracks; a pin on its track needs one"):
+        routing.route(tile(array))
 
 
 def test_resistor_straps_carry_their_current_through_via2_arrays():
     plan = routing.route(tile(ifamp.load()))
     share = ifamp.sizes()["tail_ua_ff_hot"] / 2
     for net in ("OUTP", "OUTM"):
-        track = plan.tracks[0, "top", net]
+        track = plan.tracks[0, "bottom", net]
         assert len(cuts_in(plan, "Via2", track)) >= rules.via_count(share)
-    vdd = plan.tracks[0, "bottom", "VDD"]
+    vdd = plan.tracks[0, "top", "VDD"]
     assert len(cuts_in(plan, "Via2", vdd)) >= 2 * rules.via_count(share)
 
 

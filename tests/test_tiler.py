@@ -71,7 +71,7 @@ def test_cascode_quads_are_mirror_images():
     row = tiling.rows[0]
     letters = [p.letter or "-" for p in row]
     side = len(row) // 2 - 2
-    assert "".join(letters) == "-" + "ABCDDCBA"[:side] + "--" + "HGFEEFGH"[:side] + "-"
+    assert "".join(letters) == "-" + "ABCDDCBADCBAABCD"[:side] + "--" + "HGFEEFGHEFGHHGFE"[:side] + "-"
     axis = (row[0].x + row[-1].x + row[-1].unit.width) / 2
     for left, right in zip(row, reversed(row)):
         assert left.x + right.x + right.unit.width == pytest.approx(2 * axis)
