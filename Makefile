@@ -3,6 +3,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CONFIGS ?= signoff/ifamp.toml signoff/primitives.toml
+SIZING_JOBS ?= 4
 CELLS := $(shell $(PYTHON) -c "import sys, tomllib; [print(*tomllib.load(open(c, 'rb'))['library']['cells']) for c in sys.argv[1:]]" $(CONFIGS))
 ifeq ($(strip $(CELLS)),)
 $(error no cells could be read from $(CONFIGS))
@@ -14,7 +15,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing clean drivers branches couplings mismatch margins crossings tone
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone
 
 all: deps layouts netlists signoff
 
@@ -56,6 +57,10 @@ gmid:
 sizing: layouts netlists
 	signoff run signoff/ifamp.toml --only pex
 	$(PYTHON) scripts/sizing.py
+
+# reads the wiring that an earlier signoff run left in build/signoff/ifamp
+sizing-check:
+	$(PYTHON) scripts/sizing_check.py --jobs $(SIZING_JOBS)
 
 clean:
 	rm -rf build
