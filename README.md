@@ -35,6 +35,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make layouts`, `make netlists` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of the configurations |
 | `make gmid` | regenerates the gm/ID tables in data/gmid |
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
+| `make sizing-check` | runs the sizing again into build/sizing_check and fails, with a unified diff, unless it reproduces the committed sizes and reports |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
@@ -234,6 +235,8 @@ scripts/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice with the kit's .
 ## Sizing
 
 scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cascodes, tail, bias diode, loads and IBIAS) in whole units and writes blocks/ifamp_sizes.json, which blocks/ifamp.py reads. It takes its targets from the specification's limits with margins for the block's own wiring (9 dB, 2.5 GHz, 2.4 mA at ff, 125 °C), and from the headroom and mismatch budgets (30 mV of vds − vdsat for every conducting device at every corner, 31.5 dB of isolation at 3.5 standard deviations). It screens a grid of candidates with hand estimates from the gm/ID tables, simulates the survivors in ngspice at every corner with the wiring that signoff extracts from ifamp_pair and ifamp_cascode (so `signoff run signoff/ifamp.toml --only pex` must have run), and runs 400 fixed mismatch seeds at every corner on two netlists of the chosen core (one instance a unit, and one a finger as signoff extracts). doc/ifamp_sizing.md and doc/ifamp_spread.md are its reports. A whole run takes several minutes on 8 cores and is not part of CI. The wiring capacitance of each net is read from the extracted netlists by huitile.wiring. A capacitor between the two X nodes or between the two outputs is placed between them, because they swing in antiphase, and every other capacitor of a node is placed to ground. The X node or output with more capacitance stands for both.
+
+`make sizing-check` runs scripts/sizing.py again with its outputs in build/sizing_check and compares them with blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md. It reads the wiring from build/signoff/ifamp, which an earlier `signoff run signoff/ifamp.toml` (at least `--only pex`) must have left, and it fails when those netlists are missing. The commit that each report names in its first paragraph is set aside. Any other difference fails the check and is printed as a unified diff, and a sizing run that finds no candidate fails it too. Because the cells are drawn from blocks/ifamp_sizes.json, new sizes change the wiring that the next run reads, and the layouts and the extraction must be rebuilt before the check is run again. The check uses four jobs unless SIZING_JOBS says otherwise and takes about 15 minutes with four, most of them in the mismatch seeds. It is not part of CI.
 
 The specification's corners vary the transistors only. The sizing report therefore also holds a crossing table for the chosen sizes. The core with the same wiring is simulated at ss, ff, sf and fs at 125 °C, each with the low and the high rppd corner of cornerRES.lib (res_bcs and res_wcs), and the table lists the gain at 1 GHz, the -3 dB frequency, the enabled supply current and the least vds − vdsat with its device. A figure that misses the sizing's target is marked. The crossings do not take part in the choice unless `--crossings` is given, and `--crossings-of FILE` simulates the crossings of a sizes file alone and prints the table. `--signoff FOLDER` reads the extracted netlists from FOLDER/netlists in place of build/signoff/ifamp.
 
