@@ -258,7 +258,7 @@ GAP_DRIVERS_PAIR = 2000
 GAP_PAIR_CASCODE = 5000
 GAP_CASCODE_LOAD = 3000
 # vertical channels beside the pair, each a distance from the axis
-CHANNEL = {"EN": 20000, "ENO": 26500, "ENBO": 27500, "VCAS": 28500}
+CHANNEL = {"EN": 19000, "ENO": 26500, "ENBO": 27500, "VCAS": 28500}
 PORT_DROP = 3000
 SIGNAL = 300
 # wires that carry the tail current, or half of it, and the feed of each load,

@@ -45,9 +45,9 @@ PAIR_L = ("0.2u",)
 CASCODE_L = ("0.3u", "0.2u")
 CASCODE_FINGER_UM = (2, 2.5, 3, 4)
 LOAD_L = ("1.4u", "1.5u", "1.6u", "1.7u", "1.8u", "1.9u")
-IBIAS_UA = (82, 85, 88, 91, 94, 97)
+IBIAS_UA = (88, 91, 94, 97)
 UNITS = {"pair": 4, "cascode": 4, "tail": 24, "bias": 1, "load": 1}
-TAIL_UNIT = {"w": "24u", "l": "0.5u", "fingers": 6}
+TAIL_UNIT = {"w": "16u", "l": "0.5u", "fingers": 4}
 LOAD_W = "2u"
 
 
