@@ -15,6 +15,7 @@ from scripts.sizing import revision  # noqa: E402
 PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPS = (-40, 125)
 SUPPLIES = (1.08, 1.2, 1.32)
+NOMINAL_VDD = 1.2
 RESISTORS = ("res_typ", "res_bcs", "res_wcs")
 
 
@@ -33,6 +34,35 @@ MARGINS = tuple(f"margin_{role}_mv" for role in margins.ROLES)
 # a figure binds when it misses its row or comes this close to it
 BIND_DB = 0.3
 BIND_RATIO = 0.03
+
+
+# The misses that remain and what was tried against them, each attempt with
+# the run that made it; the report adds the figures of its own run.
+ANALYSIS = (
+    "VCAS is a branch of VDD, so the X nodes sit one VGS of the cascodes below the supply, and the pair "
+    "and the tail share what is left above ground. The input common mode sets the tail node one VGS of "
+    "the pair below it. At 1.08 V and 125 °C the pair needs a lower input common mode than the tail "
+    "allows at 1.08 V and -40 °C, where its own VGS is largest, so one input common mode cannot hold "
+    "both at 30 mV. The cascodes at ff, 125 °C keep VGS − vdss of the cascode less the drop of the load "
+    "path, and the drop grows with the current and with the rppd (res_wcs) while VGS is least there. "
+    "Current taken from the tail lowers the drop but also the isolation under mismatch, which the sizing "
+    "holds at 31.5 dB at 3.5 standard deviations.")
+ATTEMPTS = (
+    "A review study on signoff's netlist of commit 37a6849 cut VCAS from the VDD pin and drove it as a port "
+    "of its own, to ground and as VDD minus 0 to 0.2 V, with the tail and its diode scaled by 1, 2 and 3 and "
+    "the input common mode from 0.600 to 0.750 V. No setting met 8.3 dB, 2.06 GHz, 2.5 mA and 30 mV at all "
+    "72 crossings. The fewest misses (9 of 72) needed VCAS at 1.12 V, above the low supply, and VCAS below "
+    "VDD by a drop did worse.",
+    "The grid on the redrawn block of commit 8090b51 (tail three times as wide, IBIAS 91 uA, 0.675 V at the "
+    "input) met every row of the specification at all 72 crossings but missed 20 margins: the pair at 1.08 V "
+    "and 125 °C at every process corner (least -2.4 mV at ff with res_wcs) and the cascodes at ff, 125 °C "
+    "(-11.7 mV at 1.08 V and -2.4 mV at 1.2 V with res_wcs, 20.5 mV at 1.2 V with res_typ), because the "
+    "wider tail drew 3 % more current at ff, 125 °C.",
+    "Core runs of the sizing at ff, 125 °C and ss, -40 °C with the tail at one, two and three times its "
+    "width and IBIAS 88 or 91 uA at 0.67 V: one width leaves the tail 17 mV at ss, -40 °C, three widths at "
+    "91 uA draw 2.395 mA and leave the cascodes 29.2 mV at ff, 125 °C, and at 88 uA the sizing found no "
+    "candidate among four that holds 31.5 dB under mismatch. Two widths at 91 uA keep 35.2 mV and 47.2 mV.",
+)
 
 
 def limits(path):
@@ -203,6 +233,14 @@ def report(figures, bounds, netlist, vicm, points=CROSSINGS):
     lines += ["", "Every crossing meets the rows." if not found else
               f"{len(found)} figures miss a row: " + "; ".join(
                   f"{figure} {value:.3f} at {name} ({bound})" for name, figure, value, bound in found) + "."]
+    supply = [name for name, process, temp, vdd, resistor in points
+              if vdd != NOMINAL_VDD and resistor == "res_typ" and not any(miss[0] == name for miss in found)
+              and set(binding(figures[name], bounds)) - set(MARGINS)]
+    lines += ["", "## Misses and attempts", "", ANALYSIS, "",
+              "Supply crossings with typical rppd that bind and pass: "
+              + (", ".join(supply) if supply else "none") + ".", "",
+              "Attempts before this run:", ""]
+    lines += [f"{number}. {text}" for number, text in enumerate(ATTEMPTS, 1)]
     return "\n".join(lines) + "\n", found
 
 

@@ -182,3 +182,20 @@ def test_the_script_judges_the_grid_against_the_list(tmp_path, monkeypatch, caps
     monkeypatch.setattr(crossings, "report", lambda figures, bounds, *args: ("", crossings.misses(figures, bounds)))
     assert crossings.main(["--pending", path, "--out", str(tmp_path / "x.md")]) == code
     assert message in "".join(capsys.readouterr())
+
+
+def test_supply_crossings_that_bind_and_pass_are_named():
+    points = [("ss_hot_1v08_typ", "ss", 125, 1.08, "res_typ"), ("ss_hot_1v08_bcs", "ss", 125, 1.08, "res_bcs"),
+              ("ff_hot_1v32_typ", "ff", 125, 1.32, "res_typ"), ("ss_hot_1v2_typ", "ss", 125, 1.2, "res_typ"),
+              ("fs_hot_1v08_typ", "fs", 125, 1.08, "res_typ"), ("sf_hot_1v08_typ", "sf", 125, 1.08, "res_typ")]
+    figures = {"ss_hot_1v08_typ": row(gain=8.2), "ss_hot_1v08_bcs": row(gain=8.2),
+               "ff_hot_1v32_typ": row(enabled=2.45), "ss_hot_1v2_typ": row(gain=8.2),
+               "fs_hot_1v08_typ": row(gain=7.9), "sf_hot_1v08_typ": row(pair=31.0)}
+    for values in figures.values():
+        values.update({f"margin_{role}_of": "M1 enabled" for role in ("tail", "pair", "cascode")},
+                      outp_db=50.0, outm_db=50.0)
+    text, found = crossings.report(figures, BOUNDS, "ifamp.spice", 0.67, points)
+    assert [miss[0] for miss in found] == ["fs_hot_1v08_typ"]
+    line = next(line for line in text.splitlines() if line.startswith("Supply crossings"))
+    assert line == "Supply crossings with typical rppd that bind and pass: ss_hot_1v08_typ, ff_hot_1v32_typ."
+    assert "## Misses and attempts" in text and text.count("\n1. ") == 1
