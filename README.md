@@ -66,9 +66,9 @@ The router adds two bounds of its own. A routed unit needs two fingers or more, 
 
 Every row of a pattern gets one end dummy at each end, drawn with the finger width and length of its neighbour, its gate and outer terminal on the bulk net. Neighbouring units share a contact column only where the terminals that meet are on one net and both units have the same finger width and length. The tiler mirrors a unit where that lets it share. Elsewhere the diffusion is broken at the Act.b spacing.
 
-The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. Each strap lands on its track with as many Via2 cuts as the track holds across its width, and a strap of a net widened in the array's `widths` takes every Via1 cut that its Metal1 strip holds. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
+The gate fingers of each unit are joined by a poly bar in the head region beside the Activ. Sources and gates drop by Metal2 straps to the Metal3 channel on the head side of the row, and drains to the channel on the other side. Each strap lands on its track with as many Via2 cuts as the track holds across its width, and on its strip with the Via1 cuts that its column current needs, two at least. A strap overlaps only the end of its Metal1 strip nearest its channel, so drain and source straps never run side by side. Each channel track carries one net, and its width follows the DC current of that net at 125 °C. Nets reach the ports by vertical Metal2 trunks beside the rows. An array with `drains_up` turns every row over, so that the drains of its first row leave by the upper channel and its sources and gates by the lower one. Every array cell is enclosed by a ptap ring, labelled with the bulk port on Metal1.
 
-Each port leaves by a pin, a stack of Via2, Metal3, Via3 and a Metal4 pad on its trunk, labelled on Metal4. The pins sit in a band of the rows that no Metal3 track crosses, so a wire of the level above can land on the pad from Metal4 or Metal5. Pins that leave by the top (the default) sit in the highest such band, pins named in the array's `pin_ends` as leaving by the bottom in the lowest. The pins of a matched pair of nets are mirror twins about the axis of the array (the first net on the left, its partner on the right, at one height), and a net with trunks on both sides (a control net such as EN or TAIL) leaves by twin pins on both. The tie ring also carries a Via1 to Metal4 stack at the middle of its lower and upper sides, where the level above ties it by metal.
+Each port leaves by a pin, a stack of Via2, Metal3, Via3 and a Metal4 pad on its trunk, labelled on Metal4. The pins sit in a band of the rows that no Metal3 track crosses, so a wire of the level above can land on the pad from Metal4 or Metal5. Pins that leave by the top (the default) sit in the highest such band, pins named in the array's `pin_ends` as leaving by the bottom in the lowest. In an array with `drains_up` the pins that leave by the top sit beyond every track. A net of one track named in `track_pins` has no trunk. Its pin is a Metal4 pad on its track, at a given offset from the axis and of a given width, with Via3 cuts on its own track alone and reaching across the tracks of the other nets so named, so that twins span the same height. A net of more tracks is refused there. The pins of a matched pair of nets are mirror twins about the axis of the array (the first net on the left, its partner on the right, at one height), and a net with trunks on both sides (a control net such as EN or TAIL) leaves by twin pins on both. The tie ring also carries a Via1 to Metal4 stack at the middle of its lower and upper sides, where the level above ties it by metal.
 
 A matched pair of nets (the two drains of a pair, for example) is placed as mirror images about the vertical axis of the array. Where the two tracks share a channel their order alternates from row to row, and odd rows are mirrored about their own axis, so that the two rows of a common-centroid pattern see the same surroundings turned by 180 degrees. The two nets of a matched pair are kept 1 um apart in a channel, and a third trunk is placed between their trunks, because a capacitance between two nets that swing in antiphase loads each of them twice.
 
@@ -108,15 +108,15 @@ A wire that lands on a pin of a lower metal stacks vias down to the pin's metal.
 | cell | ports | content |
 |---|---|---|
 | ifamp_pair | XA XB INP INM TAIL VSS | M1 (XA, INP) and M2 (XB, INM) on TAIL, pattern `ABBA/BAAB` |
-| ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images, patterns `ABCDDCBA/DCBAABCD` and `HGFEEFGH/EFGHHGFE` for four units a device (`ABCD/DCBA` and `HGFE/EFGH` for two) |
-| ifamp_load | OUTP OUTM VDD VSS | R1 (VDD to OUTP) and R2 (VDD to OUTM), one rppd unit each, pattern `AB` between dummy resistors |
-| ifamp_bias | IBIAS TAIL VSS | MB, the diode on IBIAS, at the centre of the 24 units of the tail MT, in five rows of the tail's unit |
+| ifamp_cascode | OUTP OUTM XA XB VCAS EN ENB VSS | both steering quads as mirror images in one row turned over, so that the drains face the loads, patterns `ABCDDCBADCBAABCD` and `HGFEEFGHEFGHHGFE` for four units a device (`ABCDDCBA` and `HGFEEFGH` for two) |
+| ifamp_load | OUTP OUTM VDD VSS | R1 (OUTP to VDD) and R2 (OUTM to VDD), one rppd unit each, pattern `AB` between dummy resistors, the outputs on the lower heads |
+| ifamp_bias | IBIAS TAIL VSS | MB, the diode on IBIAS, at the centre of the 24 units of the tail MT, in five rows of the tail's unit of 4 fingers of 4 um at L 0.5 um |
 | ifamp_drivers_n, ifamp_drivers_p | EN ENB ENI ENBI ENO ENBO VSS (VCAS) | the pull-downs (on VSS) and the pull-ups (on VCAS, in an nwell ring) of both buffers |
 | ifamp_drivers | EN ENB ENO ENBO VCAS VSS | the block of the two driver arrays, the pmos array above the nmos array |
 
-The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C. Every millivolt that the load path drops is taken from the vds of the cascodes, so that path is widened beyond what its current needs. VDD, OUTP and OUTM of ifamp_load have tracks, trunks and pins 2 um wide, and OUTP and OUTM of ifamp_cascode and ifamp_plain_cascode 1.11 um.
+The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C. Every millivolt that the load path drops is taken from the vds of the cascodes, so that path is widened beyond what its current needs. VDD, OUTP and OUTM of ifamp_load have tracks and pins 2 um wide, and OUTP and OUTM of ifamp_cascode and ifamp_plain_cascode tracks 1.11 um wide. Every femtofarad on an output lowers the output pole, so the outputs of the cascode array and the loads have no trunks. Each leaves by a pin on its own track, 2 um wide, with its twin 3 um from the axis (`track_pins`), and one straight wire joins the pins of the two cells. The drain straps of the outputs take only the Via1 cuts their current needs, because Metal2 along the whole drain strip would run beside the source straps of the X nodes.
 
-The pins follow the floorplan of the block. XA and XB leave the pair by the top and the cascode array by the bottom, the inputs and TAIL leave the pair by the bottom, OUTP and OUTM leave the cascode array by the top and the loads by the bottom, and VCAS, EN and ENB leave the cascode array by the bottom on both sides. The bias mirror brings TAIL out at the top and IBIAS and VSS at the bottom, each on both sides.
+The pins follow the floorplan of the block. XA and XB leave the pair by the top and the cascode array by the bottom, the inputs and TAIL leave the pair by the bottom, OUTP and OUTM leave the cascode array by the top and the loads by the bottom, on their tracks, and XA, XB, VCAS, EN and ENB leave the cascode array by the bottom, VCAS, EN and ENB on both sides. The bias mirror brings TAIL out at the top and IBIAS and VSS at the bottom, each on both sides.
 
 ### Drivers
 
@@ -131,15 +131,15 @@ The block ifamp has the ports INP INM OUTP OUTM EN ENB IBIAS VDD VSS. Its cells 
 | net | wiring |
 |---|---|
 | INP, INM | from the bottom of the block, on Metal4 beside the bias mirror and the drivers, to the lower pins of the pair |
-| EN, ENB | from the bottom of the block to the input pins of the drivers, as mirror twins |
+| EN, ENB | from the bottom of the block, 19 um from the axis between the bias mirror and the inputs, to the input pins of the drivers, as mirror twins |
 | IBIAS | from the bottom of the block on the axis to the IBIAS pins of the bias mirror on both sides |
 | TAIL | from the upper pins of the bias mirror to the lower pins of the pair on both sides, 1.2 um wide |
 | XA, XB | from the upper pins of the pair to the lower pins of the cascode array, mirror twins 1.2 um wide, jogged just above the pair |
 | ENO, ENBO | from the twin pins of the drivers out to channels 26.5 and 27.5 um from the axis, up beside the pair, and in to the EN and ENB pins of the cascode array on both sides |
-| OUTP, OUTM | from the upper pins of the cascode array to the lower pins of the loads, 2 um wide, then to the top of the block |
+| OUTP, OUTM | straight up from the pins of the cascode array to the pins of the loads, 2 um wide, then over the loads to the top of the block |
 | VDD | the VDD pin on the axis above the loads, with the feed of the loads on Metal5 2 um wide, and the VCAS branch of its own |
 | VCAS (VDD) | from the VDD pin up, out to channels 28.5 um from the axis, down to the VCAS pins of the cascode array and to the supply of the drivers on both sides |
-| VSS | the guard ring, with the sources of the bias mirror and the drivers tapped to its lower side, and the rings of the pair, the cascode array and the loads tied to its two sides on Metal5 |
+| VSS | the guard ring, with the sources of the bias mirror and the drivers tapped to its lower side, and the rings of the pair, the cascode array (below them) and the loads (above them, clear of the outputs) tied to its two sides on Metal5 |
 
 VCAS is no net of its own. The schematic shows the M3 gates and the supply and nwell of the drivers on VDD, and LVS sees one net, but the extraction with wire resistance keeps the pieces of the branch apart from those of the load feed. `make branches` reads signoff's extracted netlist and takes the resistors of VDD apart at the VDD pin node. It fails unless the rppd heads fall in pieces of their own, apart from every piece that reaches an M3 gate or a source of the drivers.
 
@@ -161,11 +161,11 @@ The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 an
 
 ### ifamp_plain
 
-ifamp_plain is the same stage with one unswitched cascode a side (ifamp_plain_cascode, MA from XA to OUTM and MB from XB to OUTP, each eight units of the cascode's unit with its gate on VCAS, pattern `ABBAABBA/BAABBAAB`). It has no drivers and no EN and ENB ports, and its cells and wires are placed as in ifamp, so that the gain loss of the steering compares like with like.
+ifamp_plain is the same stage with one unswitched cascode a side (ifamp_plain_cascode, MA from XA to OUTM and MB from XB to OUTP, each eight units of the cascode's unit with its gate on VCAS, pattern `ABBAABBABAABBAAB` in one row turned over as in ifamp_cascode). It has no drivers and no EN and ENB ports, and its cells and wires are placed as in ifamp, so that the gain loss of the steering compares like with like.
 
 ### Benches of the IF amplifier
 
-The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.75 V, and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block, and isolation_tran at tt alone.
+The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.67 V (the parameter vicm), and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block, and isolation_tran at tt alone.
 
 | bench | analysis | figures |
 |---|---|---|
