@@ -78,7 +78,7 @@ margins:
 	$(PYTHON) scripts/margins.py
 
 crossings:
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_ARGS)
 
 tone:
 	$(PYTHON) scripts/tone_check.py
