@@ -1,5 +1,5 @@
 ifamp isolation at each output from a coherent 1 GHz tone, enabled minus disabled tone bin
-.param ibias=91u vicm=0.67 cload=50f vtone=1m
+.param ibias=91u vicm=0.68 cload=50f vtone=1m
 xdut inp inm outp outm en enb ibias vdd 0 ifamp
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}

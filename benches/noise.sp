@@ -1,5 +1,5 @@
 ifamp input-referred differential noise density at 1 GHz, enabled
-.param ibias=91u vicm=0.67 cload=50f
+.param ibias=91u vicm=0.68 cload=50f
 xdut inp inm outp outm en enb ibias vdd 0 ifamp
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}

@@ -1,5 +1,5 @@
 ifamp gain at 1 GHz against ifamp_plain, the same stage with one unswitched cascode a side
-.param ibias=91u vicm=0.67 cload=50f
+.param ibias=91u vicm=0.68 cload=50f
 xdut inp inm outp outm en enb ibias vdd 0 ifamp
 xplain inp inm plainp plainm plainbias vdd 0 ifamp_plain
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 ifamp toggle of EN and ENB, common mode after each edge, switching of the cascode gates, turn-off with ENB skewed, gain at 1 GHz in four states
-.param ibias=91u vicm=0.67 cload=50f
+.param ibias=91u vicm=0.68 cload=50f
 * A gate net that overshoots its level by 4 mV holds far less charge than
 * the default chgtol of 1e-14 C, and the step control would pass over it.
 .options reltol=1e-4 chgtol=1e-16

@@ -12,7 +12,7 @@ ROLES = ("pair", "cascode", "tail", "bias", "load")
 # The input common mode in V, a design value of the block: every bench of the
 # amplifier takes it as its parameter vicm, and the sizing and the core runs
 # as VICM.
-VICM = 0.67
+VICM = 0.68
 # The gates of the pair load the inputs with about 1 pF each, so every ohm of
 # their wiring costs bandwidth and adds noise; their tracks and trunks are
 # widened although they carry no current.

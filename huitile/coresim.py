@@ -9,7 +9,7 @@ from huitile import core, spice
 
 BAND = (0.5e9, 2e9)
 BAND_POINTS = 4
-VICM = 0.67
+VICM = 0.68
 CLOAD = 50e-15
 ENABLED_ON = ("mb", "mt", "m1", "m2", "m3a", "m4a", "m3b", "m4b")
 DISABLED_ON = ("mb", "mt", "m1", "m2", "m3a", "m5a", "m3b", "m5b")

@@ -4,7 +4,7 @@ from huitile.units import to_nm
 
 BOLTZMANN = 1.380649e-23
 VDS_RANGE = (0.2, 0.6)
-VCM = 0.67
+VCM = 0.68
 CLOAD = 50e-15
 FREQUENCY = 1e9
 ITERATIONS = 30

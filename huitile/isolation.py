@@ -7,7 +7,7 @@ from huitile import core, spice
 PORTS = "INP INM OUTP OUTM EN ENB IBIAS VDD VSS"
 BAND = (0.5e9, 2e9)
 POINTS = 61
-VICM = 0.67
+VICM = 0.68
 CLOAD = 50e-15
 WIRING = (("x1", "vss", "x_ground"), ("x2", "vss", "x_ground"), ("x1", "x2", "x_couple"),
           ("outp", "vss", "out_ground"), ("outm", "vss", "out_ground"), ("outp", "outm", "out_couple"))

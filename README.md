@@ -165,7 +165,7 @@ ifamp_plain is the same stage with one unswitched cascode a side (ifamp_plain_ca
 
 ### Benches of the IF amplifier
 
-The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.67 V (the parameter vicm), and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block, and isolation_tran at tt alone.
+The benches are plain ngspice decks in signoff's form. Each instantiates the block as `xdut inp inm outp outm en enb ibias vdd 0 ifamp`, feeds IBIAS from an ideal 91 uA source on VDD, makes the differential input from two voltage-controlled sources around a common mode of 0.68 V (the parameter vicm), and loads each output with {cload}. signoff runs each at the nine corners of the specification on the extracted block, and isolation_tran at tt alone.
 
 | bench | analysis | figures |
 |---|---|---|
