@@ -62,6 +62,10 @@ ATTEMPTS = (
     "width and IBIAS 88 or 91 uA at 0.67 V: one width leaves the tail 17 mV at ss, -40 °C, three widths at "
     "91 uA draw 2.395 mA and leave the cascodes 29.2 mV at ff, 125 °C, and at 88 uA the sizing found no "
     "candidate among four that holds 31.5 dB under mismatch. Two widths at 91 uA keep 35.2 mV and 47.2 mV.",
+    "The grid on the sized block of commit f1f5973 (tail twice as wide, cascode units of 2 fingers of 2 um, "
+    "loads 1.7 um long, 0.67 V at the input): the tail kept 25.8 mV at ss_cold, a specification corner, and "
+    "20.0 mV at 1.08 V, the pair -46.1 to -21.2 mV at 1.08 V and 125 °C, and the gain 7.80 dB at 1.08 V with "
+    "res_bcs, because the narrower cascodes take a larger VGS from the X nodes.",
 )
 
 
