@@ -127,51 +127,42 @@ Findings of later reviews
      - The rppd corners were left out. At ff, 125 °C with res_wcs the cascode margin is 15.5 mV, and at ss, 125 °C with res_bcs the gain is 8.75 dB before the block's own wiring.
      - minor
      - The crossings are run on the core with the sizing, and on the extracted block before the corners count as closed.
-     - The sizing report (Sizing of the IF amplifier core, section Crossings with the rppd corners) holds the crossing table of the core with the cells' wiring. Three resizes were tried with the crossings required and none met every target (recorded in signoff/pending under huitile:study:crossings), so the missed crossings are listed there with their figures. scripts/crossings.py runs the ac and current testbenches on the extracted block at the crossings (Crossings of the extracted IF amplifier). Two miss a row and are listed in signoff/pending with their figures.
+     - The sizing report (Sizing of the IF amplifier core, section Crossings with the rppd corners) holds the crossing table of the core with the cells' wiring. Three resizes were tried with the crossings required and none met every target (recorded in the sizing report), and the crossings of the extracted block that still miss are listed in signoff/pending under huitile:crossing:NAME and huitile:margins:NAME. scripts/crossings.py runs the ac and current testbenches on the extracted block at the crossings (Crossings of the extracted IF amplifier). Two miss a row and are listed in signoff/pending with their figures.
    * - 21
      - The steering-area stretch row is missed (ifamp_cascode 640.15 um² against 600 um²).
      - minor
-     - The row is printed by signoff as unmet, and the side trunks of the cascode array are the first place to compact.
-     - signoff prints spec.steering_area, 750.09 um² since the load-path repair widened the outputs of the array to 1.11 um (640.15 um² before). Area of the steering cascode array (scripts/steering_area.py) routes three variants: four rows (774.6 um²), matched nets 500 nm apart (603.1 um²) and 240 nm apart (585.5 um², which would meet the row). The drawn array keeps the 1 um space between matched nets.
-
-
-Findings of the review of the extraction, views and crossings
---------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 28 30
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+     - Each quad is one row turned over, so that OUTP and OUTM leave by pins on their own tracks and need no trunks. signoff reads 588.99 um² for the array of the sized block, which meets the row.
+     - signoff prints spec.steering_area. Area of the steering cascode array (scripts/steering_area.py) routes the array as drawn beside two and four stacked rows and two smaller spaces between matched nets.
    * - 22
      - The extracted block broke the saturation rule at a specification corner. At ff_hot every M3 and M4 finger had vds − vdss of −8.2 mV, and 21.0 mV at fs_hot, while the core held 37.8 mV, because the wiring of the load path dropped 53.7 mV (20.9 mV in the VDD feed, 19.0 mV from the rppd heads to OUTP, 13.8 mV from OUTP to the cascode drains). The rppd straps landed on their tracks through one Via2 cut each, which also carried more current than one cut is rated for.
      - serious
-     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, every strap takes the Via2 cuts its track holds, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The load path drops 19.1 mV at ff_hot, and the least margin there is 24.6 mV (M3A). The 10 mV budget and the 30 mV rule at ff_hot are not met and are listed in signoff/pending as huitile:margins:load_path and huitile:margins:ff_hot, for the resize of the crossing study, with three recorded attempts.
-     - `make margins` reads every conducting finger of the tail, the pair and the cascodes from signoff's extracted netlist at the nine corners in both states, and fails on a miss that signoff/pending does not list (Saturation margins of the extracted IF amplifier). It failed on c39b7ca at ff_hot (−8.2 mV) and fs_hot (21.0 mV). test_margins_and_drops_against_a_second_run_and_a_hand_calculation holds one margin to the model's own vds and vdss and the three drops to the current times the planted resistances.
+     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The redraw of the output node (finding 30) took the output trunks and the jog between the cells away. The load path drops 15.1 mV at ff_hot, and the least cascode margin there is 27.8 mV (M4B), against 19.1 mV and 24.6 mV before the redraw. About 4.8 ohm of each rppd head's contacts lies beyond the wiring. The 10 mV budget and the 30 mV rule at ff_hot are not met and are listed in signoff/pending as huitile:margins:load_path and huitile:margins:ff_hot.
+     - `make margins` reads every conducting finger of the tail, the pair and the cascodes from signoff's extracted netlist at the nine corners in both states, and fails on a miss that signoff/pending does not list (Saturation margins of the extracted IF amplifier). test_margins_and_drops_against_a_second_run_and_a_hand_calculation holds one margin to the model's own vds and vdss and the three drops to the current times the planted resistances.
    * - 23
      - An rppd crossing kept as a corner judges every locked row there. If it misses (1.958 GHz at ff_hot with res_wcs), the locked row must go into signoff/pending, which covers it at every corner, so a later miss at ff_hot itself would end SIGNOFF OPEN while CI passes.
      - serious
-     - No rppd corner is added to signoff/ifamp.toml while a row misses there, and no locked row is listed for a crossing. The misses of the grid are named in the row huitile:study:crossings of signoff/pending, because the locked pending list takes no key of the form huitile:crossing:NAME. A supply crossing that binds and passes is to be kept as a row of the project's own with `at = {vdd = ...}`, and none does yet.
-     - scripts/crossings.py runs the 72 crossings on signoff's extracted block (Crossings of the extracted IF amplifier), with tests on its reader just past each bound, both orders of its least and greatest, missing and garbled runs, and a bench at two input common modes. The mend of the block is not done yet.
+     - No rppd corner is added to signoff/ifamp.toml while a row misses there, and no locked row is listed for a crossing. A crossing that misses a row is listed as huitile:crossing:NAME and one that misses a margin as huitile:margins:NAME, each with its figure. A supply crossing that binds and passes is kept as a row of the project's own with `at = {vdd = ...}`. None binds and passes with typical rppd in the grid of the sized block.
+     - scripts/crossings.py runs the 72 crossings on signoff's extracted block in CI (`make crossings`) and fails on a miss that signoff/pending does not list and on a listed crossing that no longer misses. Its tests cover each bound just past it, both orders of its least and greatest, missing and garbled runs, the keys of the list and the supply crossings that bind and pass.
    * - 23a
      - Low supply. At 1.08 V and 125 °C the X nodes follow VCAS down while the input common mode stays, the pair leaves saturation (vds − vdss −44 to −65 mV at 0.75 V) and the gain misses at every process corner (least 6.79 dB at ff with res_bcs on the rewired block).
      - serious
-     - Not mended yet. 0.70 V at the input restores most of the gain (least 7.81 dB) but leaves the pair under the rule at 1.08 V (−23 mV at ff_hot with res_wcs) and the tail at 10 mV (ss_hot, 1.08 V). Because VCAS follows VDD, the pair and the tail share 0.53 V at ff, 125 °C and 0.42 V at ss, −40 °C at 1.08 V (operating points of the grid at 0.70 V), and four exploration runs and a search over 72 combinations with scaled devices found no input common mode, tail, pair, cascode and load that meet every row (signoff/pending, huitile:study:crossings). A cascode bias that does not follow VDD is the next lever to study.
-     - the crossing grid at 0.75 and 0.70 V; huitile:study:crossings in signoff/pending.
+     - Partly mended. The tail and its diode are twice as wide (units of 4 fingers of 4 um), the input common mode is 0.68 V, and the sizing was rerun to its fixed point, which took pair units of 12 fingers. At 1.08 V and 125 °C the gain meets the specification with typical and high rppd (least 8.46 dB) and misses with res_bcs (least 7.77 dB at ss), the pair keeps 5.7 to 31.3 mV, and the tail keeps 20.0 mV at ss, −40 °C. One input common mode cannot hold the pair at 125 °C and the tail at −40 °C at 30 mV at 1.08 V while VCAS follows VDD. Each miss is listed in signoff/pending. The tail keeps 25.6 mV at ss_cold (huitile:margins:ss_cold).
+     - the crossing grid of the sized block (Crossings of the extracted IF amplifier, section Misses and attempts, with four attempts) and `make margins`.
    * - 23b
      - High rppd. With res_wcs the output pole falls and the cascodes leave saturation at ff, 125 °C (2.5 mV of margin at 1.2 V on the rewired block), and the bandwidth misses at 1.32 V (1.970 GHz at ff, 1.994 GHz at fs).
      - serious
-     - Not mended yet. The output node must lose capacitance or the load resistance, and the cascode headroom at ff_hot is short already at typical rppd (24.6 mV).
-     - the crossing grid; huitile:study:crossings in signoff/pending.
+     - The bandwidth is mended by the smaller output node (finding 30): the least over the grid is 2.409 GHz (ff, 125 °C, 1.32 V, res_wcs). The cascodes at ff, 125 °C with res_wcs keep 5.6 mV at 1.2 V and −3.9 mV at 1.08 V, because the higher rppd drops more of the supply, and are listed in signoff/pending.
+     - the crossing grid of the sized block.
    * - 29
      - `signoff sim` and `signoff run` run only the benches that the configuration lists, while isolation_tran was kept out of it, so the transient cross-check of the isolation never ran on a landing.
      - minor
      - isolation_tran is a [[bench]] of signoff/ifamp.toml, named by two stretch rows at tt alone, and the isolation bench prints its figures at 1 GHz.
      - `make tone` in CI compares the two at tt and fails beyond 0.2 dB at either output, and its tests (tests/test_tone_check.py) cover a case just past 0.2 dB each way at each output, missing and garbled figures and logs. In the signoff run on the layout of commit eef1286 the two agree within 0.0012 dB.
+   * - 30
+     - The output node held 134 fF at tt beside the 50 fF load, 53 fF of it output wiring, most of it inside the cascode array: two tracks of each output in two rows, trunks on both sides that crossed the channel of the X nodes, drain straps filled with Via1 along their strips beside the source straps of the X nodes, and a jog of 2 um wiring between the cells.
+     - serious
+     - Each quad of the cascode array is one row turned over (`drains_up`), so that the drains face the loads and the sources and gates face the pair. OUTP and OUTM leave the cascode array and enter the loads by pins on their own tracks (`track_pins`), twins 3 um from the axis, joined by one straight wire, and the loads take their outputs on their lower heads. Straps take only the Via1 cuts their current needs, and the loads tie to the guard ring above them. Read from signoff's netlist, each output holds 23.1 fF (OUTP) and 21.5 fF (OUTM) of wiring, 27.9 and 26.3 fF counting the capacitance between the outputs twice, against 47.5 and 47.4 fF (55.2 fF) at commit 37a6849. OUTP holds 1.6 fF more to VSS, because its straps cross the track of OUTM.
+     - `make couplings` tables the wiring of each output beside the earlier figure (Couplings of the extracted IF amplifier, section Wiring of the outputs). Tests hold the one-row array, its turned-over channels, its output pins and a refused pin on a net of two tracks.
 
 Findings of the review of the block layer
 -----------------------------------------

@@ -30,9 +30,9 @@ def wiring_caps(wiring, digits=4):
         ("oo", "outp", "outm", wiring.get("out_couple", 0))) if value)
 
 
-def stimulus(ibias_ua, wiring=None, vdd=1.2):
+def stimulus(ibias_ua, wiring=None, vdd=1.2, vicm=VICM):
     caps = wiring_caps(wiring)
-    return (f"vdd vdd 0 {vdd}\nvss vss 0 0\nib vdd ibias {ibias_ua}u\nvcm cm 0 {VICM}\n"
+    return (f"vdd vdd 0 {vdd}\nvss vss 0 0\nib vdd ibias {ibias_ua}u\nvcm cm 0 {vicm}\n"
             f"vin in 0 dc 0 ac 1\nep inp cm in 0 0.5\nem inm cm in 0 -0.5\n"
             f"ven en 0 {vdd}\nvenb enb 0 0\n"
             f"x1 outp outm inp inm en enb ibias vdd vss ifamp\n"
@@ -74,12 +74,12 @@ def corner_figures(sizes, process, temp, folder, per_finger=False, wiring=None, 
     return spice.run(deck, folder, names)
 
 
-def spread_deck(ibias_ua, process, temp, seeds, vdd=1.2):
+def spread_deck(ibias_ua, process, temp, seeds, vdd=1.2, vicm=VICM):
     models = os.path.join(spice.kit(), "models")
     lines = ["ifamp core mismatch seeds",
              f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
              f".lib {models}/cornerRES.lib res_typ_mismatch", f".temp {temp}", ".include core.cir",
-             stimulus(ibias_ua, None, vdd).rstrip(), ".control"]
+             stimulus(ibias_ua, None, vdd, vicm).rstrip(), ".control"]
     for seed in seeds:
         lines += [f"setseed {seed}", "reset"]
         for state, en, enb in (("enabled", vdd, 0), ("disabled", 0, vdd)):
@@ -93,11 +93,11 @@ def spread_deck(ibias_ua, process, temp, seeds, vdd=1.2):
 
 
 def _spread_chunk(args):
-    netlist, ibias_ua, process, temp, seeds, folder = args
+    netlist, ibias_ua, process, temp, seeds, folder, vicm = args
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "core.cir"), "w") as handle:
         handle.write(netlist)
-    spice.run(spread_deck(ibias_ua, process, temp, seeds), folder, [])
+    spice.run(spread_deck(ibias_ua, process, temp, seeds, vicm=vicm), folder, [])
     with open(os.path.join(folder, "run.sp.out")) as handle:
         return parse_spread(handle.read(), seeds)
 
@@ -119,11 +119,11 @@ def parse_spread(text, seeds):
     return residuals
 
 
-def spread(netlist, ibias_ua, process, temp, seeds, folder, jobs=1, chunk=50):
+def spread(netlist, ibias_ua, process, temp, seeds, folder, jobs=1, chunk=50, vicm=VICM):
     """Residual at OUTP and OUTM of every seed for a core subcircuit ifamp, in chunks of seeds."""
     seeds = list(seeds)
     parts = [seeds[i:i + chunk] for i in range(0, len(seeds), chunk)]
-    tasks = [(netlist, ibias_ua, process, temp, part, os.path.join(folder, f"seeds_{part[0]}"))
+    tasks = [(netlist, ibias_ua, process, temp, part, os.path.join(folder, f"seeds_{part[0]}"), vicm)
              for part in parts]
     if jobs > 1:
         with ProcessPoolExecutor(jobs) as pool:

@@ -69,7 +69,8 @@ def test_spread_repeats_the_second_cut(tmp_path):
     # blocks whose worst runs range from 30.5 to 36.8 dB
     with open("tests/fixtures/feasibility/ifamp_core.cir") as handle:
         netlist = handle.read()
-    residuals = coresim.spread(netlist, 88, "sf", -40, range(1, 401), str(tmp_path), jobs=4)
+    # the second cut was run with its inputs at 0.75 V
+    residuals = coresim.spread(netlist, 88, "sf", -40, range(1, 401), str(tmp_path), jobs=4, vicm=0.75)
     result = coresim.summary(residuals)["worse"]
     assert result["sigma35_db"] == pytest.approx(29.1, abs=0.05)
     assert result["median_db"] == pytest.approx(42.4, abs=0.1)

@@ -66,8 +66,8 @@ def run(folder, netlists, process=PROCESS, temp=TEMP):
 def gain_deck(netlist, process, temp):
     lines = ["ifamp differential gain at 1 GHz in each state", spice.header(process, temp, VDD).rstrip(),
              f".include {os.path.abspath(netlist)}", f"vsupply vdd 0 {VDD}",
-             f"ibias vdd ibias {SIZES['ibias_ua']}u", "vinp inp 0 dc 0.75 ac 0.5 0",
-             "vinm inm 0 dc 0.75 ac 0.5 180", "ven en 0 0", "venb enb 0 0", "cloadp outp 0 50f",
+             f"ibias vdd ibias {SIZES['ibias_ua']}u", f"vinp inp 0 dc {ifamp.VICM} ac 0.5 0",
+             f"vinm inm 0 dc {ifamp.VICM} ac 0.5 180", "ven en 0 0", "venb enb 0 0", "cloadp outp 0 50f",
              "cloadm outm 0 50f", "xblock inp inm outp outm en enb ibias vdd 0 ifamp", ".control",
              "set num_threads=1"]
     states = (("enabled", VDD, 0), ("disabled", 0, VDD), ("both_low", 0, 0), ("both_high", VDD, VDD))

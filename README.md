@@ -114,7 +114,7 @@ A wire that lands on a pin of a lower metal stacks vias down to the pin's metal.
 | ifamp_drivers_n, ifamp_drivers_p | EN ENB ENI ENBI ENO ENBO VSS (VCAS) | the pull-downs (on VSS) and the pull-ups (on VCAS, in an nwell ring) of both buffers |
 | ifamp_drivers | EN ENB ENO ENBO VCAS VSS | the block of the two driver arrays, the pmos array above the nmos array |
 
-The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 16 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 2 fingers of 4 um at L 0.5 um. The loads and the tail carry half and all of the tail current at ff, 125 °C. Every millivolt that the load path drops is taken from the vds of the cascodes, so that path is widened beyond what its current needs. VDD, OUTP and OUTM of ifamp_load have tracks and pins 2 um wide, and OUTP and OUTM of ifamp_cascode and ifamp_plain_cascode tracks 1.11 um wide. Every femtofarad on an output lowers the output pole, so the outputs of the cascode array and the loads have no trunks. Each leaves by a pin on its own track, 2 um wide, with its twin 3 um from the axis (`track_pins`), and one straight wire joins the pins of the two cells. The drain straps of the outputs take only the Via1 cuts their current needs, because Metal2 along the whole drain strip would run beside the source straps of the X nodes.
+The cells take their units and the tail current for their track widths from blocks/ifamp_sizes.json, which the sizing writes. The sizes chosen are four units a device of 12 fingers of 6 um at L 0.2 um for the pair, four units a device of 2 fingers of 3 um at L 0.2 um for each cascode, rppd loads of w 2 um and l 1.6 um, and 24 tail units of 4 fingers of 4 um at L 0.5 um with IBIAS 91 uA. The tail unit is twice as wide as in the first layout, for a lower vdsat at low supply, and is not chosen by the sizing. The loads and the tail carry half and all of the tail current at ff, 125 °C. Every millivolt that the load path drops is taken from the vds of the cascodes, so that path is widened beyond what its current needs. VDD, OUTP and OUTM of ifamp_load have tracks and pins 2 um wide, and OUTP and OUTM of ifamp_cascode and ifamp_plain_cascode tracks 1.11 um wide. Every femtofarad on an output lowers the output pole, so the outputs of the cascode array and the loads have no trunks. Each leaves by a pin on its own track, 2 um wide, with its twin 3 um from the axis (`track_pins`), and one straight wire joins the pins of the two cells. The drain straps of the outputs take only the Via1 cuts their current needs, because Metal2 along the whole drain strip would run beside the source straps of the X nodes.
 
 The pins follow the floorplan of the block. XA and XB leave the pair by the top and the cascode array by the bottom, the inputs and TAIL leave the pair by the bottom, OUTP and OUTM leave the cascode array by the top and the loads by the bottom, on their tracks, and XA, XB, VCAS, EN and ENB leave the cascode array by the bottom, VCAS, EN and ENB on both sides. The bias mirror brings TAIL out at the top and IBIAS and VSS at the bottom, each on both sides.
 
@@ -153,11 +153,11 @@ The table gives the least margins at the specification's corners, of the core wi
 
 | device | core, worst corner | extracted block, worst corner |
 |---|---|---|
-| tail | 83 mV (ss, 125 °C) | 58.8 mV (ss_hot) |
-| pair | 54 mV (ff, 125 °C) | 36.6 mV (ff_hot) |
-| cascode | 37.8 mV (ff, 125 °C) | 24.6 mV (ff_hot, M3A), under the rule |
+| tail | 45 mV (ss, −40 °C) | 25.6 mV (ss_cold), under the rule |
+| pair | 124 mV (ff, 125 °C) | 110.4 mV (ff_hot) |
+| cascode | 36 mV (ff, 125 °C) | 27.8 mV (ff_hot, M4B), under the rule |
 
-The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 and M4 finger at −8.2 mV there. Its rppd straps reached their tracks through one Via2 cut each. The path as now drawn drops 19.1 mV at ff_hot (6.99 mV in the feed, 5.94 mV from the heads to the output, 6.19 mV to the farthest drain), against a budget of 10 mV. Both the budget and the cascode's margin at ff_hot are listed in signoff/pending with the attempts made. By a hand estimate from the coefficients of the kit's extraction, about 3.4 ohm of each head (its poly contacts and the Via1 cuts on it) lies outside the reach of the wiring.
+The load path of the first layout dropped 53.7 mV at ff_hot and left every M3 and M4 finger at −8.2 mV there. Its rppd straps reached their tracks through one Via2 cut each. After the load-path repair it dropped 19.1 mV. The path as now drawn, with the outputs on their own tracks and no jog between the cells, drops 15.1 mV at ff_hot (6.6 mV in the feed, 4.8 mV from the heads to the output, 3.7 mV to the farthest drain), against a budget of 10 mV. In signoff's extraction about 4.8 ohm of each rppd head (its contacts and the Via1 cuts on it) lies outside the reach of the wiring. The budget, the cascode's margin at ff_hot and the tail's margin at ss_cold are listed in signoff/pending. The tail keeps less in the extracted block than in the core, where the wiring of TAIL and of the inputs drops nothing.
 
 ### ifamp_plain
 
@@ -177,9 +177,9 @@ The benches are plain ngspice decks in signoff's form. Each instantiates the blo
 | toggle | .tran with EN and ENB switched by 100 ps edges, ENB also 100 ps early and late, and .ac in all four states | enable_error_mv, disable_error_mv, the switching times of the M4 and M5 gates, the turn-off times, and the gain with EN and ENB enabled, disabled, both low and both high (benches/toggle.py reads the waves) |
 | plain | .ac at 1 GHz on ifamp and ifamp_plain | gain_loss_db |
 
-isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. signoff runs a bench only for the rows that name it, so the stretch rows isolation_tran_outp and isolation_tran_outm of signoff/ifamp.toml name it at tt alone. They hold the specification's isolation limit and gate nothing. One run takes about four minutes, and runs at all nine corners would not fit in the time of CI. `make tone` (scripts/tone_check.py) reads outp_db and outm_db of isolation_tran and outp_1ghz_db and outm_1ghz_db of the isolation bench at tt from signoff's run folder. It fails when the two differ by more than 0.2 dB at either output, and when a run, a log or a figure is missing or cannot be read. Its tests hold the transient against the .ac isolation within 0.003 dB on planted couplings. In `signoff run signoff/ifamp.toml` on the layout of commit eef1286, isolation_tran read 53.02 dB at OUTP and 53.92 dB at OUTM at tt, and the isolation bench read 53.02 and 53.92 dB at 1 GHz, 0.0012 dB more at each output.
+isolation_tran (benches/isolation_tran.sp, with benches/fft.py as its post script) cross-checks the .ac isolation. It drives a coherent 1 mV tone at 1 GHz, takes five whole periods after 10 ns of settling with a rectangular window, and reads the tone bin at each output in both states. signoff runs a bench only for the rows that name it, so the stretch rows isolation_tran_outp and isolation_tran_outm of signoff/ifamp.toml name it at tt alone. They hold the specification's isolation limit and gate nothing. One run takes about four minutes, and runs at all nine corners would not fit in the time of CI. `make tone` (scripts/tone_check.py) reads outp_db and outm_db of isolation_tran and outp_1ghz_db and outm_1ghz_db of the isolation bench at tt from signoff's run folder. It fails when the two differ by more than 0.2 dB at either output, and when a run, a log or a figure is missing or cannot be read. Its tests hold the transient against the .ac isolation within 0.003 dB on planted couplings. In `signoff run signoff/ifamp.toml` on the layout of commit bff58cf, isolation_tran read 57.15 dB at OUTP and 57.24 dB at OUTM at tt, and the isolation bench read 57.15 and 57.24 dB at 1 GHz, within 0.0001 dB at each output.
 
-The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is a design value of the block (VICM in blocks/ifamp.py, 0.75 V). Every bench of the amplifier takes it as its parameter vicm, whose default a test holds to VICM, and `--vicm` sets it for the whole grid. The grid takes about four minutes on four workers and is not part of CI. After the grid it compares the misses with signoff/pending (`--pending` names another list). A crossing at which a row of the specification misses must be listed as huitile:crossing:NAME, and one at which a saturation margin misses as huitile:margins:NAME, where NAME is the crossing's name (ff_hot_1v08_bcs for ff, 125 °C, 1.08 V and res_bcs). An unlisted miss fails it, and so does a listed crossing at which nothing is missed under that key. The misses of the grid at 0.75 V are still described in the row huitile:study:crossings and have no rows of their own yet, so `make crossings` fails until they are listed. A supply crossing that binds and passes is to be kept as a row of signoff/ifamp.toml.
+The specification's corners vary the transistors only, at 1.2 V. scripts/crossings.py runs the ac and current benches and reads the saturation margins (as `make margins` does) on signoff's extracted block at every crossing of process (ss, ff, sf, fs), temperature (-40 and 125 °C), supply (1.08, 1.2 and 1.32 V) and rppd corner (res_typ, res_bcs, res_wcs), 72 points. Wherever a figure misses its row or comes within 0.3 dB or 3 % of it, it also runs the isolation bench. It writes Crossings of the extracted IF amplifier, with the least margin of the tail, the pair and the cascodes at each point. The input common mode is a design value of the block (VICM in blocks/ifamp.py, 0.68 V, the least that keeps the tail near 30 mV at ss, −40 °C while the pair keeps most of its margin at 1.08 V). Every bench of the amplifier takes it as its parameter vicm, whose default a test holds to VICM, and `--vicm` sets it for the whole grid. The grid takes about four minutes on eight workers, and CI runs it (`make crossings`) with its report in build/. After the grid it compares the misses with signoff/pending (`--pending` names another list). A crossing at which a row of the specification misses must be listed as huitile:crossing:NAME, and one at which a saturation margin misses as huitile:margins:NAME, where NAME is the crossing's name (ff_hot_1v08_bcs for ff, 125 °C, 1.08 V and res_bcs). An unlisted miss fails it, and so does a listed crossing at which nothing is missed under that key. Every miss of the sized block is listed so, 24 rows in all, each with its figure. The report's section Misses and attempts gives the analysis and the attempts before its run. A supply crossing that binds and passes with typical rppd is to be kept as a row of signoff/ifamp.toml, and the grid of the sized block has none.
 
 ## Primitives
 
@@ -236,7 +236,7 @@ scripts/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice with the kit's .
 
 scripts/sizing.py chooses the devices of the core of the IF amplifier (pair, cascodes, tail, bias diode, loads and IBIAS) in whole units and writes blocks/ifamp_sizes.json, which blocks/ifamp.py reads. It takes its targets from the specification's limits with margins for the block's own wiring (9 dB, 2.5 GHz, 2.4 mA at ff, 125 °C), and from the headroom and mismatch budgets (30 mV of vds − vdsat for every conducting device at every corner, 31.5 dB of isolation at 3.5 standard deviations). It screens a grid of candidates with hand estimates from the gm/ID tables, simulates the survivors in ngspice at every corner with the wiring that signoff extracts from ifamp_pair and ifamp_cascode (so `signoff run signoff/ifamp.toml --only pex` must have run), and runs 400 fixed mismatch seeds at every corner on two netlists of the chosen core (one instance a unit, and one a finger as signoff extracts). doc/ifamp_sizing.md and doc/ifamp_spread.md are its reports. A whole run takes several minutes on 8 cores and is not part of CI. The wiring capacitance of each net is read from the extracted netlists by huitile.wiring. A capacitor between the two X nodes or between the two outputs is placed between them, because they swing in antiphase, and every other capacitor of a node is placed to ground. The X node or output with more capacitance stands for both.
 
-`make sizing-check` runs scripts/sizing.py again with its outputs in build/sizing_check and compares them with blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md. It reads the wiring from build/signoff/ifamp, which an earlier `signoff run signoff/ifamp.toml` (at least `--only pex`) must have left, and it fails when those netlists are missing. The commit that each report names in its first paragraph is set aside. Any other difference fails the check and is printed as a unified diff, and a sizing run that finds no candidate fails it too. Because the cells are drawn from blocks/ifamp_sizes.json, new sizes change the wiring that the next run reads, and the layouts and the extraction must be rebuilt before the check is run again. The check uses four jobs unless SIZING_JOBS says otherwise and takes about 15 minutes with four, most of them in the mismatch seeds. It is not part of CI.
+`make sizing-check` runs scripts/sizing.py again with its outputs in build/sizing_check and compares them with blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md. It reads the wiring from build/signoff/ifamp, which an earlier `signoff run signoff/ifamp.toml` (at least `--only pex`) must have left, and it fails when those netlists are missing. The commit that each report names in its first paragraph is set aside. Any other difference fails the check and is printed as a unified diff, and a sizing run that finds no candidate fails it too. Because the cells are drawn from blocks/ifamp_sizes.json, new sizes change the wiring that the next run reads, and the layouts and the extraction must be rebuilt before the check is run again. The check uses four jobs unless SIZING_JOBS says otherwise and takes about 15 minutes with four, most of them in the mismatch seeds. CI runs it with eight jobs after `signoff run signoff/ifamp.toml`. The committed sizes were reached by rerunning the sizing on the cells drawn from its last output until it chose the same devices and the same tail current, which left the layouts unchanged.
 
 The specification's corners vary the transistors only. The sizing report therefore also holds a crossing table for the chosen sizes. The core with the same wiring is simulated at ss, ff, sf and fs at 125 °C, each with the low and the high rppd corner of cornerRES.lib (res_bcs and res_wcs), and the table lists the gain at 1 GHz, the -3 dB frequency, the enabled supply current and the least vds − vdsat with its device. A figure that misses the sizing's target is marked. The crossings do not take part in the choice unless `--crossings` is given, and `--crossings-of FILE` simulates the crossings of a sizes file alone and prints the table. `--signoff FOLDER` reads the extracted netlists from FOLDER/netlists in place of build/signoff/ifamp.
 
