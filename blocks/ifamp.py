@@ -106,7 +106,7 @@ def plain_cascode(path=SIZES):
     device = unit(chosen["cascode"])
     units = 2 * chosen["cascode"]["units"]
     if units % 4:
-        raise ValueError(f"ifamp_plain_cascode: {units} units a side do not fill two rows of ABBA")
+        raise ValueError(f"ifamp_plain_cascode: {units} units a side do not fill a row of ABBA and BAAB")
     devices = {"A": Device("MA", device, "OUTM", "VCAS", "XA"), "B": Device("MB", device, "OUTP", "VCAS", "XB")}
     side_ua = chosen["tail_ua_ff_hot"] / 2
     array = Array("ifamp_plain_cascode", devices, ["ABBA" * (units // 4) + "BAAB" * (units // 4)], "VSS",
@@ -316,7 +316,6 @@ def amplifier(name, path, drivers_path):
     pair_top = bottom["pair"] + heights["pair"]
     x_jog, eno_jog, enbo_jog, vcas_jog = (pair_top + 1000, pair_top + 2200, pair_top + 3000,
                                           pair_top + 3800)
-    out_jog = bottom["cascode"] + heights["cascode"] + GAP_CASCODE_LOAD // 2
     vdd_y = top + 1500
     vcas_y = vdd_y + 1500
     port_y = vcas_y + 1500

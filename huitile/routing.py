@@ -148,6 +148,7 @@ class _Router:
         self.draw_units()
         self.draw_straps()
         self.draw_trunks()
+        self.track_pin_boxes = self.place_track_pins()
         outer = self.draw_ring()
         self.draw_pins()
         self.plan.report = self.report(outer)
@@ -497,7 +498,7 @@ class _Router:
             if not mine:
                 continue
             longest = max(item[5] for item in mine)
-            # the drains of a drains_up array leave beyond their own channel, above every track
+            # a drains_up array has its drain channel on top, so its top pins sit above every track
             fits = [] if end == "top" and self.array.drains_up else \
                 [band for band in bands if band[1] - band[0] >= longest]
             for net, side, _, x1, x2, length, needed in mine:
@@ -510,7 +511,6 @@ class _Router:
                 pins[net, side] = (x1, y1, x2, y2), needed
                 lo, hi = spans[net]
                 spans[net] = (min(lo, y1), max(hi, y2))
-        self.track_pin_boxes = self.place_track_pins()
         return pins
 
     def place_track_pins(self):

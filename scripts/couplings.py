@@ -47,6 +47,10 @@ def measure(path, en, enb):
     return table
 
 
+def _other(output):
+    return OUTPUTS[1] if output == OUTPUTS[0] else OUTPUTS[0]
+
+
 def output_wiring(path):
     """Wiring capacitance in fF of each output to each other net, its total and its effective total.
 
@@ -60,7 +64,6 @@ def output_wiring(path):
         raise ValueError(f"{path}: no capacitor on {', '.join(missing)}")
     table = {}
     for output in OUTPUTS:
-        other = OUTPUTS[1] if output == OUTPUTS[0] else OUTPUTS[0]
         values = {}
         for pair, value in between.items():
             ends = [end.upper() for end in pair]
@@ -70,7 +73,7 @@ def output_wiring(path):
             net = "VSS" if net == "0" else net
             values[net] = values.get(net, 0.0) + value
         values["total"] = nets[output]
-        values["effective"] = nets[output] + values.get(other, 0.0)
+        values["effective"] = nets[output] + values.get(_other(output), 0.0)
         table[output] = values
     return table
 
@@ -146,7 +149,7 @@ def output_section(wiring, en, enb):
              f"| output | {' | '.join(columns)} | other output | rest | total | effective |",
              "|---|" + "---|" * (len(columns) + 4)]
     for output, values in wiring.items():
-        other = OUTPUTS[1] if output == OUTPUTS[0] else OUTPUTS[0]
+        other = _other(output)
         shown = sum(values.get(net, 0.0) for net in (*columns, other))
         rest = values["total"] - shown
         cells = " | ".join(f"{values.get(net, 0.0):.2f}" for net in (*columns, other))
