@@ -136,7 +136,7 @@ Findings of later reviews
    * - 22
      - The extracted block broke the saturation rule at a specification corner. At ff_hot every M3 and M4 finger had vds − vdss of −8.2 mV, and 21.0 mV at fs_hot, while the core held 37.8 mV, because the wiring of the load path dropped 53.7 mV (20.9 mV in the VDD feed, 19.0 mV from the rppd heads to OUTP, 13.8 mV from OUTP to the cascode drains). The rppd straps landed on their tracks through one Via2 cut each, which also carried more current than one cut is rated for.
      - serious
-     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The redraw of the output node (finding 30) took the output trunks and the jog between the cells away. The load path drops 15.1 mV at ff_hot, and the least cascode margin there is 27.8 mV (M4B), against 19.1 mV and 24.6 mV before the redraw. About 4.8 ohm of each rppd head's contacts lies beyond the wiring. The 10 mV budget and the 30 mV rule at ff_hot are not met and are listed in signoff/pending as huitile:margins:load_path and huitile:margins:ff_hot.
+     - The rppd straps are as wide as their head pads and fill their crossing with Via2 cuts, the tracks widen to hold them, and VDD, OUTP and OUTM are widened through the loads, the cascode array and the block. The redraw of the output node (finding 30) took the output trunks and the jog between the cells away. In Saturation margins of the extracted IF amplifier (generated at commit ae4cea9) the load path drops 15.1 mV at ff_hot, and the least cascode margin there is 27.8 mV (M4B), against 19.1 mV and 24.6 mV before the redraw. About 4.8 ohm of each rppd head's contacts lies beyond the wiring. The 10 mV budget and the 30 mV rule at ff_hot are not met and are listed in signoff/pending as huitile:margins:load_path and huitile:margins:ff_hot.
      - `make margins` reads every conducting finger of the tail, the pair and the cascodes from signoff's extracted netlist at the nine corners in both states, and fails on a miss that signoff/pending does not list (Saturation margins of the extracted IF amplifier). test_margins_and_drops_against_a_second_run_and_a_hand_calculation holds one margin to the model's own vds and vdss and the three drops to the current times the planted resistances.
    * - 23
      - An rppd crossing kept as a corner judges every locked row there. If it misses (1.958 GHz at ff_hot with res_wcs), the locked row must go into signoff/pending, which covers it at every corner, so a later miss at ff_hot itself would end SIGNOFF OPEN while CI passes.
@@ -146,12 +146,12 @@ Findings of later reviews
    * - 23a
      - Low supply. At 1.08 V and 125 °C the X nodes follow VCAS down while the input common mode stays, the pair leaves saturation (vds − vdss −44 to −65 mV at 0.75 V) and the gain misses at every process corner (least 6.79 dB at ff with res_bcs on the rewired block).
      - serious
-     - Partly mended. The tail and its diode are twice as wide (units of 4 fingers of 4 um), the input common mode is 0.68 V, and the sizing was rerun to its fixed point, which took pair units of 12 fingers. At 1.08 V and 125 °C the gain meets the specification with typical and high rppd (least 8.46 dB) and misses with res_bcs (least 7.77 dB at ss), the pair keeps 5.7 to 31.3 mV, and the tail keeps 20.0 mV at ss, −40 °C. One input common mode cannot hold the pair at 125 °C and the tail at −40 °C at 30 mV at 1.08 V while VCAS follows VDD. Each miss is listed in signoff/pending. The tail keeps 25.6 mV at ss_cold (huitile:margins:ss_cold).
+     - Partly mended. The tail and its diode are twice as wide (units of 4 fingers of 4 um), the input common mode is 0.68 V, and the sizing was rerun to its fixed point, which took pair units of 12 fingers. In the crossing grid generated at commit 654446e, at 1.08 V and 125 °C the gain meets the specification with typical and high rppd (least 8.46 dB) and misses with res_bcs (least 7.77 dB at ss), the pair keeps 5.7 to 31.3 mV, and the tail keeps 20.0 mV at ss, −40 °C. One input common mode cannot hold the pair at 125 °C and the tail at −40 °C at 30 mV at 1.08 V while VCAS follows VDD. Each miss is listed in signoff/pending. The tail keeps 25.6 mV at ss_cold (huitile:margins:ss_cold).
      - the crossing grid of the sized block (Crossings of the extracted IF amplifier, section Misses and attempts, with four attempts) and `make margins`.
    * - 23b
      - High rppd. With res_wcs the output pole falls and the cascodes leave saturation at ff, 125 °C (2.5 mV of margin at 1.2 V on the rewired block), and the bandwidth misses at 1.32 V (1.970 GHz at ff, 1.994 GHz at fs).
      - serious
-     - The bandwidth is mended by the smaller output node (finding 30): the least over the grid is 2.409 GHz (ff, 125 °C, 1.32 V, res_wcs). The cascodes at ff, 125 °C with res_wcs keep 5.6 mV at 1.2 V and −3.9 mV at 1.08 V, because the higher rppd drops more of the supply, and are listed in signoff/pending.
+     - The bandwidth is mended by the smaller output node (finding 30): the least over the grid generated at commit 654446e is 2.409 GHz (ff, 125 °C, 1.32 V, res_wcs). The cascodes at ff, 125 °C with res_wcs keep 5.6 mV at 1.2 V and −3.9 mV at 1.08 V, because the higher rppd drops more of the supply, and are listed in signoff/pending.
      - the crossing grid of the sized block.
    * - 29
      - `signoff sim` and `signoff run` run only the benches that the configuration lists, while isolation_tran was kept out of it, so the transient cross-check of the isolation never ran on a landing.
@@ -161,7 +161,7 @@ Findings of later reviews
    * - 30
      - The output node held 134 fF at tt beside the 50 fF load, 53 fF of it output wiring, most of it inside the cascode array: two tracks of each output in two rows, trunks on both sides that crossed the channel of the X nodes, drain straps filled with Via1 along their strips beside the source straps of the X nodes, and a jog of 2 um wiring between the cells.
      - serious
-     - Each quad of the cascode array is one row turned over (`drains_up`), so that the drains face the loads and the sources and gates face the pair. OUTP and OUTM leave the cascode array and enter the loads by pins on their own tracks (`track_pins`), twins 3 um from the axis, joined by one straight wire, and the loads take their outputs on their lower heads. Straps take only the Via1 cuts their current needs, and the loads tie to the guard ring above them. Read from signoff's netlist, each output holds 23.1 fF (OUTP) and 21.5 fF (OUTM) of wiring, 27.9 and 26.3 fF counting the capacitance between the outputs twice, against 47.5 and 47.4 fF (55.2 fF) at commit 37a6849. OUTP holds 1.6 fF more to VSS, because its straps cross the track of OUTM.
+     - Each quad of the cascode array is one row turned over (`drains_up`), so that the drains face the loads and the sources and gates face the pair. OUTP and OUTM leave the cascode array and enter the loads by pins on their own tracks (`track_pins`), twins 3 um from the axis, joined by one straight wire, and the loads take their outputs on their lower heads. Straps take only the Via1 cuts their current needs, and the loads tie to the guard ring above them. Read from signoff's netlist (Couplings of the extracted IF amplifier, generated at commit 97d30cc), each output holds 23.1 fF (OUTP) and 21.5 fF (OUTM) of wiring, 27.9 and 26.3 fF counting the capacitance between the outputs twice, against 47.5 and 47.4 fF (55.2 fF) at commit 37a6849. OUTP holds 1.6 fF more to VSS, because its straps cross the track of OUTM.
      - `make couplings` tables the wiring of each output beside the earlier figure (Couplings of the extracted IF amplifier, section Wiring of the outputs). Tests hold the one-row array, its turned-over channels, its output pins and a refused pin on a net of two tracks.
 
 Findings of the review of the block layer
