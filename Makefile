@@ -15,7 +15,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone extract
 
 all: deps layouts netlists signoff
 
@@ -48,8 +48,15 @@ test: deps layouts netlists
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory rings
 
-bench: deps
+bench: deps layouts netlists
 	$(call KLAYOUT_TMP,bench) $(KLAYOUT) -zz -r scripts/bench.py
+	$(PYTHON) scripts/extract_bench.py
+
+# own RC extraction of every cell of the IF amplifier, then its comparison with
+# signoff's extraction (signoff run signoff/ifamp.toml first) and the report
+extract: layouts netlists
+	$(PYTHON) scripts/extract.py
+	$(PYTHON) scripts/extract.py --compare $(EXTRACT_ARGS)
 
 gmid:
 	$(PYTHON) scripts/gmid.py

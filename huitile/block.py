@@ -258,6 +258,8 @@ class _Builder:
             box = (place.x, place.y, place.x + x2 - x1, place.y + y2 - y1)
             self.plan.children.append((child, place.mirror, dx, dy, box))
             self.children[place.name] = child
+            self.plan.terminals += [terminal.placed(place.name, place.mirror, dx, dy)
+                                    for terminal in child.terminals]
             pins = []
             for pin in child.pins:
                 a, b, c, d = pin.box
@@ -529,4 +531,5 @@ class _Builder:
                                     "mirror": place.mirror}
                        for place, box, _ in self.placed.values()},
             "pins_um": routing.pin_report(self.plan.pins),
+            "terminals_nm": routing.terminal_report(self.plan.terminals),
         }

@@ -24,6 +24,10 @@ LAYERS = {
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 
 
@@ -36,6 +40,28 @@ class Pin:
     box: tuple
     side: str
     end: str = ""
+
+
+@dataclass(frozen=True)
+class Terminal:
+    """The metal at which a terminal of a device instance is reached, a box in nm.
+
+    instance is the netlister's name of the device, with the names of the
+    placed cells above it joined by dots in a block.
+    """
+
+    instance: str
+    terminal: str
+    layer: str
+    box: tuple
+
+    def placed(self, name, mirror, dx, dy):
+        """The same terminal seen from a block that places its cell as name."""
+        x1, y1, x2, y2 = self.box
+        if mirror:
+            x1, x2 = -x2, -x1
+        return Terminal(f"{name}.{self.instance}", self.terminal, self.layer,
+                        (x1 + dx, y1 + dy, x2 + dx, y2 + dy))
 
 
 @dataclass
@@ -52,6 +78,7 @@ class Plan:
     trunks: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     children: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
 
     def box(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

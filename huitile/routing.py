@@ -151,6 +151,7 @@ class _Router:
         self.track_pin_boxes = self.place_track_pins()
         outer = self.draw_ring()
         self.draw_pins()
+        self.plan.terminals = self.terminals()
         self.plan.report = self.report(outer)
         self.plan.tracks = self.track_box
         self.plan.trunks = self.trunk_x
@@ -340,6 +341,25 @@ class _Router:
 
     def draw_head(self, placed):
         _gate_bar(lambda *box, r=placed.row: self.put(r, *box), placed, self.height)
+
+    def terminals(self):
+        """The Metal1 of each unit's terminals: a strip a contact column and the gate bar."""
+        found = []
+        for placed in self.tiling.units():
+            name = self.instance(placed)
+            for column in range(placed.unit.fingers + 1):
+                x = placed.column_x(column)
+                box = self.absolute(placed.row, x - HALF_STRIP, 0, x + HALF_STRIP, self.height)
+                found.append(layout.Terminal(name, placed.unit.column_terminal(column), "Metal1", box))
+            bar = []
+            _gate_bar(lambda layer, *box: bar.append(box) if layer == "Metal1" else None,
+                      placed, self.height)
+            found.append(layout.Terminal(name, "g", "Metal1", self.absolute(placed.row, *bar[0])))
+        return found
+
+    def instance(self, placed):
+        prefix = "XR" if isinstance(placed.unit, Rppd) else "XM"
+        return prefix + self.tiling.instance_name(placed)
 
     def draw_straps(self):
         # A strap overlaps only the end of its Metal1 strip nearest its channel, so
@@ -566,7 +586,11 @@ class _Router:
             "trunk_width_nm": {f"{n}:{s}": b - a for (n, s), (a, b) in sorted(self.trunk_x.items())},
             "track_width_nm": {f"{r}:{s}:{n}": b[3] - b[1]
                                for (r, s, n), b in sorted(self.track_box.items())},
+            "tracks_nm": {f"{r}:{s}:{n}": list(b) for (r, s, n), b in sorted(self.track_box.items())},
+            "trunks_nm": {f"{n}:{s}": [a, self.spans[n][0], b, self.spans[n][1]]
+                          for (n, s), (a, b) in sorted(self.trunk_x.items()) if n in self.spans},
             "pins_um": pin_report(self.plan.pins),
+            "terminals_nm": terminal_report(self.plan.terminals),
         }
 
 
@@ -600,6 +624,19 @@ class _ResistorRouter(_Router):
 
     def draw_head(self, placed):
         pass
+
+    def terminals(self):
+        """The Metal1 of each resistor's contact heads, as the PCell draws it."""
+        low, high = rules.RPPD_HEAD_METAL
+        found = []
+        for placed in self.tiling.units():
+            metal = placed.unit.w_nm - 2 * rules.RPPD_HEAD_METAL_INSET
+            for terminal, x, side in placed.unit.heads():
+                centre = placed.x + x
+                box = self.beyond(side, (centre - metal // 2, low, centre + metal // 2, high))
+                found.append(layout.Terminal(self.instance(placed), terminal, "Metal1",
+                                             self.absolute(placed.row, *box)))
+        return found
 
     def head_cuts(self, strap):
         """Columns and rows of Via1 cuts on a head, the cuts its current needs, and its Metal1 width."""
@@ -669,6 +706,11 @@ def pin_report(pins):
     """Centre of every pin in um, by net and side."""
     return {f"{pin.net}:{pin.side}" + (f":{pin.end}" if pin.side == "axis" else ""):
             [(pin.box[0] + pin.box[2]) / 2000, (pin.box[1] + pin.box[3]) / 2000] for pin in pins}
+
+
+def terminal_report(terminals):
+    """Instance, terminal, layer and box in nm of every device terminal, as the extractor reads them."""
+    return [[t.instance, t.terminal, t.layer, list(t.box)] for t in terminals]
 
 
 def _centroid(tiling, positions):
