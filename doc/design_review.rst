@@ -87,7 +87,7 @@ Findings of the first review
      - The sizing holds the core at 2.4 mA or less at ff, 125 °C (2.307 mA simulated, Sizing of the IF amplifier core), and the track widths use the tail current of that corner from blocks/ifamp_sizes.json. signoff judges current_enabled and current_disabled on the extracted block at every corner.
 
 Findings of later reviews
-------------------------
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,21 @@ Findings of later reviews
      - serious
      - Each quad of the cascode array is one row turned over (`drains_up`), so that the drains face the loads and the sources and gates face the pair. OUTP and OUTM leave the cascode array and enter the loads by pins on their own tracks (`track_pins`), twins 3 um from the axis, joined by one straight wire, and the loads take their outputs on their lower heads. Straps take only the Via1 cuts their current needs, and the loads tie to the guard ring above them. Read from signoff's netlist (Couplings of the extracted IF amplifier, generated at commit 97d30cc), each output holds 23.1 fF (OUTP) and 21.5 fF (OUTM) of wiring, 27.9 and 26.3 fF counting the capacitance between the outputs twice, against 47.5 and 47.4 fF (55.2 fF) at commit 37a6849. OUTP holds 1.6 fF more to VSS, because its straps cross the track of OUTM.
      - `make couplings` tables the wiring of each output beside the earlier figure (Couplings of the extracted IF amplifier, section Wiring of the outputs). Tests hold the one-row array, its turned-over channels, its output pins and a refused pin on a net of two tracks.
+   * - 26
+     - Each row of ifamp_cascode is one Activ polygon with contacts on XA, XB, OUTP, OUTM and VSS. An extractor that joins Activ through Cont as drawn shorts every device of the row, and its netlist cannot be simulated.
+     - serious
+     - huitile/extract/ conducts through the source and drain islands (Activ less GatPoly), never through a channel, and leaves the rppd bodies (GatPoly under PolyRes) out of the stack. Devices are the netlister's instances, attached at the terminal shapes that the build report records, and two nets of the netlist on one piece of metal are refused as a short.
+     - test_cascode_keeps_its_nets_apart in tests/test_extract.py, which extracts ifamp_cascode and finds XA, XB, OUTP, OUTM and VSS as nets of their own with every source and drain on its net.
+   * - 27
+     - The kit's Magic extraction file holds several variants, and its last Metal1 line reads 85 rather than 110 milliohm a square. A reader of the wrong variant passes the hand calculation (same coefficients) and the 30 % comparison with Magic alike.
+     - minor
+     - The reader keeps only the lines of the typical variant of style ngspice and fails on a missing file, section or coefficient.
+     - test_typical_coefficients states the typical values (Metal1 110, Metal2 to Metal5 88 milliohm a square, Via1 9 ohm a cut), and the fault extract_variant in signoff/ifamp.toml reads every variant and must fail it.
+   * - 28
+     - TAIL, XA, XB and VCAS are no ports of ifamp, so a resistance from a port to the farthest device terminal is not defined for them.
+     - minor
+     - The driving point of an inner net is a device terminal: the drains of the tail for TAIL, the drain of the pair nearest the cascodes for XA and XB, and the VDD port for VCAS, whose far ends are the gates of the cascodes. The own netlist joins a MOS terminal to its strips at a node of its own, and the comparison takes the strips as the terminals, as Magic's netlist has one node a finger.
+     - the resistance table of Own RC extraction of the IF amplifier (generated at commit 6400009), where every ratio lies between 0.861 and 0.948, and tests/test_extract.py on a ladder solved by hand in both orders of its two far resistors.
 
 Findings of the review of the block layer
 -----------------------------------------

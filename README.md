@@ -36,14 +36,15 @@ Two commands do the whole set-up on a fresh machine.
 | `make gmid` | regenerates the gm/ID tables in data/gmid |
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make sizing-check` | runs the sizing again into build/sizing_check and fails, with a unified diff, unless it reproduces the committed sizes and reports |
-| `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio |
+| `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio; then times the own RC extraction of ifamp against `signoff extract` of the same GDS on one core and prints both times and their ratio |
+| `make extract` | the own RC extraction of every cell of signoff/ifamp.toml into build/extract/CELL.spice, then its comparison with signoff's extraction of ifamp and the re-simulation of both, written to doc/ifamp_extraction.md (`EXTRACT_ARGS="--out FILE --jobs N"`); it fails on a comparison outside its bound and needs a `signoff run signoff/ifamp.toml` first |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
 | `make margins` | reads vds − vdss of every conducting finger of the tail, the pair and the cascodes and the drops of the load path from signoff's extracted ifamp at every corner, writes doc/ifamp_margins.md and fails on a miss that signoff/pending does not list, or on a listed corner or load path that no longer misses |
 | `make tone` | compares isolation_tran with the isolation bench at 1 GHz in signoff's run at tt and fails when they differ by more than 0.2 dB at either output |
 | `make branches` | shows the pieces of VDD in signoff's extracted ifamp and fails unless the load heads and the VCAS branch meet only at the VDD pin |
 | `make mismatch` | runs the isolation bench on 500 fixed-seed mismatch samples of the extracted block at every corner and writes doc/ifamp_mismatch.md (not part of CI) |
-| `make crossings` | runs the ac and current benches and the saturation margins on the extracted block at the 72 crossings of process, temperature, supply and rppd corner, the isolation bench where a figure binds, writes doc/ifamp_crossings.md and fails on a miss that signoff/pending does not list (`python3 scripts/crossings.py --vicm` sets the input common mode; not part of CI) |
+| `make crossings` | runs the ac and current benches and the saturation margins on the extracted block at the 72 crossings of process, temperature, supply and rppd corner, the isolation bench where a figure binds, writes doc/ifamp_crossings.md and fails on a miss that signoff/pending does not list (`python3 scripts/crossings.py --vicm` sets the input common mode) |
 | `python3 scripts/steering_area.py` | routes variants of the steering cascode array and writes their areas to doc/steering_area.md |
 | `python3 scripts/picture.py GDS PNG` | draws a cell with the kit's layer colours, for a look at its layout |
 
@@ -265,3 +266,51 @@ A device that no ring of its kind encloses fails on a line without a ring number
 A guard ring is judged against the cell that draws it in the GDS hierarchy. It must enclose the devices and rings drawn in that cell and in the cells placed in it, except a ring that encloses the guard ring in turn. A block with a guard ring can therefore be placed beside another cell, while a guard ring drawn in the top cell must still enclose every device and ring of the file. The pin item requires a pin of the top cell on the net traced from the ring's Metal1, that is, a text that the top cell itself draws on a pin layer. The label that a placed cell carries on its own ring does not count, so the ring of a cell placed in a block passes only where the block ties it by metal to a port or to its labelled guard ring. Any net name given for the kind of the ring is accepted, because the nwell ring of the drivers on VCAS is tied to the VDD port of ifamp. A cell judged alone is its own top cell, and its ring passes on its own label. The fault untied_cell_ring leaves out the vias that land the ties of the ring of ifamp_pair in the block, and the ring check must fail on that ring's pin item.
 
 The ring kinds, their layers and their rules are written once in huitile/rings.py, which the router draws from and huitile/ringcheck.py checks against. The latch-up distances (LU.a and LU.b) are not judged by the ring check. They are judged by the kit's DRC in signoff and by the routing tests.
+
+## Own RC extraction
+
+huitile/extract/ extracts the wires of a cell from its GDS, so that the netlist of every array carries its own parasitics beside signoff's extraction. The devices are not recognised from the geometry. They are the instances of the netlister, flattened through the block's hierarchy (pair.XMA_0_1 is the unit A_0_1 of the placed cell pair), and each terminal is attached where the build report (build/report/CELL.json, key terminals_nm) records its metal: the Metal1 strip of every source and drain column, the Metal1 of the gate bar and the Metal1 of each rppd head. The extracted netlist is therefore the schematic with its wires, and the device check stays with signoff's LVS.
+
+The GDS is read with klayout.db and flattened. Connectivity follows the kit's stack: source and drain islands (Activ less GatPoly), GatPoly less the rppd bodies (PolyRes), Cont, Metal1 to Metal5, TopMetal1, TopMetal2 and their vias. A row of units is one Activ polygon, so plain Activ would join every device of the row. Nets are named by the labels of the top cell alone, and an inner net by the net of the netlister that its terminals carry. The substrate is the bulk net of the nmos and rppd devices (VSS), and capacitance to the substrate is placed on its nearest node.
+
+| quantity | model |
+|---|---|
+| wire resistance | klayout.pex RNetExtractor on each net, squares counted on Metal1 to TopMetal2 |
+| via resistance | one resistor a cut, the resistance of a cut over its drawn area |
+| device terminal | a node of its own for each MOS terminal, joined to each of its strips through the contacts under the strip (Cont or the gate contacts over the number of cuts); an rppd head is its own node |
+| capacitance to the substrate | area of each conductor not over a lower one, and the fringe of its edges |
+| capacitance between layers | overlap of two nets on different layers, and the fringe of an edge over or under another net's plate |
+| coupling on one layer | facing edges of two nets within 2 um, the sidewall coefficient over the spacing plus its offset |
+| fringe | each edge's share of its fringe is 2/pi atan(m d), m being 0.02 of the layer's area coefficient a um and d the distance to the nearest facing shape of the layer within 2 um, or the kit's halo of 8 um where there is none |
+
+Each capacitance is cut into pieces of at most 5 um and placed at the resistance node nearest the centre of its piece. Nodes joined by less than 10 mOhm are merged. The netlist has the ports in the netlister's order.
+
+Every coefficient is read from the kit's Magic extraction file (libs.tech/magic/ihp-sg13g2-extract.tech, section extract, style ngspice, the typical variant). Its units are milliohm a square, milliohm a cut, aF/um2 and aF/um. The file holds several variants, and a test states the typical values the reader must return, because the last Metal1 line of the file (85 milliohm a square) belongs to another variant. A missing file, section or coefficient fails with a message. The fault extract_variant reads every variant and must fail that test.
+
+| layer | sheet (ohm/sq) | area (aF/um2) | perimeter (aF/um) | sidewall (aF, offset um) |
+|---|---|---|---|---|
+| GatPoly | not in the resistance network | 87.433 | 44.537 | 11.722, -0.023 |
+| Metal1 | 0.110 | 35.015 | 39.585 | 28.735, -0.057 |
+| Metal2 to Metal5 | 0.088 | 18.180, 11.994, 8.948, 7.136 | 34.798, 31.352, 29.083, 27.527 | see doc/ifamp_extraction.md |
+| TopMetal1, TopMetal2 | 0.018, 0.011 | 5.649, 3.233 | 37.383, 31.175 | 162.172, 0.343 and 227.323, 1.893 |
+
+A cut of Via1 to Via4 is 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm, Cont on Activ 17 ohm and Cont on GatPoly 15 ohm.
+
+Bad input is refused with a message that names the cell and, where there is one, the instance and its terminal, and nothing is written: a missing or unreadable GDS, a build report without terminal shapes, a coefficient missing from the kit's file, a label on no metal, a terminal shape that touches no metal, two labels of different nets on one piece of metal, two nets of the netlist on one piece of metal, and one net in two pieces.
+
+### Held to three points
+
+| comparison | bound | figure | run |
+|---|---|---|---|
+| resistance of TAIL of ifamp_pair from its left pin to the farthest source strip, against a network of ten nodes worked from the build report and the drawn cuts | 5 % | 15.761 ohm against 15.870 ohm | tests/test_extract.py at 6400009 |
+| total capacitance of every net of ifamp above 5 fF, against signoff's extraction | 30 % | 0.728 (IBIAS) to 0.991 | doc/ifamp_extraction.md, generated at 6400009 |
+| resistance from the driving point to the farthest device terminal of TAIL, XA, XB, OUTP, OUTM, VDD and VCAS | 30 % | 0.861 (XB) to 0.948 (VDD) | doc/ifamp_extraction.md |
+| gain at 1 GHz at tt, ss_hot, ff_hot and ff_cold | 0.3 dB | -0.002 to +0.028 dB | doc/ifamp_extraction.md |
+| -3 dB frequency | 5 % | +2.0 to +2.3 % | doc/ifamp_extraction.md |
+| input noise | 5 % | -0.30 to -0.16 % | doc/ifamp_extraction.md |
+| enabled current | 1 % | -0.89 to -0.65 % | doc/ifamp_extraction.md |
+| isolation without mismatch | none | 5.2 to 7.8 dB above signoff's netlist | doc/ifamp_extraction.md |
+
+The hand calculation of the total capacitance of TAIL and XA of ifamp_pair is not written yet and stays open in signoff/pending. The own netlist holds less capacitance than signoff's on every net of ifamp. The sidewall coupling reaches 2 um here against the 8 um halo of Magic, and IBIAS, whose gate wiring runs long beside other nets, holds 27 % less. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
+
+`make bench` on the work tree at 6400009, with the test suite running on the same machine: the own extraction of ifamp took 6.34 s and `signoff extract` of it 3.55 s on one core (ratio 0.56).
