@@ -1,4 +1,6 @@
+import dataclasses
 import json
+import math
 import os
 import shutil
 
@@ -313,3 +315,154 @@ def test_tail_resistance_by_hand(tmp_path, coefficients):
     # a wrong sheet resistance or a doubled via would be seen
     assert abs(found[far] - (hand + to_strap)) > 0.05 * found[far]
     assert abs(found[far] - (hand + beyond)) > 0.05 * found[far]
+
+
+def boxes_of(region):
+    found = []
+    for polygon in region.merged().each():
+        found += [trapezoid.bbox() for trapezoid in polygon.decompose_trapezoids()]
+    return found
+
+
+def facing(box, side, others, reach):
+    """The parts of one side of a box that face another box within reach, nearest first:
+    (other, gap, length) for each part, the nearer box shielding the farther."""
+    horizontal = side in ("left", "right")
+    low, high = (box.bottom, box.top) if horizontal else (box.left, box.right)
+    found = []
+    for index, other in enumerate(others):
+        if side == "right":
+            gap = other.left - box.right
+        elif side == "left":
+            gap = box.left - other.right
+        elif side == "top":
+            gap = other.bottom - box.top
+        else:
+            gap = box.bottom - other.top
+        start, end = (other.bottom, other.top) if horizontal else (other.left, other.right)
+        start, end = max(start, low), min(end, high)
+        if 0 <= gap <= reach and end > start:
+            found.append((gap, index, start, end))
+    open_parts, parts = [(low, high)], []
+    for gap, index, start, end in sorted(found):
+        kept = []
+        for a, b in open_parts:
+            if end <= a or start >= b:
+                kept.append((a, b))
+                continue
+            parts.append((index, gap, min(b, end) - max(a, start)))
+            kept += [(a, max(a, start))] if start > a else []
+            kept += [(min(b, end), b)] if end < b else []
+        open_parts = kept
+    return parts, open_parts
+
+
+def hand_capacitance(cell, net_name, coefficients):
+    """Total capacitance of a net in fF, worked box by box from the drawn shapes of each net.
+
+    The net's own shapes give their area, sidewall and fringe to everything
+    else; the shapes of the other nets give what they hold to the net's plates.
+    """
+    from huitile.extract import geometry
+    shapes = geometry.read(GDS.format(cell), cell)
+    named = {text: net for text, _, _, net in shapes.labels}
+    net = named[net_name]
+    dbu = shapes.dbu
+    reach = round(network.SIDEWALL_REACH / dbu)
+    layers = tech.CONDUCTORS
+    plates = {layer: {n: (s[layer] - shapes.activ if layer == "GatPoly" else s[layer])
+                      for n, s in shapes.shapes.items()} for layer in layers}
+    union = {layer: sum((r for r in plates[layer].values()), db.Region()).merged() for layer in layers}
+    boxes = {layer: [(n, box) for n, region in plates[layer].items() for box in boxes_of(region)]
+             for layer in layers}
+    total = 0.0
+    for index, layer in enumerate(layers[1:], 1):
+        lowers = [lower for lower in reversed(layers[:index]) if (layer, lower) != ("GatPoly", "Diffusion")]
+        side_coefficient, offset = coefficients.sidewall[layer]
+        for owner, region in plates[layer].items():
+            if region.is_empty():
+                continue
+            mine = owner == net
+
+            # area over the nearest lower plate of another net, or over the substrate
+            remaining = region
+            for lower in lowers:
+                for other, plate in plates[lower].items():
+                    if other != owner and (mine or other == net):
+                        total += (remaining & plate).area() * dbu ** 2 * coefficients.overlap[layer, lower]
+                remaining = remaining - union[lower]
+            if mine:
+                total += remaining.area() * dbu ** 2 * coefficients.area[layer]
+
+            # sidewall to other nets, and the fringe of each edge cut off at its nearest shape
+            outline = region.merged().edges()
+            for box in boxes_of(region):
+                for side in ("left", "right", "top", "bottom"):
+                    parts, open_parts = facing(box, side, [b for _, b in boxes[layer]], reach)
+                    for other_index, gap, length in parts:
+                        other = boxes[layer][other_index][0]
+                        if mine and gap and other != net:
+                            total += side_coefficient * length * dbu / (gap * dbu + offset)
+                    edge = {"left": db.Edge(box.left, box.bottom, box.left, box.top),
+                            "right": db.Edge(box.right, box.top, box.right, box.bottom),
+                            "top": db.Edge(box.left, box.top, box.right, box.top),
+                            "bottom": db.Edge(box.right, box.bottom, box.left, box.bottom)}[side]
+                    drawn = (db.Edges([edge]) & outline).length() / max(edge.length(), 1)
+                    if not drawn:
+                        continue
+                    spans = [(gap * dbu, length) for _, gap, length in parts if gap]
+                    spans += [(coefficients.halo, b - a) for a, b in open_parts]
+                    mean = sum(length * 2 / math.pi * math.atan(0.02 * coefficients.area[layer] * distance)
+                               for distance, length in spans) / max(sum(length for _, length in spans), 1)
+                    total += drawn * mean * edge.length() * dbu * fringe(coefficients, boxes, layers, index, owner,
+                                                                          net, layer, lowers, edge)
+    return total / 1000
+
+
+def fringe(coefficients, boxes, layers, index, owner, net, layer, lowers, edge, step=100):
+    """Mean fringe coefficient along an edge of owner that counts for net: toward the plate beneath
+    or the substrate, and from the plate above, found at points every step nm along it."""
+    count = max(1, edge.length() // step)
+    total = 0.0
+    for k in range(count):
+        x = edge.p1.x + (edge.p2.x - edge.p1.x) * (k + 0.5) / count
+        y = edge.p1.y + (edge.p2.y - edge.p1.y) * (k + 0.5) / count
+
+        def plate(level):
+            return next((n for n, b in boxes[level] if b.left < x < b.right and b.bottom < y < b.top), None)
+
+        value = coefficients.perimeter[layer] if owner == net else 0.0
+        for lower in lowers:
+            found = plate(lower)
+            if found is not None:
+                counts = found != owner and net in (owner, found)
+                value = coefficients.side_overlap[layer, lower] if counts else 0.0
+                break
+        for above in layers[index + 1:]:
+            found = plate(above)
+            if found is not None:
+                if found != owner and net in (owner, found):
+                    value += coefficients.side_overlap[layer, above]
+                break
+        total += value
+    return total / count
+
+
+@pytest.mark.parametrize("name", ["TAIL", "XA"])
+def test_capacitance_by_hand(name, coefficients):
+    result = network.extract("ifamp_pair", *paths("ifamp_pair"), coefficients)
+    extracted = sum(value for (a, b), value in result.capacitors.items()
+                    if name in (a.split("__")[0], b.split("__")[0])) / 1000
+    hand = hand_capacitance("ifamp_pair", name, coefficients)
+    print(f"{name} of ifamp_pair: extractor {extracted:.2f} fF, hand {hand:.2f} fF")
+    assert extracted == pytest.approx(hand, rel=0.05)
+
+
+def test_capacitance_by_hand_sees_a_doubled_coefficient(coefficients):
+    # Metal1's sidewall coefficient doubled, as a reader of the wrong column would give it
+    doubled = dataclasses.replace(coefficients, sidewall={**coefficients.sidewall, "Metal1": (
+        2 * coefficients.sidewall["Metal1"][0], coefficients.sidewall["Metal1"][1])})
+    result = network.extract("ifamp_pair", *paths("ifamp_pair"), coefficients)
+    extracted = sum(value for (a, b), value in result.capacitors.items()
+                    if "XA" in (a.split("__")[0], b.split("__")[0])) / 1000
+    assert extracted != pytest.approx(hand_capacitance("ifamp_pair", "XA", doubled), rel=0.05)

@@ -394,6 +394,12 @@ class _Extractor:
             if key in seen:
                 continue
             seen.add(key)
+            if first.dx() * second.dy() != first.dy() * second.dx():
+                continue
+            # the check does not let a shape of the same net as one edge shield
+            # the other, so a pair with any shape between its edges is dropped
+            if (db.Region(pair.polygon(0)) & self.union[layer]).area() > 0:
+                continue
             nets = [self.owner(layer, edge) for edge in (first, second)]
             if None in nets or nets[0] == nets[1]:
                 continue
