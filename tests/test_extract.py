@@ -1,8 +1,6 @@
 import dataclasses
 import json
 import math
-import os
-import shutil
 
 import klayout.db as db
 import numpy
@@ -326,7 +324,7 @@ def boxes_of(region):
 
 def facing(box, side, others, reach):
     """The parts of one side of a box that face another box within reach, nearest first:
-    (other, gap, length) for each part, the nearer box shielding the farther."""
+    (other, gap, start, end) for each part, the nearer box shielding the farther, and the open parts."""
     horizontal = side in ("left", "right")
     low, high = (box.bottom, box.top) if horizontal else (box.left, box.right)
     found = []
@@ -350,11 +348,15 @@ def facing(box, side, others, reach):
             if end <= a or start >= b:
                 kept.append((a, b))
                 continue
-            parts.append((index, gap, min(b, end) - max(a, start)))
+            parts.append((index, gap, max(a, start), min(b, end)))
             kept += [(a, max(a, start))] if start > a else []
             kept += [(min(b, end), b)] if end < b else []
         open_parts = kept
     return parts, open_parts
+
+
+def share(slope, near, far):
+    return 2 / math.pi * (math.atan(slope * far) - math.atan(slope * near))
 
 
 def hand_capacitance(cell, net_name, coefficients):
@@ -369,6 +371,7 @@ def hand_capacitance(cell, net_name, coefficients):
     net = named[net_name]
     dbu = shapes.dbu
     reach = round(network.SIDEWALL_REACH / dbu)
+    halo = round(coefficients.halo / dbu)
     layers = tech.CONDUCTORS
     plates = {layer: {n: (s[layer] - shapes.activ if layer == "GatPoly" else s[layer])
                       for n, s in shapes.shapes.items()} for layer in layers}
@@ -378,6 +381,7 @@ def hand_capacitance(cell, net_name, coefficients):
     total = 0.0
     for index, layer in enumerate(layers[1:], 1):
         lowers = [lower for lower in reversed(layers[:index]) if (layer, lower) != ("GatPoly", "Diffusion")]
+        uppers = list(layers[index + 1:])
         side_coefficient, offset = coefficients.sidewall[layer]
         for owner, region in plates[layer].items():
             if region.is_empty():
@@ -394,58 +398,63 @@ def hand_capacitance(cell, net_name, coefficients):
             if mine:
                 total += remaining.area() * dbu ** 2 * coefficients.area[layer]
 
-            # sidewall to other nets, and the fringe of each edge cut off at its nearest shape
+            # sidewall to other nets within reach, and the fringe of each edge out to its nearest shape
             outline = region.merged().edges()
             for box in boxes_of(region):
                 for side in ("left", "right", "top", "bottom"):
-                    parts, open_parts = facing(box, side, [b for _, b in boxes[layer]], reach)
-                    for other_index, gap, length in parts:
+                    parts, open_parts = facing(box, side, [b for _, b in boxes[layer]], halo)
+                    for other_index, gap, a, b in parts:
                         other = boxes[layer][other_index][0]
-                        if mine and gap and other != net:
-                            total += side_coefficient * length * dbu / (gap * dbu + offset)
-                    edge = {"left": db.Edge(box.left, box.bottom, box.left, box.top),
-                            "right": db.Edge(box.right, box.top, box.right, box.bottom),
-                            "top": db.Edge(box.left, box.top, box.right, box.top),
-                            "bottom": db.Edge(box.right, box.bottom, box.left, box.bottom)}[side]
-                    drawn = (db.Edges([edge]) & outline).length() / max(edge.length(), 1)
-                    if not drawn:
-                        continue
-                    spans = [(gap * dbu, length) for _, gap, length in parts if gap]
-                    spans += [(coefficients.halo, b - a) for a, b in open_parts]
-                    mean = sum(length * 2 / math.pi * math.atan(0.02 * coefficients.area[layer] * distance)
-                               for distance, length in spans) / max(sum(length for _, length in spans), 1)
-                    total += drawn * mean * edge.length() * dbu * fringe(coefficients, boxes, layers, index, owner,
-                                                                          net, layer, lowers, edge)
+                        if mine and 0 < gap <= reach and other != net:
+                            total += side_coefficient * (b - a) * dbu / (gap * dbu + offset)
+                    spans = [(a, b, gap) for _, gap, a, b in parts if gap] + [(a, b, None) for a, b in open_parts]
+                    for a, b, gap in spans:
+                        edge = {"left": db.Edge(box.left, a, box.left, b), "right": db.Edge(box.right, a, box.right, b),
+                                "top": db.Edge(a, box.top, b, box.top),
+                                "bottom": db.Edge(a, box.bottom, b, box.bottom)}[side]
+                        if (db.Edges([edge]) & outline).is_empty():
+                            continue
+                        total += band_fringe(coefficients, plates, union, layer, lowers, uppers, owner, net,
+                                             box, side, a, b, gap, dbu)
     return total / 1000
 
 
-def fringe(coefficients, boxes, layers, index, owner, net, layer, lowers, edge, step=100):
-    """Mean fringe coefficient along an edge of owner that counts for net: toward the plate beneath
-    or the substrate, and from the plate above, found at points every step nm along it."""
-    count = max(1, edge.length() // step)
+def band_fringe(coefficients, plates, union, layer, lowers, uppers, owner, net, box, side, a, b, gap, dbu):
+    """Fringe in aF of one side of a box of owner, between a and b along it, that counts for net."""
+    width = gap if gap is not None else round(coefficients.halo / dbu)
+    band = {"left": db.Box(box.left - width, a, box.left, b), "right": db.Box(box.right, a, box.right + width, b),
+            "top": db.Box(a, box.top, b, box.top + width), "bottom": db.Box(a, box.bottom - width, b, box.bottom)}[side]
+    line = box.left if side == "left" else box.right if side == "right" else box.top if side == "top" else box.bottom
+    length = (b - a) * dbu
+    area_slope = 0.02 * coefficients.area[layer]
+    substrate = 1.0 if gap is None else share(area_slope, 0.0, gap * dbu)
     total = 0.0
-    for k in range(count):
-        x = edge.p1.x + (edge.p2.x - edge.p1.x) * (k + 0.5) / count
-        y = edge.p1.y + (edge.p2.y - edge.p1.y) * (k + 0.5) / count
-
-        def plate(level):
-            return next((n for n, b in boxes[level] if b.left < x < b.right and b.bottom < y < b.top), None)
-
-        value = coefficients.perimeter[layer] if owner == net else 0.0
-        for lower in lowers:
-            found = plate(lower)
-            if found is not None:
-                counts = found != owner and net in (owner, found)
-                value = coefficients.side_overlap[layer, lower] if counts else 0.0
-                break
-        for above in layers[index + 1:]:
-            found = plate(above)
-            if found is not None:
-                if found != owner and net in (owner, found):
-                    value += coefficients.side_overlap[layer, above]
-                break
-        total += value
-    return total / count
+    for levels, down in ((lowers, True), (uppers, False)):
+        covered = db.Region()
+        for level in levels:
+            if level == "Diffusion" and (layer == "GatPoly" or not down):
+                continue
+            free = db.Region(band) - covered
+            for other, plate in plates[level].items():
+                for polygon in (free & plate).each():
+                    piece = polygon.bbox()
+                    if side in ("left", "right"):
+                        near, far = sorted((abs(piece.left - line), abs(piece.right - line)))
+                        overlap = piece.height()
+                    else:
+                        near, far = sorted((abs(piece.bottom - line), abs(piece.top - line)))
+                        overlap = piece.width()
+                    near, far, overlap = near * dbu, far * dbu, overlap * dbu
+                    if down:
+                        substrate -= share(area_slope, near, far) * overlap / length
+                    if other != owner and net in (owner, other):
+                        pair = (layer, level) if down else (level, layer)
+                        total += coefficients.side_overlap[layer, level] * overlap * share(
+                            0.02 * coefficients.overlap[pair], near, far)
+            covered += union[level] & db.Region(band)
+    if owner == net and substrate > 0:
+        total += substrate * length * coefficients.perimeter[layer]
+    return total
 
 
 @pytest.mark.parametrize("name", ["TAIL", "XA"])

@@ -290,6 +290,12 @@ class _Extractor:
                     plates[layer][net] = region
         union = {layer: _merged(list(plates[layer].values())) for layer in CONDUCTORS}
         self.plates, self.union = plates, union
+        self.tagged = {}
+        for layer in CONDUCTORS:
+            self.tagged[layer] = db.Region()
+            for net, region in plates[layer].items():
+                for polygon in region.each():
+                    self.tagged[layer].insert(db.PolygonWithProperties(polygon, {1: net}))
         dbu2 = self.dbu ** 2
         for index, upper in enumerate(CONDUCTORS):
             if upper == "Diffusion":
@@ -311,17 +317,13 @@ class _Extractor:
                     remaining = remaining - union[lower]
                 for piece in _pieces(remaining, self.dbu):
                     self.add(net, None, piece.area() * dbu2 * coefficients.area[upper], piece.bbox().center())
-                for edges, share in self.shielded(region.edges(), shields):
+                for edges, share in self.shielded(region.edges(), shields, upper):
                     self.fringe(net, upper, index, lowers, edges, share)
             self.sidewall(upper)
 
     def shields(self, layer):
-        """Parts of the edges of a layer that face another shape of it, by the distance to that shape.
-
-        The search reaches as far as the sidewall coupling, because one over the
-        kit's halo of 8 um takes tens of seconds on Metal1; an edge with its
-        nearest shape farther away keeps the fringe of the whole halo.
-        """
+        """Parts of the edges of a layer that face another shape of it within the sidewall reach,
+        by the distance to that shape."""
         reach = int(round(SIDEWALL_REACH / self.dbu))
         found = {}
         pairs = self.union[layer].space_check(reach, False, db.Metrics.Projection, 90)
@@ -331,51 +333,103 @@ class _Extractor:
                 found.setdefault(distance, db.Edges()).insert(edge)
         return found
 
-    def shielded(self, edges, shields):
-        """The edges cut by their shielding distance, each part with its share of the fringe.
+    def shielded(self, edges, shields, layer):
+        """The edges cut by their shielding distance, each part with its distance in um.
 
         The fringe field of an edge spreads over the width beside it as
         2/pi atan(m x), m being 0.02 of the layer's area coefficient a um, and
-        a shape of the same layer at distance d cuts it off there.
+        a shape of the same layer at distance d within the kit's halo cuts it
+        off there. An edge with no shape within the halo keeps its whole
+        fringe (distance None), as Magic gives it. Shapes beyond the sidewall
+        reach are found by a band laid outward from each piece of the edge,
+        because the space check over the whole halo takes tens of seconds.
         """
         rest = edges
         for distance in sorted(shields):
-            part = edges & shields[distance]
+            part = rest & shields[distance]
             if not part.is_empty():
                 yield part, distance * self.dbu
                 rest = rest - part
-        if not rest.is_empty():
-            yield rest, self.coefficients.halo
+        halo = int(round(self.coefficients.halo / self.dbu))
+        beyond = {}
+        for piece in _edge_pieces(rest, self.dbu):
+            beyond.setdefault(self.nearest_shape(piece, layer, halo), db.Edges()).insert(piece)
+        for distance, part in beyond.items():
+            yield part, None if distance is None else distance * self.dbu
+
+    def nearest_shape(self, edge, layer, halo):
+        """Distance in dbu from an axis-parallel edge to the nearest shape of the layer outside it."""
+        dx, dy = edge.dx(), edge.dy()
+        if dx and dy:
+            return None
+        # the inside of a polygon lies to the right of its edges
+        nx, ny = (-1 if dy > 0 else 1, 0) if dx == 0 else (0, 1 if dx > 0 else -1)
+        a, b = edge.p1, edge.p2
+        band = db.Box(min(a.x, b.x, a.x + nx * halo), min(a.y, b.y, a.y + ny * halo),
+                      max(a.x, b.x, a.x + nx * halo), max(a.y, b.y, a.y + ny * halo))
+        if nx:
+            band = db.Box(band.left + (1 if nx > 0 else 0), band.bottom + 1, band.right - (1 if nx < 0 else 0),
+                          band.top - 1)
+        else:
+            band = db.Box(band.left + 1, band.bottom + (1 if ny > 0 else 0), band.right - 1,
+                          band.top - (1 if ny < 0 else 0))
+        hits = self.union[layer] & db.Region(band)
+        if hits.is_empty():
+            return None
+        boxes = [polygon.bbox() for polygon in hits.each()]
+        if nx > 0:
+            return min(box.left for box in boxes) - a.x
+        if nx < 0:
+            return a.x - max(box.right for box in boxes)
+        if ny > 0:
+            return min(box.bottom for box in boxes) - a.y
+        return a.y - max(box.top for box in boxes)
 
     def fringe(self, net, upper, index, lowers, edges, reach):
-        coefficients = self.coefficients
-        share = 2 / math.pi * math.atan(0.02 * coefficients.area[upper] * reach)
-        plates, union = self.plates, self.union
-        down = edges
-        for lower in lowers:
-            if down.is_empty():
-                break
-            under = down.inside_part(union[lower])
-            for other, plate in plates[lower].items():
-                if other != net:
-                    for edge in _edge_pieces(under.inside_part(plate), self.dbu):
-                        self.add(net, other, edge.length() * self.dbu * share
-                                 * coefficients.side_overlap[upper, lower], _middle(edge))
-            down = down.outside_part(union[lower])
-        for edge in _edge_pieces(down, self.dbu):
-            self.add(net, None, edge.length() * self.dbu * share * coefficients.perimeter[upper], _middle(edge))
+        """The fringe of edges of one net whose nearest shape of the layer lies at reach um.
 
-        # the same edges seen from the plates of other nets above them
-        up = edges
-        for above in CONDUCTORS[index + 1:]:
-            if up.is_empty():
-                break
-            for other, plate in plates[above].items():
-                if other != net:
-                    for edge in _edge_pieces(up.inside_part(plate), self.dbu):
-                        self.add(net, other, edge.length() * self.dbu * share
-                                 * coefficients.side_overlap[upper, above], _middle(edge))
-            up = up.outside_part(union[above])
+        The field beside an edge is laid out over a band as wide as that
+        distance, or the kit's halo. A plate of another layer in the band at
+        distances near to far from the edge takes 2/pi (atan(m far) - atan(m near))
+        of the side overlap coefficient, m being 0.02 of the overlap
+        coefficient of the two layers a um, and leaves the substrate the share
+        it covers with m taken from the area coefficient. The nearer layer
+        shields the farther one where both lie in the band. An edge with no
+        shape within the halo keeps the whole perimeter coefficient to the
+        substrate, and one with a shape at reach keeps 2/pi atan(m reach), as
+        Magic gives them.
+        """
+        coefficients, dbu = self.coefficients, self.dbu
+        width = int(round((coefficients.halo if reach is None else reach) / dbu))
+        area = 0.02 * coefficients.area[upper]
+        whole = 1.0 if reach is None else _share(area, 0.0, reach)
+        for piece in _edge_pieces(edges, dbu):
+            length = piece.length() * dbu
+            if piece.dx() and piece.dy():
+                self.add(net, None, whole * length * coefficients.perimeter[upper], _middle(piece))
+                continue
+            band, along = _band(piece, width)
+            substrate = whole
+            for levels, toward in ((lowers, "down"), (CONDUCTORS[index + 1:], "up")):
+                covered = db.Region()
+                for level in levels:
+                    if level == "Diffusion" and (upper == "GatPoly" or toward == "up"):
+                        continue
+                    hits = self.tagged[level].and_(db.Region(band) - covered, db.Region.NoPropertyConstraint)
+                    for polygon in hits.each():
+                        other = polygon.properties()[1]
+                        near, far, overlap = _reach(polygon.bbox(), piece, along, dbu)
+                        if toward == "down":
+                            substrate -= _share(area, near, far) * overlap / length
+                        if other == net:
+                            continue
+                        pair = (upper, level) if toward == "down" else (level, upper)
+                        slope = 0.02 * coefficients.overlap[pair]
+                        self.add(net, other, coefficients.side_overlap[upper, level] * overlap
+                                 * _share(slope, near, far), _middle(piece), polygon.bbox().center())
+                    covered += self.union[level] & db.Region(band)
+            if substrate > 0:
+                self.add(net, None, substrate * length * coefficients.perimeter[upper], _middle(piece))
 
     def sidewall(self, layer):
         coefficient, offset = self.coefficients.sidewall[layer]
@@ -470,6 +524,33 @@ class _Extractor:
                 nodes[terminal] = pin
             nodes["bulk"] = self.nearest(self.net_of[device.nets["bulk"]], centre)
             self.result.pins[device.name] = nodes
+
+
+def _share(slope, near, far):
+    """Share of a fringe field between near and far um from its edge."""
+    return 2 / math.pi * (math.atan(slope * far) - math.atan(slope * near))
+
+
+def _band(edge, width):
+    """The box beside an axis-parallel edge, on the outer side, and the axis along the edge (0 x, 1 y)."""
+    a, b = edge.p1, edge.p2
+    # the inside of a polygon lies to the right of its edges
+    if a.x == b.x:
+        side = -1 if b.y > a.y else 1
+        return db.Box(a.x, min(a.y, b.y), a.x + side * width, max(a.y, b.y)), 1
+    side = 1 if b.x > a.x else -1
+    return db.Box(min(a.x, b.x), a.y, max(a.x, b.x), a.y + side * width), 0
+
+
+def _reach(box, edge, along, dbu):
+    """Near and far distance in um of a box in a band from its edge, and its length along the edge."""
+    if along == 1:
+        near, far = sorted((abs(box.left - edge.p1.x), abs(box.right - edge.p1.x)))
+        overlap = min(box.top, max(edge.p1.y, edge.p2.y)) - max(box.bottom, min(edge.p1.y, edge.p2.y))
+    else:
+        near, far = sorted((abs(box.bottom - edge.p1.y), abs(box.top - edge.p1.y)))
+        overlap = min(box.right, max(edge.p1.x, edge.p2.x)) - max(box.left, min(edge.p1.x, edge.p2.x))
+    return near * dbu, far * dbu, max(overlap, 0) * dbu
 
 
 def _merged(regions):
