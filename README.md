@@ -278,10 +278,11 @@ The GDS is read with klayout.db and flattened. Connectivity follows the kit's st
 | wire resistance | klayout.pex RNetExtractor on each net, squares counted on Metal1 to TopMetal2 |
 | via resistance | one resistor a cut, the resistance of a cut over its drawn area |
 | device terminal | a node of its own for each MOS terminal, joined to each of its strips through the contacts under the strip (Cont or the gate contacts over the number of cuts); an rppd head is its own node |
-| capacitance to the substrate | area of each conductor not over a lower one, and the fringe of its edges |
-| capacitance between layers | overlap of two nets on different layers, and the fringe of an edge over or under another net's plate |
-| coupling on one layer | facing edges of two nets within 2 um, the sidewall coefficient over the spacing plus its offset |
-| fringe | each edge's share of its fringe is 2/pi atan(m d), m being 0.02 of the layer's area coefficient a um and d the distance to the nearest facing shape of the layer within 2 um, or the kit's halo of 8 um where there is none |
+| capacitance to the substrate | area of each conductor not over a lower one, and the share of its edges' fringe that no plate beside them takes |
+| capacitance between layers | overlap of two nets on different layers, and the fringe of an edge onto the plates of other layers in the band beside it, above and below |
+| coupling on one layer | facing edges of two nets within 2 um with no shape between them, the sidewall coefficient over the spacing plus its offset |
+
+The fringe of an edge is laid out over a band on its outer side, as wide as the distance to the nearest shape of its own layer, or the kit's halo of 8 um where there is none. A plate of another layer in the band, between near and far from the edge, takes 2/pi (atan(m far) - atan(m near)) of the side overlap coefficient, m being 0.02 of the overlap coefficient of the two layers a um, and the nearer layer shields the farther one. The substrate keeps the perimeter coefficient times what the plates leave of 2/pi atan(m d), m taken from the area coefficient and d the width of the band, or the whole perimeter coefficient where no shape lies within the halo. Magic, run once on a lone Metal3 wire 20 um long and on the same wire with a neighbour at 0.24, 1 and 4 um while this model was written, gives the substrate the same share to three figures. Those runs are not kept as a test.
 
 Each capacitance is cut into pieces of at most 5 um and placed at the resistance node nearest the centre of its piece. Nodes joined by less than 10 mOhm are merged. The netlist has the ports in the netlister's order.
 
@@ -302,15 +303,16 @@ Bad input is refused with a message that names the cell and, where there is one,
 
 | comparison | bound | figure | run |
 |---|---|---|---|
-| resistance of TAIL of ifamp_pair from its left pin to the farthest source strip, against a network of ten nodes worked from the build report and the drawn cuts | 5 % | 15.761 ohm against 15.870 ohm | tests/test_extract.py at 6400009 |
-| total capacitance of every net of ifamp above 5 fF, against signoff's extraction | 30 % | 0.728 (IBIAS) to 0.991 | doc/ifamp_extraction.md, generated at 6400009 |
-| resistance from the driving point to the farthest device terminal of TAIL, XA, XB, OUTP, OUTM, VDD and VCAS | 30 % | 0.861 (XB) to 0.948 (VDD) | doc/ifamp_extraction.md |
-| gain at 1 GHz at tt, ss_hot, ff_hot and ff_cold | 0.3 dB | -0.002 to +0.028 dB | doc/ifamp_extraction.md |
-| -3 dB frequency | 5 % | +2.0 to +2.3 % | doc/ifamp_extraction.md |
-| input noise | 5 % | -0.30 to -0.16 % | doc/ifamp_extraction.md |
-| enabled current | 1 % | -0.89 to -0.65 % | doc/ifamp_extraction.md |
-| isolation without mismatch | none | 5.2 to 7.8 dB above signoff's netlist | doc/ifamp_extraction.md |
+| resistance of TAIL of ifamp_pair from its left pin to the farthest source strip, against a network of ten nodes worked from the build report and the drawn cuts | 5 % | 15.761 ohm against 15.870 ohm | tests/test_extract.py at 1e3888c |
+| total capacitance of TAIL and XA of ifamp_pair, worked box by box from the drawn shapes with the same coefficients | 5 % | TAIL 121.92 fF against 122.03 fF, XA 55.86 fF against 56.64 fF | tests/test_extract.py at 1e3888c |
+| total capacitance of every net of ifamp above 5 fF, against signoff's extraction | 30 % | 0.732 (IBIAS) to 0.990 | Own RC extraction of the IF amplifier, generated at 1e3888c |
+| resistance from the driving point to the farthest device terminal of TAIL, XA, XB, OUTP, OUTM, VDD and VCAS | 30 % | 0.855 (OUTM) to 0.948 (VDD) | the same report |
+| gain at 1 GHz at tt, ss_hot, ff_hot and ff_cold | 0.3 dB | -0.019 to +0.014 dB | the same report |
+| -3 dB frequency | 5 % | +0.36 to +0.60 % | the same report |
+| input noise | 5 % | -0.27 to -0.10 % | the same report |
+| enabled current | 1 % | -0.89 to -0.65 % | the same report |
+| isolation without mismatch | none | 5.5 to 7.6 dB above signoff's netlist | the same report |
 
-The hand calculation of the total capacitance of TAIL and XA of ifamp_pair is not written yet and stays open in signoff/pending. The own netlist holds less capacitance than signoff's on every net of ifamp. The sidewall coupling reaches 2 um here against the 8 um halo of Magic, and IBIAS, whose gate wiring runs long beside other nets, holds 27 % less. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
+The hand calculations found two faults of the extractor on their way in, and both were mended before the figures above: a sidewall pair was coupled through a shape of the same net lying between its edges, and an edge was counted at each of two shielding distances. The own netlist holds less capacitance than signoff's on every net of ifamp, most within 5 %. IBIAS, whose gate poly and straps run long beside VSS and TAIL, holds 27 % less and INP and INM 15 % less, because the sidewall coupling here reaches 2 um against the 8 um halo of Magic. The enabled current is 0.65 to 0.89 % lower, close to its 1 % bound. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
 
 `make bench` on the work tree at 6400009, with the test suite running on the same machine: the own extraction of ifamp took 6.34 s and `signoff extract` of it 3.55 s on one core (ratio 0.56).
