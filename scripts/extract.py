@@ -121,6 +121,15 @@ def judge(capacitance, resistance, figures):
     return misses
 
 
+def ratio_table(rows, unit, digits):
+    """Markdown rows of net, own value, signoff's value and their ratio, marked outside LISTED."""
+    lines = [f"| net | own ({unit}) | signoff ({unit}) | ratio |", "|---|---|---|---|"]
+    for net, mine, theirs, ratio in rows:
+        mark = f" (outside {LISTED * 100:g} %)" if abs(ratio - 1) > LISTED else ""
+        lines.append(f"| {net} | {mine:.{digits}f} | {theirs:.{digits}f} | {ratio:.3f}{mark} |")
+    return lines
+
+
 def report(capacitance, resistance, figures, coefficients, own_path, other_path):
     lines = [
         "# Own RC extraction of the IF amplifier", "",
@@ -135,24 +144,21 @@ def report(capacitance, resistance, figures, coefficients, own_path, other_path)
     for layer in tech.CONDUCTORS[1:]:
         sheet = coefficients.sheet.get(layer)
         side, offset = coefficients.sidewall[layer]
-        lines.append(f"| {layer} | {sheet if sheet is not None else 'not a wire'} | {coefficients.area[layer]} | "
+        sheet = sheet if sheet is not None else "not in the resistance network"
+        lines.append(f"| {layer} | {sheet} | {coefficients.area[layer]} | "
                      f"{coefficients.perimeter[layer]} | {side}, {offset} |")
     lines += ["", "| cut | ohm a cut |", "|---|---|"]
     lines += [f"| {via} | {coefficients.cut[via]} |" for via in tech.VIAS]
     lines += ["", "## Capacitance", "",
               f"Total capacitance of every net above {CAPACITANCE_FLOOR_FF:g} fF, coupling counted at both nets. "
-              f"The bound is {BOUND:.0%}; a net outside {LISTED:.0%} is marked.", "",
-              "| net | own (fF) | signoff (fF) | ratio |", "|---|---|---|---|"]
-    lines += [f"| {net} | {mine:.2f} | {theirs:.2f} | {r:.3f}{' (outside 10 %)' if abs(r - 1) > LISTED else ''} |"
-              for net, mine, theirs, r in capacitance]
+              f"The bound is {BOUND * 100:g} %, and a net outside {LISTED * 100:g} % is marked.", ""]
+    lines += ratio_table(capacitance, "fF", 2)
     lines += ["", "## Resistance", "",
               "Resistance from the driving point of a net to its farthest device terminal, by a DC solve on each "
               "netlist. The driving point is the port for OUTP, OUTM and VDD, the drains of the tail for TAIL, "
               "the drain of the pair nearest the cascodes for XA and XB, and the VDD port for VCAS, whose far "
-              "ends are the gates of the cascodes.", "",
-              "| net | own (ohm) | signoff (ohm) | ratio |", "|---|---|---|---|"]
-    lines += [f"| {net} | {mine:.3f} | {theirs:.3f} | {r:.3f}{' (outside 10 %)' if abs(r - 1) > LISTED else ''} |"
-              for net, mine, theirs, r in resistance]
+              "ends are the gates of the cascodes.", ""]
+    lines += ratio_table(resistance, "ohm", 3)
     lines += ["", "## Re-simulation", "",
               "Gain within 0.3 dB, -3 dB frequency and noise within 5 % and the enabled current within 1 % of "
               "the same bench on signoff's netlist. The isolation without mismatch and the disabled current are "
