@@ -84,6 +84,11 @@ def test_cascode_keeps_its_nets_apart(cascode):
             assert node.split("__")[0] == device.nets[terminal], device.name
 
 
+def test_two_runs_write_the_same_netlist(cascode, coefficients):
+    again = network.extract("ifamp_cascode", *paths("ifamp_cascode"), coefficients)
+    assert network.spice(again) == network.spice(cascode)
+
+
 def test_ports_in_the_netlister_order(cascode):
     with open(NETLIST.format("ifamp_cascode")) as handle:
         head = next(line for line in handle if line.startswith(".subckt ifamp_cascode"))
@@ -272,8 +277,8 @@ def test_tail_resistance_by_hand(tmp_path, coefficients):
     width = tracks[0][3] - tracks[0][1]
     pad = (left[0], left[1], left[2], left[1] + 700)
     crossing = [count(cuts["Via2"], (left[0], t[1], left[2], t[3])) for t in tracks]
-    strap = max((p.bbox() for p in (metal2 & db.Region(db.Box(int(x_far) - 150, -10000, int(x_far) + 150, 40000))).each()
-                 if p.bbox().width() <= 300), key=lambda b: b.height())
+    column = metal2 & db.Region(db.Box(int(x_far) - 150, -10000, int(x_far) + 150, 40000))
+    strap = max((p.bbox() for p in column.each() if p.bbox().width() <= 300), key=lambda b: b.height())
     row = 0 if strap.top <= tracks[0][3] + 10 else 1
     track = tracks[row]
     strap_vias2 = count(cuts["Via2"], (strap.left, track[1], strap.right, track[3]))

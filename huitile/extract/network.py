@@ -213,22 +213,22 @@ class _Extractor:
             else:
                 elements.append((a, b, ohm))
 
+        # merged nodes are numbered by their place, so that a run gives the same names
         name = self.names[net]
-        label_keys = {(layer, index) for layer, index in labels}
-        first_label = labels[0] if labels else None
-        keys = sorted({find(k) for k in where})
+        groups = {}
+        for key in where:
+            groups.setdefault(find(key), []).append(key)
+        order = {root: min((where[k], kinds[k]) for k in members) for root, members in groups.items()}
         node_name = {}
-        for key in list(where):
-            root = find(key)
-            kind, layer, index = kinds[key]
-            if first_label and "Vertex" in kind and (layer, index) == first_label:
+        for root, members in groups.items():
+            if labels and any("Vertex" in kinds[k][0] and kinds[k][1:] == labels[0] for k in members):
                 node_name[root] = name
         counter = 0
-        for root in keys:
+        for root in sorted(groups, key=order.get):
             if root not in node_name:
                 counter += 1
                 node_name[root] = f"{name}__{counter}"
-        self.result.nodes[name] = {node_name[find(k)]: where[k] for k in where}
+        self.result.nodes[name] = {node_name[root]: order[root][0] for root in groups}
 
         joined = {}
         for a, b, ohm in elements:
@@ -251,7 +251,6 @@ class _Extractor:
             raise ValueError(f"{self.cell}: the resistance network of {name} has no node at the terminal "
                              f"shape {[v / 1000 for v in missing[0]]} um")
         self.check_joined(name, joined)
-        return label_keys
 
     def check_joined(self, name, joined):
         nodes = set(self.result.nodes[name].keys())

@@ -12,8 +12,8 @@ VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
 MAGIC_TYPES = {"alldifflvnonfet": "Diffusion", "allpoly": "GatPoly", "allm1": "Metal1", "allm2": "Metal2",
                "allm3": "Metal3", "allm4": "Metal4", "allm5": "Metal5", "allm6": "TopMetal1",
                "allm7": "TopMetal2", "pwell": "substrate"}
-MAGIC_CUTS = {"alldiffcont": "Cont", "pc": "GatCont", "via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4", "via5": "TopVia1",
-              "via6": "TopVia2"}
+MAGIC_CUTS = {"alldiffcont": "Cont", "pc": "GatCont", "via1": "Via1", "via2": "Via2", "via3": "Via3",
+              "via4": "Via4", "via5": "TopVia1", "via6": "TopVia2"}
 STYLE = "ngspice"
 TYPICAL = "()"
 
