@@ -303,16 +303,16 @@ Bad input is refused with a message that names the cell and, where there is one,
 
 | comparison | bound | figure | run |
 |---|---|---|---|
-| resistance of TAIL of ifamp_pair from its left pin to the farthest source strip, against a network of ten nodes worked from the build report and the drawn cuts | 5 % | 15.761 ohm against 15.870 ohm | tests/test_extract.py at 1e3888c |
-| total capacitance of TAIL and XA of ifamp_pair, worked box by box from the drawn shapes with the same coefficients | 5 % | TAIL 121.92 fF against 122.03 fF, XA 55.86 fF against 56.64 fF | tests/test_extract.py at 1e3888c |
-| total capacitance of every net of ifamp above 5 fF, against signoff's extraction | 30 % | 0.732 (IBIAS) to 0.990 | Own RC extraction of the IF amplifier, generated at 1e3888c |
+| resistance of TAIL of ifamp_pair from its left pin to the farthest source strip, against a network of ten nodes worked from the build report and the drawn cuts | 5 % | 15.761 ohm against 15.870 ohm | tests/test_extract.py at 53ba0cc |
+| total capacitance of TAIL and XA of ifamp_pair, worked box by box from the drawn shapes with the same coefficients | 5 % | TAIL 121.92 fF against 122.03 fF, XA 55.86 fF against 56.64 fF | tests/test_extract.py at 53ba0cc |
+| total capacitance of every net of ifamp above 5 fF, against signoff's extraction | 30 % | 0.732 (IBIAS) to 0.990 | Own RC extraction of the IF amplifier, generated at 53ba0cc |
 | resistance from the driving point to the farthest device terminal of TAIL, XA, XB, OUTP, OUTM, VDD and VCAS | 30 % | 0.855 (OUTM) to 0.948 (VDD) | the same report |
 | gain at 1 GHz at tt, ss_hot, ff_hot and ff_cold | 0.3 dB | -0.019 to +0.014 dB | the same report |
 | -3 dB frequency | 5 % | +0.36 to +0.60 % | the same report |
-| input noise | 5 % | -0.27 to -0.10 % | the same report |
+| input noise | 5 % | -0.26 to -0.10 % | the same report |
 | enabled current | 1 % | -0.89 to -0.65 % | the same report |
 | isolation without mismatch | none | 5.5 to 7.6 dB above signoff's netlist | the same report |
 
 The hand calculations found two faults of the extractor on their way in, and both were mended before the figures above: a sidewall pair was coupled through a shape of the same net lying between its edges, and an edge was counted at each of two shielding distances. The own netlist holds less capacitance than signoff's on every net of ifamp, most within 5 %. IBIAS, whose gate poly and straps run long beside VSS and TAIL, holds 27 % less and INP and INM 15 % less, because the sidewall coupling here reaches 2 um against the 8 um halo of Magic. The enabled current is 0.65 to 0.89 % lower, close to its 1 % bound. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
 
-`make bench` on the work tree at 6400009, with the test suite running on the same machine: the own extraction of ifamp took 6.34 s and `signoff extract` of it 3.55 s on one core (ratio 0.56).
+`make bench` at 53ba0cc, with nothing else running: the own extraction of ifamp took 14.14 s and `signoff extract` of it 4.08 s on one core (ratio 0.29). Most of the own time goes to the bands of the fringe, one query of the layout a piece of edge.
