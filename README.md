@@ -313,6 +313,6 @@ Bad input is refused with a message that names the cell and, where there is one,
 | enabled current | 1 % | -0.89 to -0.65 % | the same report |
 | isolation without mismatch | none | 5.5 to 7.6 dB above signoff's netlist | the same report |
 
-The hand calculations found two faults of the extractor on their way in, and both were mended before the figures above: a sidewall pair was coupled through a shape of the same net lying between its edges, and an edge was counted at each of two shielding distances. The own netlist holds less capacitance than signoff's on every net of ifamp, most within 5 %. IBIAS holds 27 % less and INP and INM 15 % less, and the cause was not found. The sidewall reach is not it: with 8 um, the halo of Magic, in place of 2 um, IBIAS of ifamp_bias moved by less than 1 % (one run on the model before the fringe bands). Magic gives IBIAS of ifamp_bias the same area and perimeter on every metal as the own geometry, so the difference lies in how the two models share the fringe of the gate poly and the straps between the substrate and the nets beside them. The enabled current is 0.65 to 0.89 % lower, close to its 1 % bound. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
+The hand calculations found two faults of the extractor on their way in, and both were mended before the figures above: a sidewall pair was coupled through a shape of the same net lying between its edges, and an edge was counted at each of two shielding distances. The own netlist holds less capacitance than signoff's on every net of ifamp, most within 5 %. IBIAS holds 27 % less and INP and INM 15 % less, and the cause was not found. The sidewall reach is not it: with 8 um, the halo of Magic, in place of 2 um, IBIAS of ifamp_bias moved by less than 1 % (one run on the model before the fringe bands). Magic gives IBIAS of ifamp_bias the same area and perimeter on every metal as the own geometry, which points to how the two models share the fringe of the gate poly and the straps between the substrate and the nets beside them. The enabled current is 0.65 to 0.89 % lower, close to its 1 % bound. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
 
 `make bench` at 53ba0cc, with nothing else running: the own extraction of ifamp took 14.14 s and `signoff extract` of it 4.08 s on one core (ratio 0.29). Most of the own time goes to the bands of the fringe, one query of the layout a piece of edge.
