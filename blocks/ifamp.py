@@ -373,6 +373,26 @@ def amplifier(name, path, drivers_path):
     return Block(name, ports, places, wires, guard_ring=True)
 
 
+# direction, use and side of the symbol of every port of the blocks
+PORT_KINDS = {"INP": ("input", "signal", "left"), "INM": ("input", "signal", "left"),
+              "OUTP": ("output", "signal", "right"), "OUTM": ("output", "signal", "right"),
+              "EN": ("input", "signal", "bottom"), "ENB": ("input", "signal", "bottom"),
+              "IBIAS": ("input", "signal", "bottom"), "VDD": ("inout", "power", "top"),
+              "VSS": ("inout", "ground", "bottom")}
+VIEWS = ("ifamp", "ifamp_plain")
+
+
+def port_kinds(name):
+    """Port, direction, use and side of a block, in the order of its subcircuit."""
+    cell = {"ifamp": block, "ifamp_plain": plain}[name]()
+    return [(port, *PORT_KINDS[port]) for port in cell.ports]
+
+
+def lef_ports(name):
+    """The port table of a block as scripts/lef.tcl reads it: name, direction and use of each port."""
+    return " ".join(f"{port} {direction} {use}" for port, direction, use, _ in port_kinds(name))
+
+
 CELLS = {"ifamp_pair": pair, "ifamp_cascode": cascode, "ifamp_load": load, "ifamp_bias": bias,
          "ifamp_drivers_p": lambda: driver_array("pmos"), "ifamp_drivers_n": lambda: driver_array("nmos"),
          "ifamp_drivers": drivers, "ifamp": block, "ifamp_plain_cascode": plain_cascode, "ifamp_plain": plain}

@@ -11,6 +11,8 @@ The first design is the differential cascode IF amplifier of a pulsed-radar rece
 | `$PDK_ROOT` with ihp-sg13g2 | PCells, DRC and LVS decks, device models |
 | KLayout with the kit's PCells | layout builder, run as `klayout -zz -r` with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` |
 | ngspice 45 with the kit's .spiceinit | simulation of the benches |
+| Magic 8.3 with the kit's magicrc | the LEF abstract (`lef write`) |
+| xschem 3.4 | the symbols and their testbenches |
 | OpenVAF | the Verilog-A view (later release) |
 | Python 3.11 | numpy, spicelib, pytest and the klayout module, installed from pyproject.toml |
 | `signoff` | the sign-off of the project |
@@ -37,6 +39,8 @@ Two commands do the whole set-up on a fresh machine.
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make sizing-check` | runs the sizing again into build/sizing_check and fails, with a unified diff, unless it reproduces the committed sizes and reports |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio; then times the own RC extraction of ifamp against `signoff extract` of the same GDS on one core and prints both times and their ratio |
+| `make views` | the xschem symbols build/symbols/ifamp.sym and ifamp_plain.sym and the LEF abstract build/lef/ifamp.lef (`make symbols`, `make lef`) |
+| `make symbol-check` | netlists each symbol's testbench with xschem and compares its complex gain at 1 GHz at tt with the ac bench's on signoff's extracted netlist (after `signoff run signoff/ifamp.toml`) |
 | `make extract` | the own RC extraction of every cell of signoff/ifamp.toml into build/extract/CELL.spice, then its comparison with signoff's extraction of ifamp and the re-simulation of both, written to doc/ifamp_extraction.md (`EXTRACT_ARGS="--out FILE --jobs N"`); it fails on a comparison outside its bound and needs a `signoff run signoff/ifamp.toml` first |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
@@ -316,3 +320,34 @@ Bad input is refused with a message that names the cell and, where there is one,
 The hand calculations found two faults of the extractor on their way in, and both were mended before the figures above: a sidewall pair was coupled through a shape of the same net lying between its edges, and an edge was counted at each of two shielding distances. The own netlist holds less capacitance than signoff's on every net of ifamp, most within 5 %. IBIAS holds 27 % less and INP and INM 15 % less, and the cause was not found. The sidewall reach is not it: with 8 um, the halo of Magic, in place of 2 um, IBIAS of ifamp_bias moved by less than 1 % (one run on the model before the fringe bands). Magic gives IBIAS of ifamp_bias the same area and perimeter on every metal as the own geometry, which points to how the two models share the fringe of the gate poly and the straps between the substrate and the nets beside them. The enabled current is 0.65 to 0.89 % lower, close to its 1 % bound. The isolation of the own netlist is higher, because it places the fractions of a femtofarad between the enable nets and the two halves of the cascodes differently. The comparison keeps no bound on it. CI runs `make extract` after signoff's run and fails on any comparison outside its bound.
 
 `make bench` at 53ba0cc, with nothing else running: the own extraction of ifamp took 14.14 s and `signoff extract` of it 4.08 s on one core (ratio 0.29). Most of the own time goes to the bands of the fringe, one query of the layout a piece of edge.
+
+## Views
+
+| view | file | made by | checked by |
+|---|---|---|---|
+| xschem symbol of ifamp | symbols/ifamp.sym | huitile/views/symbol.py (scripts/build_symbol.py, `make symbols`) from the block's ports | `make symbol-check` and signoff's rebuilt check against build/symbols/ifamp.sym |
+| xschem symbol of ifamp_plain | symbols/ifamp_plain.sym | the same | the same, with its own testbench |
+| LEF abstract of ifamp | lef/ifamp.lef | scripts/lef.tcl (`make lef`), Magic's `lef write -hide` on build/gds/ifamp.gds | signoff's lef check, its rebuilt check against build/lef/ifamp.lef and tests/test_views.py |
+
+The committed views are generated, and each says so in its first lines. Change the block, then run `make views` and copy build/symbols/*.sym and build/lef/ifamp.lef over the committed files. signoff's rebuilt check fails while the two differ.
+
+| port | direction | use | side of the symbol |
+|---|---|---|---|
+| INP, INM | input | signal | left |
+| OUTP, OUTM | output | signal | right |
+| EN, ENB | input | signal | bottom |
+| IBIAS | input | signal | bottom |
+| VDD | inout | power | top |
+| VSS | inout | ground | bottom |
+
+The port table is PORT_KINDS in blocks/ifamp.py, and both views take it from there. ifamp_plain has the same ports without EN and ENB.
+
+### Symbol
+
+The symbol is of type subcircuit, and its format line `@name @pinlist @symname` writes the pins in the order of the subcircuit (INP INM OUTP OUTM EN ENB IBIAS VDD VSS). It carries no schematic. Its `spice_sym_def` line replaces the subcircuit in xschem's netlist by a comment, so the netlist of a testbench must include the block's netlist: build/netlist/ifamp.spice before layout, or an extracted one such as build/signoff/ifamp/netlists/ifamp.spice. To use it, add the project's root to XSCHEM_LIBRARY_PATH and place `symbols/ifamp.sym`. tests/cases/xschemrc does this for the testbenches, with the folder in HUITILE_SYMBOLS.
+
+tests/cases/ifamp_tb.sch holds the symbol with the sources of the ac bench (from xschem's devices library), their values as the parameters vdd, ibias, vicm, cload, gp and gm. scripts/symbol_check.py netlists it with xschem in batch, checks that the instance joins the nets in the subcircuit's order, and runs it in ngspice at tt beside the ac bench's own circuit, with the two input sources at gains of 0.5 and -0.5 and then of 1 and 0 (INP alone). The complex value of OUTP - OUTM, OUTP and OUTM at 1 GHz must agree within 0.01 dB and 0.1 degree. A magnitude does not see INP and INM, or OUTP and OUTM, exchanged, so the check compares the phase as well. The tests exchange the places of those pins in copies of the symbol and require the check to fail. On signoff's extracted netlists (run on the layout of the merged branch), both symbols repeat the ac bench to 0.00001 dB and 0.0001 degree: ifamp gives 10.6846 dB at -32.06 degrees differentially and ifamp_plain 10.8568 dB at -27.63 degrees.
+
+### LEF
+
+scripts/lef.tcl reads the GDS with the kit's Magic technology, makes every label of the top cell a port, gives each the direction and use of the port table, and writes the abstract with `lef write -hide`: class BLOCK, the cell's bounding box as its size (60.36 by 137.52 um), every pin on the metal of its label, and every other piece of metal under an obstruction on its layer. A label that the table lacks, or a port of the table without a label, is refused and nothing is written. signoff/ifamp.toml names the abstract for the block, and signoff's lef check judges its size, its pins and that it covers every piece of metal. In a floorplan, place the abstract as a hard block on its outline, reach INP, INM, OUTP, OUTM, EN and ENB on Metal4, IBIAS and VDD on Metal5 and VSS on Metal1, and route nothing over it.
