@@ -346,7 +346,7 @@ The port table is PORT_KINDS in blocks/ifamp.py, and both views take it from the
 
 The symbol is of type subcircuit, and its format line `@name @pinlist @symname` writes the pins in the order of the subcircuit (INP INM OUTP OUTM EN ENB IBIAS VDD VSS). It carries no schematic. Its `spice_sym_def` line replaces the subcircuit in xschem's netlist by a comment, so the netlist of a testbench must include the block's netlist: build/netlist/ifamp.spice before layout, or an extracted one such as build/signoff/ifamp/netlists/ifamp.spice. To use it, add the project's root to XSCHEM_LIBRARY_PATH and place `symbols/ifamp.sym`. tests/cases/xschemrc does this for the testbenches, with the folder in HUITILE_SYMBOLS.
 
-tests/cases/ifamp_tb.sch holds the symbol with the sources of the ac bench (from xschem's devices library), their values as the parameters vdd, ibias, vicm, cload, gp and gm. scripts/symbol_check.py netlists it with xschem in batch, checks that the instance joins the nets in the subcircuit's order, and runs it in ngspice at tt beside the ac bench's own circuit, with the two input sources at gains of 0.5 and -0.5 and then of 1 and 0 (INP alone). The complex value of OUTP - OUTM, OUTP and OUTM at 1 GHz must agree within 0.01 dB and 0.1 degree. A magnitude does not see INP and INM, or OUTP and OUTM, exchanged, so the check compares the phase as well. The tests exchange the places of those pins in copies of the symbol and require the check to fail. On signoff's extracted netlists (run on the layout of the merged branch), both symbols repeat the ac bench to 0.00001 dB and 0.0001 degree: ifamp gives 10.6846 dB at -32.06 degrees differentially and ifamp_plain 10.8568 dB at -27.63 degrees.
+tests/cases/ifamp_tb.sch holds the symbol with the sources of the ac bench (from xschem's devices library), their values as the parameters vdd, ibias, vicm, cload, gp and gm. scripts/symbol_check.py netlists it with xschem in batch, checks that the instance joins the nets in the subcircuit's order, and runs it in ngspice at tt beside the ac bench's own circuit, with the two input sources at gains of 0.5 and -0.5 and then of 1 and 0 (INP alone). The complex value of OUTP - OUTM, OUTP and OUTM at 1 GHz must agree within 0.01 dB and 0.1 degree. A magnitude does not see INP and INM, or OUTP and OUTM, exchanged, so the check compares the phase as well. The tests exchange the places of those pins in copies of the symbol and require the check to fail. In `make symbol-check` at commit 064796e, on signoff's extracted netlists of the layout that is unchanged since commit ba75ede, both symbols repeat the ac bench to 0.00001 dB and 0.0001 degree: ifamp gives 10.6846 dB at -32.06 degrees differentially and ifamp_plain 10.8568 dB at -27.63 degrees.
 
 ### LEF
 
