@@ -15,7 +15,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone extract views symbols lef symbol-check
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone extract views symbols lef symbol-check va va-params va-check
 
 all: deps layouts netlists signoff
 
@@ -80,6 +80,19 @@ test: deps layouts netlists
 bench: deps layouts netlists
 	$(call KLAYOUT_TMP,bench) $(KLAYOUT) -zz -r scripts/bench.py
 	$(PYTHON) scripts/extract_bench.py
+
+# the Verilog-A model: compiled by OpenVAF, its parameters at tt from signoff's extracted block,
+# and its check against that block (both after signoff run signoff/ifamp.toml)
+va: build/va/ifamp.osdi
+
+build/va/ifamp.osdi: va/ifamp.va va/ifamp_tt.va scripts/va_model.py
+	$(PYTHON) scripts/va_model.py build
+
+va-params:
+	$(PYTHON) scripts/va_model.py params
+
+va-check: va
+	$(PYTHON) scripts/va_model.py check
 
 # own RC extraction of every cell of the IF amplifier, then its comparison with
 # signoff's extraction (signoff run signoff/ifamp.toml first) and the report

@@ -163,10 +163,15 @@ Findings of later reviews
      - serious
      - Each quad of the cascode array is one row turned over (`drains_up`), so that the drains face the loads and the sources and gates face the pair. OUTP and OUTM leave the cascode array and enter the loads by pins on their own tracks (`track_pins`), twins 3 um from the axis, joined by one straight wire, and the loads take their outputs on their lower heads. Straps take only the Via1 cuts their current needs, and the loads tie to the guard ring above them. Read from signoff's netlist (Couplings of the extracted IF amplifier, generated at commit 97d30cc), each output holds 23.1 fF (OUTP) and 21.5 fF (OUTM) of wiring, 27.9 and 26.3 fF counting the capacitance between the outputs twice, against 47.5 and 47.4 fF (55.2 fF) at commit 37a6849. OUTP holds 1.6 fF more to VSS, because its straps cross the track of OUTM.
      - `make couplings` tables the wiring of each output beside the earlier figure (Couplings of the extracted IF amplifier, section Wiring of the outputs). Tests hold the one-row array, its turned-over channels, its output pins and a refused pin on a net of two tracks.
+   * - 24
+     - signoff's isolation figure is the band minimum at 2 GHz, 1.18 dB below the block's isolation at 1 GHz at tt, so a model residual fitted to it misses the isolation at 1 GHz by more than the 1 dB bound.
+     - minor
+     - The residual of each output is fitted in complex values at 0.5 and 2 GHz to the block's own ratio of disabled to enabled output, as a conductance behind the first pole and a capacitance from the input, and the check compares the isolation at 0.5, 1 and 2 GHz.
+     - `make va-check` (scripts/va_model.py) in CI, and tests/test_va.py, which fits a response worked by hand and recovers its residuals.
    * - 25
      - A symbol or a model with INP and INM, or OUTP and OUTM, exchanged leaves the magnitude of the differential gain unchanged, so a check of 0.01 dB passes it. A model with its two residuals exchanged passes as well, the two being 0.6 dB apart.
      - serious
-     - Every view check compares complex values and also drives INP alone and reads each output. The symbol's check (scripts/symbol_check.py) compares OUTP - OUTM, OUTP and OUTM at 1 GHz within 0.01 dB and 0.1 degree, differentially and with INP alone, and checks the order of the instance's nets. The Verilog-A model's check is built with the model (huitile:view:verilog_a in signoff/pending).
+     - Every view check compares complex values and also drives INP alone and reads each output. The symbol's check (scripts/symbol_check.py) compares OUTP - OUTM, OUTP and OUTM at 1 GHz within 0.01 dB and 0.1 degree, differentially and with INP alone, and checks the order of the instance's nets. The Verilog-A model's check (`make va-check`) compares complex gains and the phase of each disabled output, and requires copies with the gain's sign reversed, the residuals exchanged and EN's sense reversed to fail.
      - test_a_swapped_symbol_fails in tests/test_views.py, on copies of the symbol with the places of INP and INM and of OUTP and OUTM exchanged, and `make symbol-check` in CI on signoff's extracted netlists.
    * - 26
      - Each row of ifamp_cascode is one Activ polygon with contacts on XA, XB, OUTP, OUTM and VSS. An extractor that joins Activ through Cont as drawn shorts every device of the row, and its netlist cannot be simulated.

@@ -32,13 +32,17 @@ def header(process, temp, vdd=1.2, resistor="res_typ"):
             f".temp {temp}\n.param vdd={vdd}\n")
 
 
-def run(deck, folder, names, file="run.sp"):
-    """Runs a deck single-threaded in its folder and returns the named figures it printed."""
+def run(deck, folder, names, file="run.sp", osdi=()):
+    """Runs a deck single-threaded in its folder and returns the named figures it printed.
+
+    osdi names compiled models that the run loads besides the kit's.
+    """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(kit(), ".spiceinit")) as handle:
         init = handle.read()
+    extra = "".join(f"osdi '{os.path.abspath(path)}'\n" for path in osdi)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(init.rstrip("\n") + f"\n{SINGLE_THREAD}\n")
+        handle.write(init.rstrip("\n") + f"\n{extra}{SINGLE_THREAD}\n")
     with open(os.path.join(folder, file), "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -57,7 +61,7 @@ def run(deck, folder, names, file="run.sp"):
         raise RuntimeError(f"{folder}/{file}: a figure of {names} is not a number") from None
 
 
-def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_typ", params=None):
+def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_typ", params=None, osdi=()):
     """A bench deck run on the given subcircuit files at one corner, as signoff runs it.
 
     params override the deck's own .param values (ngspice keeps the last
@@ -72,4 +76,4 @@ def bench(path, netlists, process, temp, folder, names, vdd=1.2, resistor="res_t
         if not cut:
             raise ValueError(f"{path}: no .control or .end to place the parameters before")
         body = body[:cut.start()] + overrides + body[cut.start():]
-    return run(f"{title}\n{header(process, temp, vdd, resistor)}{includes}{body}", folder, names)
+    return run(f"{title}\n{header(process, temp, vdd, resistor)}{includes}{body}", folder, names, osdi=osdi)

@@ -13,7 +13,7 @@ The first design is the differential cascode IF amplifier of a pulsed-radar rece
 | ngspice 45 with the kit's .spiceinit | simulation of the benches |
 | Magic 8.3 with the kit's magicrc | the LEF abstract (`lef write`) |
 | xschem 3.4 | the symbols and their testbenches |
-| OpenVAF | the Verilog-A view (later release) |
+| OpenVAF (openvaf on PATH) | the Verilog-A view, compiled to build/va/ifamp.osdi |
 | Python 3.11 | numpy, spicelib, pytest and the klayout module, installed from pyproject.toml |
 | `signoff` | the sign-off of the project |
 
@@ -41,6 +41,9 @@ Two commands do the whole set-up on a fresh machine.
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio; then times the own RC extraction of ifamp against `signoff extract` of the same GDS on one core and prints both times and their ratio |
 | `make views` | the xschem symbols build/symbols/ifamp.sym and ifamp_plain.sym and the LEF abstract build/lef/ifamp.lef (`make symbols`, `make lef`) |
 | `make symbol-check` | netlists each symbol's testbench with xschem and compares its complex gain at 1 GHz at tt with the ac bench's on signoff's extracted netlist (after `signoff run signoff/ifamp.toml`) |
+| `make va` | compiles va/ifamp.va with OpenVAF into build/va/ifamp.osdi and writes build/va/ifamp.spice, the subcircuit ifamp around the model |
+| `make va-params` | regenerates va/ifamp_tt.va from runs at tt on signoff's extracted ifamp (after `signoff run signoff/ifamp.toml`) |
+| `make va-check` | compares the model with signoff's extracted ifamp at tt and requires three faulty copies of the model to fail (after `signoff run`) |
 | `make extract` | the own RC extraction of every cell of signoff/ifamp.toml into build/extract/CELL.spice, then its comparison with signoff's extraction of ifamp and the re-simulation of both, written to doc/ifamp_extraction.md (`EXTRACT_ARGS="--out FILE --jobs N"`); it fails on a comparison outside its bound and needs a `signoff run signoff/ifamp.toml` first |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
@@ -327,6 +330,7 @@ The hand calculations found two faults of the extractor on their way in, and bot
 |---|---|---|---|
 | xschem symbol of ifamp | symbols/ifamp.sym | huitile/views/symbol.py (scripts/build_symbol.py, `make symbols`) from the block's ports | `make symbol-check` and signoff's rebuilt check against build/symbols/ifamp.sym |
 | xschem symbol of ifamp_plain | symbols/ifamp_plain.sym | the same | the same, with its own testbench |
+| Verilog-A model of ifamp | va/ifamp.va, written by hand, with va/ifamp_tt.va generated | scripts/va_model.py (`make va-params`), OpenVAF (`make va`) | `make va-check` |
 | LEF abstract of ifamp | lef/ifamp.lef | scripts/lef.tcl (`make lef`), Magic's `lef write -hide` on build/gds/ifamp.gds | signoff's lef check, its rebuilt check against build/lef/ifamp.lef and tests/test_views.py |
 
 The committed views are generated, and each says so in its first lines. Change the block, then run `make views` and copy build/symbols/*.sym and build/lef/ifamp.lef over the committed files. signoff's rebuilt check fails while the two differ.
@@ -351,3 +355,13 @@ tests/cases/ifamp_tb.sch holds the symbol with the sources of the ac bench (from
 ### LEF
 
 scripts/lef.tcl reads the GDS with the kit's Magic technology, makes every label of the top cell a port, gives each the direction and use of the port table, and writes the abstract with `lef write -hide`: class BLOCK, the cell's bounding box as its size (60.36 by 137.52 um), every pin on the metal of its label, and every other piece of metal under an obstruction on its layer. A label that the table lacks, or a port of the table without a label, is refused and nothing is written. signoff/ifamp.toml names the abstract for the block, and signoff's lef check judges its size, its pins and that it covers every piece of metal. In a floorplan, place the abstract as a hard block on its outline, reach INP, INM, OUTP, OUTM, EN and ENB on Metal4, IBIAS and VDD on Metal5 and VSS on Metal1, and route nothing over it.
+
+### Verilog-A model
+
+va/ifamp.va is a behavioural model of the block, valid at tt with EN and ENB driven as a complementary pair. The differential input passes a first pole (tau) and an all-pass section (delay) that gives the stage's excess phase, and drives each output with half the transconductance gm into its load, rout on the output common mode with cout to VSS. When disabled, each output is driven by its own residual, a conductance behind the first pole and a capacitance straight from the input. The enable state is the sign of V(EN) - V(ENB) through a first-order lag of tau_switch. The model also holds the input capacitance, the input-referred white noise density on the first pole, the supply current, the IBIAS input as a source of its DC voltage behind its small-signal resistance, and the output common mode in both states. With EN and ENB both low or both high, the model gives half the gain, where the block gives full gain or a third. These states are outside its range.
+
+va/ifamp_tt.va holds the parameters as defines. `make va-params` (scripts/va_model.py params) generates it from signoff's extracted netlist at tt. A characterisation deck gives the responses at 1 MHz and at 0.5, 1 and 2 GHz in both states, the output impedance, the input current and the operating points. The noise and current benches give the noise and the supply current, and the turn-off time comes from the toggle bench in signoff's run. The output pole is taken from the output impedance. The first pole and the all-pass are fitted to the magnitude and the phase of the gain at 1 GHz. Each residual is fitted in complex values at 0.5 and 2 GHz to the block's ratio of disabled to enabled output. signoff's isolation figure is the band minimum at 2 GHz, and a residual fitted to it alone misses the isolation at 1 GHz by more than 1 dB (Design review findings, finding 24). The file names the run and the commit it came from.
+
+`make va-check` runs the characterisation deck and the ac, isolation, noise and current benches on the model and on the block at tt, and a turn-off transient on the model. The toggle bench itself cannot run on the model, because it reads the gate nets of the cascodes inside the block. The bounds are 0.5 dB and 5 degrees on the complex gain at 1 GHz, 10 % on the -3 dB frequency, 1 dB on the isolation of each output at 0.5, 1 and 2 GHz, 20 degrees on the phase of each disabled output against the block's, 10 % on the noise, 2 % on the current in both states, 5 mV on the output common mode in both states and 20 % on the turn-off time. The two residuals differ by less than 1 dB, so an exchange of them is seen only in the phase of the disabled outputs. The check writes three faulty copies of the model, with the gain's sign reversed, with the residuals of the outputs exchanged and with EN's sense reversed, and fails unless each of them misses a bound.
+
+To use the model, load build/va/ifamp.osdi (`osdi` in .spiceinit, or `pre_osdi`) and include build/va/ifamp.spice, which defines the subcircuit ifamp with the ports of the block.
