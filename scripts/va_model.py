@@ -357,8 +357,10 @@ def main():
             block = characterise([BLOCK], os.path.join(args.out, "params", "characterise"))
             figures = benches([BLOCK], os.path.join(args.out, "params", "benches"))
             parameters = fit(block, figures["vn_nv"], figures["enabled_ma"], turnoff_ns())
+            # the text names the commit, so it is made before the file is opened
+            text = parameters_text(parameters, BLOCK)
             with open(PARAMETERS, "w") as handle:
-                handle.write(parameters_text(parameters, BLOCK))
+                handle.write(text)
             print(f"{PARAMETERS}: {len(parameters)} parameters")
             return 0
         rows, caught = check(os.path.join(args.out, "check"))
