@@ -364,4 +364,6 @@ va/ifamp_tt.va holds the parameters as defines. `make va-params` (scripts/va_mod
 
 `make va-check` runs the characterisation deck and the ac, isolation, noise and current benches on the model and on the block at tt, and a turn-off transient on the model. The toggle bench itself cannot run on the model, because it reads the gate nets of the cascodes inside the block. The bounds are 0.5 dB and 5 degrees on the complex gain at 1 GHz, 10 % on the -3 dB frequency, 1 dB on the isolation of each output at 0.5, 1 and 2 GHz, 20 degrees on the phase of each disabled output against the block's, 10 % on the noise, 2 % on the current in both states, 5 mV on the output common mode in both states and 20 % on the turn-off time. The two residuals differ by less than 1 dB, so an exchange of them is seen only in the phase of the disabled outputs. The check writes three faulty copies of the model, with the gain's sign reversed, with the residuals of the outputs exchanged and with EN's sense reversed, and fails unless each of them misses a bound.
 
+`make va-check` at commit 2954c99, on signoff's extracted netlist of the layout that is unchanged since commit ba75ede, passed every bound. The gain at 1 GHz is 10.685 dB at -32.06 degrees in both. The -3 dB frequency is 2.678 GHz against 2.774 GHz (3.5 % low). The isolation of the model lies within 0.78 dB of the block's at every point, and the phase of each disabled output within 2.5 degrees. The noise is 1.572 nV/rtHz, the current 2.064 mA and the output common mode 0.956 V in both. The turn-off time is 0.476 ns against 0.434 ns. Each of the three faulty copies was caught.
+
 To use the model, load build/va/ifamp.osdi (`osdi` in .spiceinit, or `pre_osdi`) and include build/va/ifamp.spice, which defines the subcircuit ifamp with the ports of the block.
