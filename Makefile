@@ -15,7 +15,7 @@ SOURCES := $(wildcard huitile/*.py blocks/*.py blocks/*.json)
 # a recipe that fails leaves no target that a later step could judge
 .DELETE_ON_ERROR:
 
-.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone extract views symbols lef symbol-check va va-params va-check
+.PHONY: all deps layouts netlists signoff test rings bench gmid sizing sizing-check clean drivers branches couplings mismatch margins crossings tone extract views symbols lef symbol-check va va-params va-check datasheet
 
 all: deps layouts netlists signoff
 
@@ -42,7 +42,7 @@ build/netlist/%.spice: scripts/build_netlist.py $(SOURCES)
 SYMBOLS := ifamp ifamp_plain
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-views: symbols lef
+views: symbols lef va datasheet
 
 symbols: $(SYMBOLS:%=build/symbols/%.sym)
 
@@ -90,6 +90,10 @@ build/va/ifamp.osdi: va/ifamp.va va/ifamp_tt.va scripts/va_model.py
 
 va-params:
 	$(PYTHON) scripts/va_model.py params
+
+# the datasheet from signoff's run of this commit (signoff run signoff/ifamp.toml first)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run-commit "$$(git rev-parse --short HEAD)" $(DATASHEET_ARGS)
 
 va-check: va
 	$(PYTHON) scripts/va_model.py check

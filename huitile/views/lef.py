@@ -20,7 +20,7 @@ def read(path):
         words = line.rstrip(";").split()
         head = words[0]
         if head == "MACRO":
-            macro = macros.setdefault(words[1], {"class": None, "size": None, "pins": {}})
+            macro = macros.setdefault(words[1], {"class": None, "size": None, "origin": (0.0, 0.0), "pins": {}})
         elif macro is None:
             continue
         elif pin is not None:
@@ -32,7 +32,10 @@ def read(path):
                 in_port = False
             elif head == "LAYER" and in_port:
                 pin["layers"].add(words[1])
-            elif head in ("RECT", "POLYGON") and in_port:
+                pin_layer = words[1]
+            elif head == "RECT" and in_port:
+                pin["rects"].append((pin_layer, tuple(float(w) for w in words[1:5])))
+            elif head == "POLYGON" and in_port:
                 continue
             elif head == "DIRECTION":
                 pin["direction"] = words[1]
@@ -44,9 +47,11 @@ def read(path):
                 raise ValueError(f"{path}: line {number} cannot be read inside pin {pin_name}: {raw.strip()}")
         elif head == "PIN":
             pin_name = words[1]
-            pin = macro["pins"].setdefault(pin_name, {"direction": None, "use": None, "layers": set()})
+            pin = macro["pins"].setdefault(pin_name, {"direction": None, "use": None, "layers": set(), "rects": []})
         elif head == "CLASS":
             macro["class"] = words[1]
+        elif head == "ORIGIN":
+            macro["origin"] = (float(words[1]), float(words[2]))
         elif head == "SIZE":
             if len(words) != 4 or words[2] != "BY" or not all(re.fullmatch(r"[\d.]+", w) for w in (words[1], words[3])):
                 raise ValueError(f"{path}: line {number} is no SIZE W BY H: {raw.strip()}")

@@ -44,6 +44,7 @@ Two commands do the whole set-up on a fresh machine.
 | `make va` | compiles va/ifamp.va with OpenVAF into build/va/ifamp.osdi and writes build/va/ifamp.spice, the subcircuit ifamp around the model |
 | `make va-params` | regenerates va/ifamp_tt.va from runs at tt on signoff's extracted ifamp (after `signoff run signoff/ifamp.toml`) |
 | `make va-check` | compares the model with signoff's extracted ifamp at tt and requires three faulty copies of the model to fail (after `signoff run`) |
+| `make datasheet` | writes doc/ifamp_datasheet.md and its plots in doc/ifamp_datasheet/ from signoff's run of this commit and the reports (`DATASHEET_ARGS="--out FILE --plots FOLDER"`); `make views` builds the symbols, the LEF, the Verilog-A model and the datasheet |
 | `make extract` | the own RC extraction of every cell of signoff/ifamp.toml into build/extract/CELL.spice, then its comparison with signoff's extraction of ifamp and the re-simulation of both, written to doc/ifamp_extraction.md (`EXTRACT_ARGS="--out FILE --jobs N"`); it fails on a comparison outside its bound and needs a `signoff run signoff/ifamp.toml` first |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
@@ -331,6 +332,7 @@ The hand calculations found two faults of the extractor on their way in, and bot
 | xschem symbol of ifamp | symbols/ifamp.sym | huitile/views/symbol.py (scripts/build_symbol.py, `make symbols`) from the block's ports | `make symbol-check` and signoff's rebuilt check against build/symbols/ifamp.sym |
 | xschem symbol of ifamp_plain | symbols/ifamp_plain.sym | the same | the same, with its own testbench |
 | Verilog-A model of ifamp | va/ifamp.va, written by hand, with va/ifamp_tt.va generated | scripts/va_model.py (`make va-params`), OpenVAF (`make va`) | `make va-check` |
+| datasheet of ifamp | doc/ifamp_datasheet.md with doc/ifamp_datasheet/*.png | scripts/datasheet.py (`make datasheet`) from signoff's spec/values.csv and the reports | names the signoff version, the commit and the date of its run |
 | LEF abstract of ifamp | lef/ifamp.lef | scripts/lef.tcl (`make lef`), Magic's `lef write -hide` on build/gds/ifamp.gds | signoff's lef check, its rebuilt check against build/lef/ifamp.lef and tests/test_views.py |
 
 The committed views are generated, and each says so in its first lines. Change the block, then run `make views` and copy build/symbols/*.sym and build/lef/ifamp.lef over the committed files. signoff's rebuilt check fails while the two differ.
@@ -367,3 +369,7 @@ va/ifamp_tt.va holds the parameters as defines. `make va-params` (scripts/va_mod
 `make va-check` at commit 2954c99, on signoff's extracted netlist of the layout that is unchanged since commit ba75ede, passed every bound. The gain at 1 GHz is 10.685 dB at -32.06 degrees in both. The -3 dB frequency is 2.678 GHz against 2.774 GHz (3.5 % low). The isolation of the model lies within 0.78 dB of the block's at every point, and the phase of each disabled output within 2.5 degrees. The noise is 1.572 nV/rtHz, the current 2.064 mA and the output common mode 0.956 V in both. The turn-off time is 0.476 ns against 0.434 ns. Each of the three faulty copies was caught.
 
 To use the model, load build/va/ifamp.osdi (`osdi` in .spiceinit, or `pre_osdi`) and include build/va/ifamp.spice, which defines the subcircuit ifamp with the ports of the block.
+
+### Datasheet
+
+scripts/datasheet.py (huitile/views/datasheet.py) writes doc/ifamp_datasheet.md after a `signoff run signoff/ifamp.toml`. It reads build/signoff/ifamp/spec/values.csv, the limits of signoff/ifamp.limits.toml, signoff's report.json for its version, the toggle bench's logs at tt, lef/ifamp.lef for the outline and the pins, signoff/pending for the crossings that miss, and the reports of mismatch, crossings, couplings and extraction for the commits they name. Its sections are the function, the pins, the operating conditions, the electrical characteristics (least, typical and greatest over the nine corners beside the specification's limit), mismatch, crossings, switching, layout and the models. A missing column or row of values.csv, a report that names no commit, or a log without its figures fails it, and nothing is written. The plots of gain and isolation against frequency at tt, ss_hot, ff_hot and ff_cold come from sweeps of the benches' circuit on signoff's extracted netlist. The generator fails unless each sweep meets signoff's gain at 1 GHz within 0.01 dB at its corner. The committed datasheet names its run in its first lines. It still quotes the 500-sample mismatch report of an earlier layout, and says so.
