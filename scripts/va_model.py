@@ -42,13 +42,18 @@ Nmodel INP INM OUTP OUTM EN ENB IBIAS VDD VSS ifamp_model
 """
 
 
+def _label(tag, node, frequency):
+    """The name a figure of the characterisation deck is printed under, as on_v_outp_1e09."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", f"{tag}_{node}_{frequency:.0e}".replace("+", ""))
+
+
 def _ac(tag, frequency, nodes):
     lines = [f"ac lin 1 {frequency:g} {frequency:g}"]
     for node in nodes:
-        name = f"{tag}_{node.replace('(', '_').replace(')', '').replace('#', '')}_{frequency:.0e}".replace("+", "")
-        name = re.sub(r"[^A-Za-z0-9_]", "_", name)
-        lines += [f"let {name}_re = real({node})", f"let {name}_im = imag({node})",
-                  f'echo "{name}_re = ${name}_re"'.replace("$", "$&"), f'echo "{name}_im = ${name}_im"'.replace("$", "$&")]
+        name = _label(tag, node.replace("(", "_").replace(")", ""), frequency)
+        for part in ("re", "im"):
+            function = "real" if part == "re" else "imag"
+            lines += [f"let {name}_{part} = {function}({node})", f'echo "{name}_{part} = $&{name}_{part}"']
     return lines
 
 
@@ -84,8 +89,7 @@ def names():
                                ("off", DISABLED_POINTS, ("v_outp", "v_outm"))):
         for frequency in points:
             for node in nodes:
-                name = re.sub(r"[^A-Za-z0-9_]", "_", f"{tag}_{node}_{frequency:.0e}".replace("+", ""))
-                found += [f"{name}_re", f"{name}_im"]
+                found += [f"{_label(tag, node, frequency)}_re", f"{_label(tag, node, frequency)}_im"]
     return found
 
 
