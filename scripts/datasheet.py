@@ -121,7 +121,7 @@ def document(run_commit):
         "| IBIAS | 91 uA into the pin from VDD |",
         "| EN, ENB | complementary CMOS levels, 0 V and VDD |",
         "| safe state | ENB high, EN low: disabled |",
-        "| sequence | ENB rises before EN falls, and EN rises after ENB falls |",
+        "| sequence | on disabling, ENB rises before EN falls, so that the block passes through both high (about a third of its gain) and never both low (full gain) |",
         "| temperature | -40 to 125 degC |",
         "| load | 50 fF on each output |", "",
         f"The toggle bench at tt gives {states['gain_enabled_db']:.4g} dB at 1 GHz enabled, "
