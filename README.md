@@ -39,12 +39,12 @@ Two commands do the whole set-up on a fresh machine.
 | `make sizing` | sizes the core of the IF amplifier from the tables and writes blocks/ifamp_sizes.json, doc/ifamp_sizing.md and doc/ifamp_spread.md |
 | `make sizing-check` | runs the sizing again into build/sizing_check and fails, with a unified diff, unless it reproduces the committed sizes and reports |
 | `make bench` | tiles and netlists an 8 by 8 nmos array and places the same 64 PCells bare, and prints both times and their ratio; then times the own RC extraction of ifamp against `signoff extract` of the same GDS on one core and prints both times and their ratio |
-| `make views` | the xschem symbols build/symbols/ifamp.sym and ifamp_plain.sym and the LEF abstract build/lef/ifamp.lef (`make symbols`, `make lef`) |
+| `make views` | all four views: the xschem symbols build/symbols/ifamp.sym and ifamp_plain.sym and the LEF abstract build/lef/ifamp.lef (`make symbols`, `make lef`), the Verilog-A model (`make va`) and the datasheet (`make datasheet`, which needs a signoff run) |
 | `make symbol-check` | netlists each symbol's testbench with xschem and compares its complex gain at 1 GHz at tt with the ac bench's on signoff's extracted netlist (after `signoff run signoff/ifamp.toml`) |
 | `make va` | compiles va/ifamp.va with OpenVAF into build/va/ifamp.osdi and writes build/va/ifamp.spice, the subcircuit ifamp around the model |
 | `make va-params` | regenerates va/ifamp_tt.va from runs at tt on signoff's extracted ifamp (after `signoff run signoff/ifamp.toml`) |
 | `make va-check` | compares the model with signoff's extracted ifamp at tt and requires three faulty copies of the model to fail (after `signoff run`) |
-| `make datasheet` | writes doc/ifamp_datasheet.md and its plots in doc/ifamp_datasheet/ from signoff's run of this commit and the reports (`DATASHEET_ARGS="--out FILE --plots FOLDER"`); `make views` builds the symbols, the LEF, the Verilog-A model and the datasheet |
+| `make datasheet` | writes doc/ifamp_datasheet.md and its plots in doc/ifamp_datasheet/ from signoff's run of this commit and the reports (`DATASHEET_ARGS="--out FILE --plots FOLDER"`) |
 | `make extract` | the own RC extraction of every cell of signoff/ifamp.toml into build/extract/CELL.spice, then its comparison with signoff's extraction of ifamp and the re-simulation of both, written to doc/ifamp_extraction.md (`EXTRACT_ARGS="--out FILE --jobs N"`); it fails on a comparison outside its bound and needs a `signoff run signoff/ifamp.toml` first |
 | `make drivers` | sizes the EN and ENB drivers and writes blocks/ifamp_drivers.json and doc/ifamp_drivers.md |
 | `make couplings` | reads the couplings of the extracted block ifamp from signoff's netlist and writes doc/ifamp_couplings.md, failing when a twin pair misses the wiring rules |
