@@ -372,4 +372,4 @@ To use the model, load build/va/ifamp.osdi (`osdi` in .spiceinit, or `pre_osdi`)
 
 ### Datasheet
 
-scripts/datasheet.py (huitile/views/datasheet.py) writes doc/ifamp_datasheet.md after a `signoff run signoff/ifamp.toml`. It reads build/signoff/ifamp/spec/values.csv, the limits of signoff/ifamp.limits.toml, signoff's report.json for its version, the toggle bench's logs at tt, lef/ifamp.lef for the outline and the pins, signoff/pending for the crossings that miss, and the reports of mismatch, crossings, couplings and extraction for the commits they name. Its sections are the function, the pins, the operating conditions, the electrical characteristics (least, typical and greatest over the nine corners beside the specification's limit), mismatch, crossings, switching, layout and the models. A missing column or row of values.csv, a report that names no commit, or a log without its figures fails it, and nothing is written. The plots of gain and isolation against frequency at tt, ss_hot, ff_hot and ff_cold come from sweeps of the benches' circuit on signoff's extracted netlist. The generator fails unless each sweep meets signoff's gain at 1 GHz within 0.01 dB at its corner. The committed datasheet names its run in its first lines. It still quotes the 500-sample mismatch report of an earlier layout, and says so.
+scripts/datasheet.py (huitile/views/datasheet.py) writes doc/ifamp_datasheet.md after a `signoff run signoff/ifamp.toml`. It reads build/signoff/ifamp/spec/values.csv, the limits of signoff/ifamp.limits.toml, signoff's report.json for its version, the toggle bench's logs at tt, lef/ifamp.lef for the outline and the pins, signoff/pending for the crossings that miss, and the reports of mismatch, crossings, couplings and extraction for the commits they name. Its sections are the function, the pins, the operating conditions, the electrical characteristics (least, typical and greatest over the nine corners beside the specification's limit), mismatch, crossings, switching, layout and the models. A missing column or row of values.csv, a report that names no commit, or a log without its figures fails it, and nothing is written. The plots of gain and isolation against frequency at tt, ss_hot, ff_hot and ff_cold come from sweeps of the benches' circuit on signoff's extracted netlist. The generator fails unless each sweep meets signoff's gain at 1 GHz within 0.01 dB at its corner. The committed datasheet names its run in its first lines. The date is that of the file build/signoff/ifamp/report.json, so a copied run keeps its date only when the copy keeps the files' times. It still quotes the 500-sample mismatch report of an earlier layout, and says so.
