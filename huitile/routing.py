@@ -358,8 +358,7 @@ class _Router:
         return found
 
     def instance(self, placed):
-        prefix = "XR" if isinstance(placed.unit, Rppd) else "XM"
-        return prefix + self.tiling.instance_name(placed)
+        return placed.unit.prefix + self.tiling.instance_name(placed)
 
     def draw_straps(self):
         # A strap overlaps only the end of its Metal1 strip nearest its channel, so

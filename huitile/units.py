@@ -47,6 +47,7 @@ class Mos:
 
     pcell = None
     model = None
+    prefix = "XM"
     terminals = ("d", "g", "s")
 
     @classmethod
@@ -79,7 +80,7 @@ class Mos:
         return {"w": um_string(self.w_nm), "l": um_string(self.l_nm), "ng": str(self.fingers)}
 
     def netlist_line(self, name, drain, gate, source, bulk):
-        return (f"XM{name} {drain} {gate} {source} {bulk} {self.model} "
+        return (f"{self.prefix}{name} {drain} {gate} {source} {bulk} {self.model} "
                 f"w={um_string(self.w_nm)} l={um_string(self.l_nm)} ng={self.fingers} m=1")
 
     def with_fingers(self, fingers):
@@ -149,6 +150,7 @@ class Rppd:
 
     pcell = "rppd"
     model = "rppd"
+    prefix = "XR"
     terminals = ("a", "b")
 
     @classmethod
@@ -169,7 +171,7 @@ class Rppd:
         return {"w": um_string(self.w_nm), "l": um_string(self.l_nm), "b": str(self.bends)}
 
     def netlist_line(self, name, plus, minus, substrate):
-        return (f"XR{name} {plus} {minus} {substrate} {self.model} "
+        return (f"{self.prefix}{name} {plus} {minus} {substrate} {self.model} "
                 f"w={um_string(self.w_nm)} l={um_string(self.l_nm)} b={self.bends} m=1")
 
     def dummy(self):

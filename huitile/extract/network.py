@@ -49,6 +49,7 @@ class _Extractor:
         self.coefficients = coefficients
         self.dbu = shapes.dbu
         self.by_instance = {}
+        self.terminal_node = {}
         for instance, terminal, layer, box in terminals_:
             self.by_instance.setdefault(instance, {}).setdefault(terminal, []).append((layer, box))
 
@@ -239,7 +240,6 @@ class _Extractor:
             joined[pair] = 1 / (1 / joined[pair] + 1 / ohm) if pair in joined else ohm
         self.result.resistors += [(a, b, ohm) for (a, b), ohm in sorted(joined.items())]
 
-        self.terminal_node = getattr(self, "terminal_node", {})
         for key in where:
             kind, layer, index = kinds[key]
             if "Polygon" in kind:
@@ -316,8 +316,8 @@ class _Extractor:
                     remaining = remaining - union[lower]
                 for piece in _pieces(remaining, self.dbu):
                     self.add(net, None, piece.area() * dbu2 * coefficients.area[upper], piece.bbox().center())
-                for edges, share in self.shielded(region.edges(), shields, upper):
-                    self.fringe(net, upper, index, lowers, edges, share)
+                for edges, reach in self.shielded(region.edges(), shields, upper):
+                    self.fringe(net, upper, index, lowers, edges, reach)
             self.sidewall(upper)
 
     def shields(self, layer):
