@@ -188,6 +188,11 @@ Findings of later reviews
      - minor
      - The driving point of an inner net is a device terminal: the drains of the tail for TAIL, the drain of the pair nearest the cascodes for XA and XB, and the VDD port for VCAS, whose far ends are the gates of the cascodes. The own netlist joins a MOS terminal to its strips at a node of its own, and the comparison takes the strips as the terminals, as Magic's netlist has one node a finger.
      - the resistance table of Own RC extraction of the IF amplifier (generated at commit 53ba0cc), where every ratio lies between 0.855 and 0.948, and tests/test_extract.py on a ladder solved by hand in both orders of its two far resistors.
+   * - D1
+     - Undocumented: 50 ohm a side takes the -3 dB frequency under 2 GHz, an unbalanced drive each output's isolation under 40 dB, and the model's IBIAS pin sits 82 mV high.
+     - minor
+     - Datasheet and README state them.
+     - datasheet, Operating conditions
 
 Findings of the review of the block layer
 -----------------------------------------

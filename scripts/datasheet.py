@@ -123,7 +123,16 @@ def document(run_commit):
         "| safe state | ENB high, EN low: disabled |",
         "| sequence | on disabling, ENB rises before EN falls, so that the block passes through both high (about a third of its gain) and never both low (full gain) |",
         "| temperature | -40 to 125 degC |",
-        "| load | 50 fF on each output |", "",
+        "| load | 50 fF on each output |",
+        "| input drive | INP and INM from a balanced voltage source of negligible impedance. The gain and the -3 dB "
+        "frequency are those at the pins, and a source resistance lowers the -3 dB frequency (under 2 GHz at 50 ohm "
+        "on each side) |",
+        "| input balance | The isolation holds for a balanced drive. Common mode at the inputs reaches each output in "
+        "both states, because the steering cancels differential current only. An amplitude or phase imbalance of the "
+        "source therefore lowers the isolation at each output (under 40 dB at 1 dB and 5 degrees) |", "",
+        "The bounds of the rows input drive and input balance come from runs of the ac and isolation benches' circuit "
+        "with 50 ohm on each side of the source, on signoff's extracted netlist of commit 16bab75 at the nine corners "
+        "of the specification. They were not run again for this datasheet.", "",
         f"The toggle bench at tt gives {states['gain_enabled_db']:.4g} dB at 1 GHz enabled, "
         f"{states['gain_disabled_db']:.4g} dB disabled, {states['gain_both_low_db']:.4g} dB with EN and ENB both "
         f"low and {states['gain_both_high_db']:.4g} dB with both high. Both low and both high are outside the "
