@@ -360,7 +360,7 @@ scripts/lef.tcl reads the GDS with the kit's Magic technology, makes every label
 
 ### Verilog-A model
 
-va/ifamp.va is a behavioural model of the block, valid at tt with EN and ENB driven as a complementary pair. The differential input passes a first pole (tau) and an all-pass section (delay) that gives the stage's excess phase, and drives each output with half the transconductance gm into its load, rout on the output common mode with cout to VSS. When disabled, each output is driven by its own residual, a conductance behind the first pole and a capacitance straight from the input. The enable state is the sign of V(EN) - V(ENB) through a first-order lag of tau_switch. The model also holds the input capacitance, the input-referred white noise density on the first pole, the supply current, the IBIAS input as its small-signal resistance in series with the block's pin voltage at 91 uA, so that the model's pin sits higher than the block's by 91 uA times that resistance, and the output common mode in both states. With EN and ENB both low or both high, the model gives half the gain, where the block gives full gain or a third. These states are outside its range.
+va/ifamp.va is a behavioural model of the block, valid at tt with EN and ENB driven as a complementary pair. The differential input passes a first pole (tau) and an all-pass section (delay) that gives the stage's excess phase, and drives each output with half the transconductance gm into its load, rout on the output common mode with cout to VSS. When disabled, each output is driven by its own residual, a conductance behind the first pole and a capacitance straight from the input. The enable state is the sign of V(EN) - V(ENB) through a first-order lag of tau_switch. The model also holds the input capacitance, the input-referred white noise density on the first pole, the supply current and the output common mode in both states. It holds the IBIAS input as its small-signal resistance in series with the block's pin voltage at 91 uA, so that the model's pin sits higher than the block's by 91 uA times that resistance. With EN and ENB both low or both high, the model gives half the gain, where the block gives full gain or a third. These states are outside its range.
 
 va/ifamp_tt.va holds the parameters as defines. `make va-params` (scripts/va_model.py params) generates it from signoff's extracted netlist at tt. A characterisation deck gives the responses at 1 MHz and at 0.5, 1 and 2 GHz in both states, the output impedance, the input current and the operating points. The noise and current benches give the noise and the supply current, and the turn-off time comes from the toggle bench in signoff's run. The output pole is taken from the output impedance. The first pole and the all-pass are fitted to the magnitude and the phase of the gain at 1 GHz. Each residual is fitted in complex values at 0.5 and 2 GHz to the block's ratio of disabled to enabled output. signoff's isolation figure is the band minimum at 2 GHz, and a residual fitted to it alone misses the isolation at 1 GHz by more than 1 dB (Design review findings, finding 24). The file names the run and the commit it came from.
 
